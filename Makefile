@@ -1,0 +1,51 @@
+# picramp build and test targets
+
+RTL := rtl/picramp_conv.sv rtl/picramp_cal.sv rtl/picramp_ctrl.sv
+COSIM_DIR := build/cosim
+RTL_TEST_DIR := build/tests/rtl
+VERILATOR_FLAGS := --build-jobs 1 -Wall -Wno-DECLFILENAME
+
+.PHONY: cosim test-rtl test-rtl-slow test-cosim lint-rtl synth-rtl
+
+cosim: $(COSIM_DIR)/picramp_ctrl_cosim.so $(COSIM_DIR)/picramp_conv_cosim.so
+
+# vlnggen names its output after the first source ending in .v. Ours end in .sv, so it writes
+# .so into the working directory, which we rename.
+$(COSIM_DIR)/%.so: rtl/cosim/%.sv $(RTL)
+	rm -rf $(COSIM_DIR)/$*
+	mkdir -p $(COSIM_DIR)/$*
+	cd $(COSIM_DIR)/$* && ngspice vlnggen -- $(VERILATOR_FLAGS) --top-module $* \
+		$(addprefix ../../../,$< $(RTL)) > vlnggen.log 2>&1
+	mv $(COSIM_DIR)/$*/.so $@
+
+test-rtl: lint-rtl synth-rtl $(RTL_TEST_DIR)/picramp_ctrl_tb.vvp
+	vvp -n -N $(RTL_TEST_DIR)/picramp_ctrl_tb.vvp
+
+# The same tests with the slowest vtop (150 ns) and comparator (300 ns) that are allowed.
+test-rtl-slow: $(RTL_TEST_DIR)/picramp_ctrl_tb.vvp
+	vvp -n -N $(RTL_TEST_DIR)/picramp_ctrl_tb.vvp +precharge_tau=150 +comp_delay=300
+
+$(RTL_TEST_DIR)/picramp_ctrl_tb.vvp: tests/rtl/picramp_ctrl_tb.sv $(RTL)
+	mkdir -p $(RTL_TEST_DIR)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ tests/rtl/picramp_ctrl_tb.sv $(RTL)
+
+lint-rtl:
+	verilator --lint-only $(VERILATOR_FLAGS) --top-module picramp_ctrl $(RTL)
+	verilator --lint-only $(VERILATOR_FLAGS) --top-module picramp_ctrl_cosim \
+		rtl/cosim/picramp_ctrl_cosim.sv $(RTL)
+	verilator --lint-only $(VERILATOR_FLAGS) --top-module picramp_conv_cosim \
+		rtl/cosim/picramp_conv_cosim.sv rtl/picramp_conv.sv
+
+synth-rtl:
+	mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/picramp_ctrl.log \
+		-p "read_slang $(RTL); synth -top picramp_ctrl; check -assert"
+
+test-cosim: cosim
+	mkdir -p build/tests/smoke
+	ngspice -b tests/smoke/picramp_conv_smoke.spice > build/tests/smoke/picramp_conv_smoke.log 2>&1 \
+		|| { tail -5 build/tests/smoke/picramp_conv_smoke.log; exit 1; }
+	grep -E "^(PASS|FAIL)" build/tests/smoke/picramp_conv_smoke.log
+	ngspice -b tests/smoke/picramp_ctrl_smoke.spice > build/tests/smoke/picramp_ctrl_smoke.log 2>&1 \
+		|| { tail -5 build/tests/smoke/picramp_ctrl_smoke.log; exit 1; }
+	grep -E "^(PASS|FAIL)" build/tests/smoke/picramp_ctrl_smoke.log

@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+"""Column bench: trim search on the ramp, then CDS conversions on transistors with picramp_conv in d_cosim."""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import picramp_measure as measure  # noqa: E402
+import picramp_trim  # noqa: E402
+
+PERIOD = 10e-9
+FIRST_START = 3e-6
+SPACING = 19.0e-6
+
+# Conversions in order: (reset level, swing, figure suffix). The first leaves the ramp at its lowest, so every
+# later conversion starts from a full precharge 0 recovery, as it does back to back in the array.
+CONVERSIONS = [
+    (0.5, 0.5, "500mv"),
+    (0.5, 0.05, "50mv"),
+    (1.2, 0.05, "50mv_top"),
+    (0.05, 0.05, "50mv_bottom"),
+]
+
+# Phase counts from the rising start, as picramp_conv runs them
+PRECHARGE_0 = 100
+DROP = 64
+AUTO_ZERO = 50
+LEAD_IN = 64
+PRECHARGE_1 = 100
+RESET_WINDOW = 128
+PRECHARGE_2 = 100
+SIGNAL_WINDOW = 1200
+CONVERSION = (PRECHARGE_0 + DROP + AUTO_ZERO + LEAD_IN + PRECHARGE_1 + RESET_WINDOW + PRECHARGE_2
+              + SIGNAL_WINDOW)
+START_LATENCY = 3
+PIXEL_TRANSFER = START_LATENCY + PRECHARGE_0 + DROP + AUTO_ZERO + LEAD_IN + PRECHARGE_1 + RESET_WINDOW + 20
+
+VECTORS = ["v(start)", "v(run)", "v(comp)", "v(xcolumn.ramp)", "v(xcolumn.xcomparator.gate_a)",
+           "v(xcolumn.xcomparator.gate_b)", "v(xcolumn.xcomparator.bottom)", "v(done)"]
+CODE_BITS = [f"v(code{bit})" for bit in range(10)]
+
+
+def pwl(points):
+    return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+
+
+def pixel_wave():
+    points = [(0.0, CONVERSIONS[0][0])]
+    for index, (reset, swing, _) in enumerate(CONVERSIONS):
+        start = FIRST_START + index * SPACING
+        transfer = start + PIXEL_TRANSFER * PERIOD
+        points += [(start - 0.5e-6, reset), (transfer, reset), (transfer + 100e-9, reset - swing),
+                   (start + SPACING - 0.5e-6 - 200e-9, reset - swing)]
+    return pwl(points)
+
+
+def start_wave(edge):
+    points = [(0.0, 0.0)]
+    for index in range(len(CONVERSIONS)):
+        start = FIRST_START + index * SPACING
+        points += [(start - edge / 2, 0.0), (start + edge / 2, "{vccd}"), (start + 200e-9, "{vccd}"),
+                   (start + 200e-9 + edge, 0.0)]
+    return " ".join(f"{time:.9g} {value}" for time, value in points)
+
+
+def write_deck(root, workdir, header, netlist, trim):
+    stop = FIRST_START + len(CONVERSIONS) * SPACING
+    trim_sources = "\n".join(
+        f"Vtrim{bit} trim{bit}_drive 0 {{{'vccd' if trim >> bit & 1 else '0'}}}\n"
+        f"Rtrim{bit} trim{bit}_drive trim{bit} 1k" for bit in range(7))
+    deck = f"""picramp column conversions
+.include {header}
+.include {netlist}
+.include {root}/spice/picramp_comparator.spice
+.include {root}/spice/picramp_column.spice
+.include {root}/benches/lib/picramp_conv_dig.spice
+.model picramp_conv_cosim d_cosim simulation="{root}/build/cosim/picramp_conv_cosim.so" delay=300p
+
+* supplies
+Vdda vdda 0 {{vdd}}
+Vccd vccd 0 {{vccd}}
+Vssa vssa 0 0
+Vssd vssd 0 0
+
+* reference current with its source impedance
+Iref vdda iref 5u
+Rref vdda iref 10meg
+Cref iref 0 1p
+
+* pixel column and calibration level
+Vpixel pixel 0 pwl({pixel_wave()})
+Rpixel pixel vpix 5k
+Cpixel vpix 0 2p
+Vcal cal_drive 0 0.5
+Rcal cal_drive vcal 5k
+Ccal vcal 0 2p
+
+* clock, reset and start
+Vclock clock_drive 0 pulse(0 {{vccd}} 5n 200p 200p 4.8n 10n)
+Rclock clock_drive clk 1k
+Vreset reset_drive 0 pwl(0 {{vccd}} 1u {{vccd}} 1.0002u 0)
+Rreset reset_drive reset 1k
+Vstart start_drive 0 pwl({start_wave(200e-12)})
+Rstart start_drive start 1k
+
+* trim pins
+{trim_sources}
+
+Xcolumn iref vpix vcal pre run az sel_pix sel_cal sel_gnd trim0 trim1 trim2 trim3 trim4 trim5 trim6 comp
++ vdda vssa vccd vssd picramp_column
+Xcontrol clk reset start comp az pre run sel_pix sel_cal sel_gnd
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done vccd vssd picramp_conv_dig
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {' '.join(VECTORS + CODE_BITS)}
+tran 2n {stop:.9g}
+wrdata {workdir}/column.dat {' '.join(VECTORS + CODE_BITS)}
+quit
+.endc
+.end
+"""
+    path = pathlib.Path(workdir) / "column.sp"
+    path.write_text(deck)
+    return path
+
+
+def analyse(wave, vccd):
+    time = wave["time"]
+    figures = {}
+    for index, (reset, swing, suffix) in enumerate(CONVERSIONS):
+        start = measure.first_crossing(time, wave["v(start)"], vccd / 2, 1, FIRST_START + index * SPACING - 1e-6)
+        end = start + (START_LATENCY + CONVERSION + 20) * PERIOD
+        runs = measure.crossings(time, wave["v(run)"], vccd / 2, 1)
+        runs = runs[(runs > start) & (runs < end)]
+        if runs.size != 4:
+            raise measure.MeasureError(f"conversion {suffix}: {runs.size} run pulses, not 4")
+        reset_start, signal_start = runs[2], runs[3]
+        ramp = wave["v(xcolumn.ramp)"]
+        flip_reset = measure.first_crossing(time, wave["v(comp)"], vccd / 2, 1, reset_start,
+                                            reset_start + RESET_WINDOW * PERIOD)
+        flip_signal = measure.first_crossing(time, wave["v(comp)"], vccd / 2, 1, signal_start,
+                                             signal_start + SIGNAL_WINDOW * PERIOD)
+        sample = start + SPACING - 0.4e-6
+        levels = [measure.value_at(time, wave[name], sample) for name in CODE_BITS]
+        figures[f"code_{suffix}"] = measure.code_from_levels(levels, vccd)
+        figures[f"reset_count_{suffix}"] = measure.counts(flip_reset - reset_start, PERIOD)
+        figures[f"start_difference_uv_{suffix}"] = 1e6 * (measure.value_at(time, ramp, reset_start - 2e-9)
+                                                         - measure.value_at(time, ramp, signal_start - 2e-9))
+        if suffix == "500mv":
+            gate_a = wave["v(xcolumn.xcomparator.gate_a)"]
+            figures["gate_droop_mv_500mv"] = 1e3 * (measure.value_at(time, gate_a, signal_start + 10 * PERIOD)
+                                                   - measure.value_at(time, gate_a, flip_signal - 20 * PERIOD))
+        if suffix == "50mv":
+            gate_a = wave["v(xcolumn.xcomparator.gate_a)"]
+            gate_b = wave["v(xcolumn.xcomparator.gate_b)"]
+            bottom = wave["v(xcolumn.xcomparator.bottom)"]
+            transfer_before = start + (PIXEL_TRANSFER - 5) * PERIOD
+            transfer_after = signal_start - 5 * PERIOD
+            input_side = measure.attenuation(measure.value_at(time, bottom, transfer_before),
+                                             measure.value_at(time, bottom, transfer_after),
+                                             measure.value_at(time, gate_a, transfer_before),
+                                             measure.value_at(time, gate_a, transfer_after))
+            ramp_before = reset_start + 10 * PERIOD
+            ramp_after = flip_reset - 20 * PERIOD
+            ramp_side = measure.attenuation(measure.value_at(time, ramp, ramp_before),
+                                            measure.value_at(time, ramp, ramp_after),
+                                            measure.value_at(time, gate_b, ramp_before),
+                                            measure.value_at(time, gate_b, ramp_after))
+            figures["attenuation_input"] = input_side
+            figures["attenuation_ramp"] = ramp_side
+            figures["attenuation_ratio_error_pct"] = 100 * (input_side / ramp_side - 1)
+            figures["signal_count_50mv"] = measure.counts(flip_signal - signal_start, PERIOD)
+    return figures
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vccd = float(os.environ["SIGNOFF_VCCD"])
+    root = pathlib.Path.cwd()
+
+    trim, _ = picramp_trim.search_trim(header, netlist, str(workdir))
+    deck = write_deck(root, workdir, header, netlist, trim)
+    result = subprocess.run(["ngspice", "-b", "-o", str(workdir / "column.log"), str(deck)],
+                            cwd=workdir, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        sys.exit(f"ngspice exited {result.returncode}; see {workdir / 'column.log'}")
+    figures = analyse(measure.read_wrdata(workdir / "column.dat"), vccd)
+
+    print(f"trim_word = {trim}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

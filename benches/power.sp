@@ -1,0 +1,63 @@
+picramp power: one whole conversion on transistors
+.include $ROOT/spice/picramp_comparator.spice
+.include $ROOT/spice/picramp_column.spice
+.include $ROOT/benches/lib/picramp_conv_dig.spice
+.model picramp_conv_cosim d_cosim simulation="$ROOT/build/cosim/picramp_conv_cosim.so" delay=300p
+
+* supplies
+Vdda vdda 0 {vdd}
+Vccd vccd 0 {vccd}
+Vssa vssa 0 0
+Vssd vssd 0 0
+
+* reference current, drawn from vdda so that Vdda carries it too
+Iref vdda iref 5u
+Rref vdda iref 10meg
+Cref iref 0 1p
+
+* pixel at 0.5 V reset, 50 mV signal
+Vpixel pixel 0 pwl(0 0.5 8.29u 0.5 8.39u 0.45)
+Rpixel pixel vpix 5k
+Cpixel vpix 0 2p
+Vcal cal_drive 0 0.5
+Rcal cal_drive vcal 5k
+Ccal vcal 0 2p
+
+* clock, reset, start at 3 us
+Vclock clock_drive 0 pulse(0 {vccd} 5n 200p 200p 4.8n 10n)
+Rclock clock_drive clk 1k
+Vreset reset_drive 0 pwl(0 {vccd} 1u {vccd} 1.0002u 0)
+Rreset reset_drive reset 1k
+Vstart start_drive 0 pwl(0 0 3u 0 3.0002u {vccd} 3.2u {vccd} 3.2002u 0)
+Rstart start_drive start 1k
+
+* nominal trim word 64
+Vtrim_high trim_high 0 {vccd}
+Rtrim6 trim_high trim6 1k
+Rtrim0 trim0 0 1k
+Rtrim1 trim1 0 1k
+Rtrim2 trim2 0 1k
+Rtrim3 trim3 0 1k
+Rtrim4 trim4 0 1k
+Rtrim5 trim5 0 1k
+
+Xcolumn iref vpix vcal pre run az sel_pix sel_cal sel_gnd trim0 trim1 trim2 trim3 trim4 trim5 trim6 comp
++ vdda vssa vccd vssd picramp_column
+Xcontrol clk reset start comp az pre run sel_pix sel_cal sel_gnd
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done vccd vssd picramp_conv_dig
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(start) v(done) v(vdda) v(vccd) i(vdda) i(vccd)
+tran 2n 22u
+meas tran conversion_start when v(start)=0.9 rise=1
+meas tran conversion_end when v(done)=0.9 rise=1 td=3.5u
+meas tran supply find v(vdda) at=2u
+meas tran vdda_current avg i(vdda) from=$&conversion_start to=$&conversion_end
+meas tran vccd_current avg i(vccd) from=$&conversion_start to=$&conversion_end
+let analog_uw = -vdda_current * supply * 1e6
+let switch_driver_uw = -vccd_current * supply * 1e6
+print analog_uw switch_driver_uw
+.endc
+.end

@@ -1,0 +1,20 @@
+* picramp second stage: common source with a slow output, then the logic inverter
+.subckt picramp_stage2 drain_b vbp comp vdda vssa vccd vssd
+
+* Load, three vbp units
+XPload0 stage vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vbp unit, 1 uA
+XPload1 stage vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vbp unit, 1 uA
+XPload2 stage vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vbp unit, 1 uA
+
+* Gain device
+* It copies the mirror at the same 3 uA, so the stage trips where the first stage balances. A narrower device
+* adds a systematic offset that pushes side B of the pair toward triode at the ff_hot full-scale crossing.
+XNgain stage drain_b vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the mirror device
+
+* Bandwidth limit
+XCload stage vssa sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF sets the noise band, delay stays near 130 ns
+
+* Logic inverter
+XPout comp stage vccd vccd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long to cut crowbar current on a slow input
+XNout comp stage vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long to cut crowbar current on a slow input
+.ends picramp_stage2

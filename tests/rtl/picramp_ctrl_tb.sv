@@ -1,0 +1,584 @@
+// Directed tests of picramp_ctrl against a behavioural ramp and comparator.
+`timescale 1ns / 1ps
+
+module picramp_ctrl_tb;
+
+  // Expected timing in counts
+  localparam int START_LATENCY   = 3;  // start pin to precharge 0
+  localparam int RELEASE_LATENCY = 3;  // reset release to the calibration wait
+  localparam int SETTLE          = 1000;
+  localparam int PRECHARGE0      = 100;
+  localparam int DROP            = 64;
+  localparam int AUTOZERO        = 50;
+  localparam int LEADIN          = 64;
+  localparam int PRECHARGE1      = 100;
+  localparam int RESET_CONV      = 128;
+  localparam int PRECHARGE2      = 100;
+  localparam int SIGNAL_CONV     = 1200;
+  localparam int STEP_ATTEMPTS   = 4;
+  localparam int CAL_STEP_GAP    = 2;  // finish to the next request and accept
+
+  // Segment codes: {pre, run, az} then {sel_pix, sel_cal, sel_gnd}
+  localparam logic [2:0] P = 3'b100, R = 3'b010, A = 3'b001;
+  localparam logic [2:0] PIX = 3'b100, CAL = 3'b010, GND = 3'b001;
+
+  // DUT
+  logic       clk = 1'b0, reset = 1'b0, start = 1'b0, comp = 1'b0;
+  logic       az, pre, run, sel_pix, sel_cal, sel_gnd, done;
+  logic [9:0] code;
+  logic [6:0] trim;
+  bit         clock_on = 1'b0;
+
+  picramp_ctrl dut (.*);
+
+  always #5 if (clock_on) clk = !clk;
+
+  // Behavioural ramp and comparator
+  localparam real STEP = 0.5;  // ns
+  real  vtop = 1.2, vcal = 0.5, vpix = 1.0;
+  real  slope_error = 0.0, precharge_tau = 100.0, comp_delay = 150.0;
+  real  ramp = 0.0, held_ramp = 0.0, held_input = 0.0, input_level = 0.0, slope;
+  logic decision = 1'b0;
+  int   run_pulses = 100;
+  int   suppress_reset_flips = 0;
+  bit   suppressing = 1'b0;
+
+  always #(STEP) begin
+    slope       = 5.0e-5 * (1.0 + slope_error) * (0.8 + 0.4 * trim / 128.0);
+    input_level = sel_pix ? vpix : sel_cal ? vcal : 0.0;
+    if (pre)      ramp = ramp + (vtop - ramp) * (1.0 - $exp(-STEP / precharge_tau));
+    else if (run) ramp = ramp - slope * STEP;
+    if (az) begin
+      held_ramp  = ramp;
+      held_input = input_level;
+    end
+    decision = !az && !(suppressing && run && run_pulses == 2)
+               && (ramp - held_ramp) < (input_level - held_input);
+  end
+
+  always @(decision) comp <= #(comp_delay) decision;
+
+  always @(posedge az or posedge reset) run_pulses = reset ? 100 : 0;
+
+  always @(posedge run) begin
+    run_pulses = run_pulses + 1;
+    if (run_pulses == 2) suppressing = suppress_reset_flips > 0 && sel_cal;
+  end
+
+  always @(negedge run)
+    if (run_pulses == 2 && suppressing) begin
+      suppress_reset_flips = suppress_reset_flips - 1;
+      suppressing = 1'b0;
+    end
+
+  // Monitor, sampled 1 ns after each rising clock edge
+  localparam int MAX_SEGMENTS = 200000;
+  localparam int MAX_CONVERSIONS = 4096;
+  logic [5:0] segment_value [MAX_SEGMENTS];
+  int         segment_start [MAX_SEGMENTS];
+  int         segments = 0, cycle = 0;
+  int         unknown_errors = 0, phase_errors = 0, mux_errors = 0;
+  int         done_rises = 0, reset_ends = 0;
+  int         conversions = 0;
+  logic [6:0] conversion_trim [MAX_CONVERSIONS];
+  logic [9:0] conversion_code [MAX_CONVERSIONS];
+  bit         conversion_complete [MAX_CONVERSIONS];
+  logic [5:0] vector;
+  logic [23:0] outputs;
+  logic       last_run = 1'b0, last_done = 1'b0, last_az = 1'b0;
+
+  always @(posedge clk) begin
+    cycle = cycle + 1;
+    #1;
+    // Icarus miscounts concatenations of single bits inside $countones, so we copy them first.
+    vector  = {pre, run, az, sel_pix, sel_cal, sel_gnd};
+    outputs = {vector, code, done, trim};
+    if ($isunknown(outputs)) unknown_errors++;
+    if ($countones(vector[5:3]) != 1) phase_errors++;
+    if ($countones(vector[2:0]) != 1) mux_errors++;
+
+    if (segments == 0 || vector != segment_value[segments-1]) begin
+      segment_value[segments] = vector;
+      segment_start[segments] = cycle;
+      segments++;
+    end
+
+    if (az && !last_az) begin
+      conversion_trim[conversions]     = trim;
+      conversion_complete[conversions] = 1'b0;
+      conversions++;
+    end
+    if (last_run && !run && run_pulses == 2) reset_ends++;
+    if (last_run && !run && run_pulses == 3 && conversions > 0) begin
+      conversion_complete[conversions-1] = 1'b1;
+      conversion_code[conversions-1]     = code;
+    end
+    if (done && !last_done) done_rises++;
+
+    last_run  = run;
+    last_done = done;
+    last_az   = az;
+  end
+
+  // Bookkeeping
+  int passed = 0, failed = 0;
+
+  task automatic report(input string name, input bit ok, input string detail);
+    if (ok) begin
+      passed++;
+      $display("PASS %s: %s", name, detail);
+    end else begin
+      failed++;
+      $display("FAIL %s: %s", name, detail);
+    end
+  endtask
+
+  function automatic string either(input bit condition, input string yes, input string no);
+    if (condition) return yes;
+    return no;
+  endfunction
+
+  function automatic real ideal_code(input int word, input real error);
+    return 1000.0 / ((1.0 + error) * (0.8 + 0.4 * word / 128.0));
+  endfunction
+
+  function automatic int first_segment_from(input int from_cycle);
+    int i;
+    i = segments - 1;
+    while (i > 0 && segment_start[i-1] >= from_cycle) i--;
+    return i;
+  endfunction
+
+  // Expected segments, a length of 0 is not checked
+  logic [5:0] expect_value  [16];
+  int         expect_length [16];
+  int         expect_count;
+
+  task automatic expect_segment(input logic [2:0] phase, input logic [2:0] mux, input int length);
+    expect_value[expect_count]  = {phase, mux};
+    expect_length[expect_count] = length;
+    expect_count++;
+  endtask
+
+  function automatic string check_segments(input int first, input int first_cycle);
+    int i, length;
+    if (first >= segments || segment_start[first] != first_cycle)
+      return $sformatf("first run at cycle %0d, expected %0d",
+                       first < segments ? segment_start[first] : -1, first_cycle);
+    for (i = 0; i < expect_count; i++) begin
+      if (first + i + 1 >= segments) return $sformatf("segment %0d missing", i);
+      length = segment_start[first+i+1] - segment_start[first+i];
+      if (segment_value[first+i] != expect_value[i])
+        return $sformatf("segment %0d is %b, expected %b", i, segment_value[first+i], expect_value[i]);
+      if (expect_length[i] != 0 && length != expect_length[i])
+        return $sformatf("segment %0d (%b) lasts %0d, expected %0d",
+                         i, expect_value[i], length, expect_length[i]);
+    end
+    return "";
+  endfunction
+
+  task automatic expect_pixel_conversion();
+    expect_count = 0;
+    expect_segment(R, PIX, DROP);
+    expect_segment(A, PIX, AUTOZERO);
+    expect_segment(R, PIX, LEADIN);
+    expect_segment(P, PIX, PRECHARGE1);
+    expect_segment(R, PIX, RESET_CONV);
+    expect_segment(P, PIX, PRECHARGE2);
+    expect_segment(R, PIX, SIGNAL_CONV);
+  endtask
+
+  task automatic expect_calibration_step();
+    expect_count = 0;
+    expect_segment(R, CAL, DROP);
+    expect_segment(A, CAL, AUTOZERO);
+    expect_segment(R, CAL, LEADIN);
+    expect_segment(P, CAL, PRECHARGE1);
+    expect_segment(R, CAL, RESET_CONV);
+    expect_segment(P, GND, PRECHARGE2);
+    expect_segment(R, GND, 0);
+    expect_segment(P, CAL, CAL_STEP_GAP + PRECHARGE0);
+  endtask
+
+  // Stimulus
+  task automatic step_cycles(input int n);
+    repeat (n) @(posedge clk);
+    #2;
+  endtask
+
+  task automatic wait_done(input int old_rises, input int limit, output bit seen);
+    int n;
+    seen = 1'b0;
+    for (n = 0; n < limit && !seen; n++) begin
+      @(posedge clk);
+      #1.5;
+      seen = done_rises > old_rises;
+    end
+  endtask
+
+  // Reset, release and calibrate; returns the release cycle and calibration time
+  task automatic calibrate(input real error, output int release_cycle, output real cal_us,
+                           output bit finished);
+    int old_rises;
+    real released;
+    slope_error = error;
+    step_cycles(1);
+    reset = 1'b1;
+    step_cycles(100);
+    old_rises = done_rises;
+    reset = 1'b0;
+    release_cycle = cycle;
+    released = $realtime;
+    wait_done(old_rises, 40000, finished);
+    cal_us = ($realtime - released) / 1000.0;
+  endtask
+
+  // One pixel conversion; the pixel moves to its signal level after the reset conversion
+  task automatic convert(input real reset_level, input real signal_level, output int start_cycle,
+                         output logic [9:0] result, output bit finished);
+    int old_rises, old_reset_ends, n;
+    vpix = reset_level;
+    step_cycles(1);
+    old_rises = done_rises;
+    old_reset_ends = reset_ends;
+    start = 1'b1;
+    start_cycle = cycle;
+    step_cycles(5);
+    start = 1'b0;
+    for (n = 0; n < 2000 && reset_ends == old_reset_ends; n++) step_cycles(1);
+    vpix = signal_level;
+    wait_done(old_rises, 2000, finished);
+    result = code;
+  endtask
+
+  // Checks of one calibration
+  task automatic check_calibration(input string name, input real error, input int release_cycle,
+                                   input int first_conversion, input real cal_us,
+                                   input bit finished, input int expected_steps);
+    string      problem, detail;
+    int         i, j, complete, first;
+    logic [6:0] word;
+    real        landing;
+    problem = "";
+
+    first = first_segment_from(release_cycle + RELEASE_LATENCY);
+    while (first < segments && segment_value[first][5:3] != R) first++;
+    expect_calibration_step();
+    if (!finished) problem = "done never rose";
+    else if (cal_us > 150.0) problem = $sformatf("took %.1f us", cal_us);
+    else if (conversions - first_conversion != expected_steps)
+      problem = $sformatf("%0d conversions, expected %0d", conversions - first_conversion,
+                          expected_steps);
+    else problem = check_segments(first, release_cycle + RELEASE_LATENCY + SETTLE + PRECHARGE0);
+
+    // SAR order and decisions against the codes read on the pins
+    if (problem == "") begin
+      complete = 0;
+      word = 7'd0;
+      for (i = first_conversion; i < conversions && problem == ""; i++) begin
+        if (!conversion_complete[i]) continue;
+        j = 6 - complete;
+        if (conversion_trim[i] != (word | (7'd1 << j)))
+          problem = $sformatf("step %0d tried %0d, expected %0d", complete, conversion_trim[i],
+                              word | (7'd1 << j));
+        else if (conversion_code[i] >= 10'd998) word = conversion_trim[i];
+        complete++;
+      end
+      if (problem == "" && word != trim)
+        problem = $sformatf("trim %0d, decisions give %0d", trim, word);
+    end
+
+    // Landing
+    landing = ideal_code(trim, error);
+    if (problem == "" && (landing < 997.0 || landing > 1001.6))
+      problem = $sformatf("lands at %.2f", landing);
+    if (problem == "" && trim != 7'd127 && ideal_code(trim + 1, error) >= 998.0)
+      problem = $sformatf("stopped low: word %0d lands at %.2f", trim + 1, ideal_code(trim + 1, error));
+
+    detail = $sformatf("trim %0d, landing %.2f, %.1f us", trim, landing, cal_us);
+    report(name, problem == "", either(problem == "", detail, {problem, " (", detail, ")"}));
+  endtask
+
+  // Tests
+  int         release_cycle, start_cycle, first, i, n, base, old_rises, nominal_trim;
+  int         conversions_before;
+  real        cal_us, errors [3];
+  bit         finished, ok;
+  logic [9:0] result;
+  string      problem;
+
+  initial begin
+    if ($value$plusargs("precharge_tau=%f", precharge_tau))
+      $display("vtop time constant %.0f ns", precharge_tau);
+    if ($value$plusargs("comp_delay=%f", comp_delay))
+      $display("comparator delay %.0f ns", comp_delay);
+    errors[0] = 0.0;
+    errors[1] = -0.15;
+    errors[2] = 0.15;
+
+    // Outputs known from reset alone, before any clock edge
+    #1 reset = 1'b1;
+    #5;
+    outputs = {pre, run, az, sel_pix, sel_cal, sel_gnd, code, done, trim};
+    ok = !$isunknown(outputs)
+         && {pre, run, az, sel_pix, sel_cal, sel_gnd} == {P, PIX} && code == 0 && !done
+         && trim == 7'd64;
+    report("reset without clock", ok,
+           $sformatf("pre %b run %b az %b sel %b%b%b code %0d done %b trim %0d", pre, run, az,
+                     sel_pix, sel_cal, sel_gnd, code, done, trim));
+    clock_on = 1'b1;
+    step_cycles(50);
+    ok = {pre, run, az, sel_pix, sel_cal, sel_gnd} == {P, PIX} && !done && trim == 7'd64;
+    report("reset with clock", ok, "pre held, outputs at reset values");
+
+    // Calibration at three slopes
+    for (i = 0; i < 3; i++) begin
+      base = conversions;
+      calibrate(errors[i], release_cycle, cal_us, finished);
+      check_calibration($sformatf("calibration at slope %0d%%", $rtoi(100.0 * errors[i])), errors[i],
+                        release_cycle, base, cal_us, finished, 7);
+      convert(1.0, 0.5, start_cycle, result, finished);
+      report($sformatf("0.5 V after calibration at slope %0d%%", $rtoi(100.0 * errors[i])),
+             finished && result >= 997 && result <= 1002, $sformatf("code %0d", result));
+      if (i == 0) nominal_trim = trim;
+    end
+
+    // Start during calibration is ignored
+    slope_error = 0.0;
+    base = conversions;
+    step_cycles(1);
+    reset = 1'b1;
+    step_cycles(100);
+    old_rises = done_rises;
+    reset = 1'b0;
+    release_cycle = cycle;
+    fork
+      begin
+        step_cycles(500);
+        start = 1'b1;
+        step_cycles(5);
+        start = 1'b0;
+        step_cycles(3000);
+        start = 1'b1;
+        step_cycles(5);
+        start = 1'b0;
+        step_cycles(4000);
+        start = 1'b1;
+        step_cycles(200);
+        start = 1'b0;
+      end
+      wait_done(old_rises, 40000, finished);
+    join
+    ok = finished && trim == nominal_trim && conversions - base == 7 && done;
+    report("start during calibration", ok,
+           $sformatf("%0d conversions, trim %0d, done %b", conversions - base, trim, done));
+
+    // Start held high from calibration through done
+    base = conversions;
+    step_cycles(1);
+    reset = 1'b1;
+    step_cycles(100);
+    old_rises = done_rises;
+    reset = 1'b0;
+    release_cycle = cycle;
+    step_cycles(2000);
+    start = 1'b1;
+    wait_done(old_rises, 40000, finished);
+    conversions_before = conversions;
+    step_cycles(3000);
+    ok = finished && conversions == conversions_before && done;
+    start = 1'b0;
+    step_cycles(10);
+    convert(1.0, 0.95, start_cycle, result, finished);
+    ok = ok && finished && conversions == conversions_before + 1 && result >= 99 && result <= 101;
+    report("start held through calibration", ok,
+           $sformatf("no conversion until a new edge, then code %0d", result));
+
+    // Phases of a pixel conversion
+    convert(1.0, 0.95, start_cycle, result, finished);
+    expect_pixel_conversion();
+    first = first_segment_from(start_cycle + 1);
+    problem = check_segments(first, start_cycle + START_LATENCY + PRECHARGE0);
+    if (problem == "" && segment_value[first+7] != {P, PIX}) problem = "no precharge after the signal";
+    report("pixel phases", finished && problem == "", either(problem == "", "order and lengths exact", problem));
+    report("pixel 50 mV", finished && result >= 99 && result <= 101, $sformatf("code %0d", result));
+
+    // Done low through a conversion
+    step_cycles(1);
+    old_rises = done_rises;
+    start = 1'b1;
+    step_cycles(START_LATENCY + 2);
+    start = 1'b0;
+    ok = !done;
+    n = 0;
+    while (!done && n < 2000) begin
+      step_cycles(1);
+      n++;
+    end
+    n = n + START_LATENCY + 2;
+    ok = ok && done && n == START_LATENCY + PRECHARGE0 + DROP + AUTOZERO + LEADIN + PRECHARGE1
+         + RESET_CONV + PRECHARGE2 + SIGNAL_CONV;
+    report("done low while converting", ok, $sformatf("done rose %0d counts after start", n));
+
+    // Codes across the range
+    convert(1.0, 1.0, start_cycle, result, finished);
+    report("pixel 0 V", finished && result <= 1, $sformatf("code %0d", result));
+    convert(1.0, 0.75, start_cycle, result, finished);
+    report("pixel 250 mV", finished && result >= 499 && result <= 501, $sformatf("code %0d", result));
+    convert(1.0, 1.05, start_cycle, result, finished);
+    report("pixel -50 mV clamps to 0", finished && result == 0, $sformatf("code %0d", result));
+    convert(1.2, 0.6, start_cycle, result, finished);
+    report("pixel 600 mV clamps to 1023", finished && result == 1023, $sformatf("code %0d", result));
+
+    // Back-to-back conversions
+    ok = 1'b1;
+    problem = "";
+    for (i = 0; i < 3; i++) begin
+      old_rises = done_rises;
+      vpix = 1.0;
+      start = 1'b1;
+      start_cycle = cycle;
+      step_cycles(2);
+      start = 1'b0;
+      n = reset_ends;
+      while (reset_ends == n) step_cycles(1);
+      vpix = 0.8;
+      wait_done(old_rises, 2000, finished);
+      expect_pixel_conversion();
+      first = first_segment_from(start_cycle + 1);
+      if (problem == "") problem = check_segments(first, start_cycle + START_LATENCY + PRECHARGE0);
+      ok = ok && finished && code >= 399 && code <= 401;
+    end
+    report("back-to-back", ok && problem == "",
+           either(problem == "", $sformatf("three conversions, last code %0d", code), problem));
+
+    // Start held high gives one conversion
+    conversions_before = conversions;
+    old_rises = done_rises;
+    vpix = 1.0;
+    step_cycles(1);
+    start = 1'b1;
+    wait_done(old_rises, 2000, finished);
+    step_cycles(3000);
+    ok = finished && conversions == conversions_before + 1;
+    start = 1'b0;
+    step_cycles(5);
+    start = 1'b1;
+    step_cycles(5);
+    start = 1'b0;
+    step_cycles(200);
+    ok = ok && conversions == conversions_before + 2;
+    n = done_rises;
+    wait_done(n, 2000, finished);
+    report("start held high", ok && finished,
+           $sformatf("%0d conversions for two rising edges", conversions - conversions_before));
+
+    // Start during a conversion is ignored
+    conversions_before = conversions;
+    old_rises = done_rises;
+    step_cycles(1);
+    start = 1'b1;
+    start_cycle = cycle;
+    step_cycles(5);
+    start = 1'b0;
+    step_cycles(900);
+    start = 1'b1;
+    step_cycles(5);
+    start = 1'b0;
+    step_cycles(800);
+    start = 1'b1;
+    step_cycles(5);
+    start = 1'b0;
+    wait_done(old_rises, 2000, finished);
+    step_cycles(200);
+    expect_pixel_conversion();
+    first = first_segment_from(start_cycle + 1);
+    problem = check_segments(first, start_cycle + START_LATENCY + PRECHARGE0);
+    ok = finished && problem == "" && conversions == conversions_before + 1;
+    report("start during conversion", ok,
+           either(problem == "", $sformatf("%0d conversion", conversions - conversions_before), problem));
+
+    // Reset conversion without a flip in pixel mode
+    conversions_before = conversions;
+    old_rises = done_rises;
+    vpix = 1.0;
+    step_cycles(1);
+    start = 1'b1;
+    start_cycle = cycle;
+    step_cycles(5);
+    start = 1'b0;
+    while (!az) step_cycles(1);
+    while (az) step_cycles(1);
+    vpix = 0.9;
+    wait_done(old_rises, 2000, finished);
+    expect_pixel_conversion();
+    first = first_segment_from(start_cycle + 1);
+    problem = check_segments(first, start_cycle + START_LATENCY + PRECHARGE0);
+    report("pixel reset conversion without flip", finished && code == 1023 && problem == "",
+           either(problem == "", $sformatf("code %0d, phases unchanged", code), problem));
+
+    // Calibration step repeated after a reset conversion without flip
+    base = conversions;
+    fork
+      calibrate(0.0, release_cycle, cal_us, finished);
+      begin
+        wait (conversions == base + 3);
+        suppress_reset_flips = 1;
+      end
+    join
+    check_calibration("calibration with one step repeated", 0.0, release_cycle, base, cal_us,
+                      finished, 8);
+    ok = !conversion_complete[base+2] && conversion_trim[base+2] == conversion_trim[base+3]
+         && trim == nominal_trim;
+    report("repeated step", ok, $sformatf("word %0d tried twice, trim %0d", conversion_trim[base+3], trim));
+
+    // Calibration gives up after repeated failures
+    base = conversions;
+    suppress_reset_flips = 1000;
+    calibrate(0.0, release_cycle, cal_us, finished);
+    ok = finished && conversions - base == STEP_ATTEMPTS && trim == 7'd64 && code == 1023;
+    for (i = base; i < conversions; i++) ok = ok && !conversion_complete[i];
+    report("calibration gives up", ok,
+           $sformatf("%0d attempts, trim %0d, code %0d, %.1f us", conversions - base, trim, code, cal_us));
+    suppress_reset_flips = 0;
+
+    // Reset during a conversion
+    calibrate(0.0, release_cycle, cal_us, finished);
+    step_cycles(1);
+    start = 1'b1;
+    step_cycles(5);
+    start = 1'b0;
+    step_cycles(700);
+    #3 reset = 1'b1;
+    #1;
+    ok = {pre, run, az, sel_pix, sel_cal, sel_gnd} == {P, PIX} && !done && code == 0 && trim == 7'd64;
+    step_cycles(100);
+    old_rises = done_rises;
+    reset = 1'b0;
+    wait_done(old_rises, 40000, finished);
+    report("reset during a conversion", ok && finished && trim == nominal_trim,
+           $sformatf("outputs reset at once, recalibrated to trim %0d", trim));
+
+    // Whole-run monitors
+    report("outputs known", unknown_errors == 0, $sformatf("%0d samples with unknowns", unknown_errors));
+    report("one of pre, run, az", phase_errors == 0, $sformatf("%0d samples violate", phase_errors));
+    report("one input selected", mux_errors == 0, $sformatf("%0d samples violate", mux_errors));
+
+    $display("failures = %0d", failed);
+    $display("unknown_outputs = %0d", unknown_errors);
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $stop(0);
+    $finish(0);
+  end
+
+  // Watchdog
+  initial begin
+    #20ms;
+    $display("FAIL watchdog: the run did not finish");
+    $display("failures = %0d", failed + 1);
+    $display("unknown_outputs = %0d", unknown_errors);
+    $display("%0d passed, %0d failed", passed, failed + 1);
+    $stop(0);
+  end
+
+endmodule
