@@ -5,7 +5,25 @@ COSIM_DIR := build/cosim
 RTL_TEST_DIR := build/tests/rtl
 VERILATOR_FLAGS := --build-jobs 1 -Wall -Wno-DECLFILENAME
 
-.PHONY: cosim test-rtl test-rtl-slow test-cosim lint-rtl synth-rtl
+.PHONY: all setup test pytest convert cosim test-rtl test-rtl-slow test-cosim lint-rtl synth-rtl
+
+all: cosim
+
+# Everything CI runs. signoff prints its verdict last; SIGNOFF OPEN passes with the open items listed.
+test: setup cosim pytest test-rtl test-cosim
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run signoff/picramp.toml
+
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+pytest:
+	python3 -m pytest -q tests
+
+# One CDS conversion at typical on transistors, with the stand-in trim search first
+convert: setup cosim
+	signoff sim signoff/picramp.toml column --corner tt
 
 cosim: $(COSIM_DIR)/picramp_ctrl_cosim.so $(COSIM_DIR)/picramp_conv_cosim.so
 

@@ -35,7 +35,9 @@ Iinject 0 gate_b dc 0 ac 0
 Xpreamp gate_a gate_b_pair drain_a drain_b vbp vdda vssa picramp_preamp
 Xstage2 drain_b vbp comp vdda vssa vccd vssd picramp_stage2
 Xcore_wires gate_a gate_b drain_a drain_b bottom vssa picramp_core_wires
-Xcolumn_wires ramp vtop vbn vbnc vbp vbpc comp vssa picramp_column_wires
+* pre, run and trim have no block here, so their estimates are tied off
+Xcolumn_wires ramp vtop vbn vbnc vbp vbpc comp vssa vssa az sel_pix sel_cal sel_gnd
++ vssa vssa vssa vssa vssa vssa vssa vssa picramp_column_wires
 
 * Synchroniser input
 XPsync sync comp vccd vccd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ flip-flop input stand-in

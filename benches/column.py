@@ -20,6 +20,7 @@ SPACING = 19.0e-6
 CONVERSIONS = [
     (0.5, 0.5, "500mv"),
     (0.5, 0.05, "50mv"),
+    (0.5, 0.25, "250mv"),
     (1.2, 0.05, "50mv_top"),
     (0.05, 0.05, "50mv_bottom"),
 ]
@@ -86,8 +87,8 @@ Vssa vssa 0 0
 Vssd vssd 0 0
 
 * reference current with its source impedance
-Iref vdda iref 5u
-Rref vdda iref 10meg
+Iref 0 iref 5u
+Rref iref 0 10meg
 Cref iref 0 1p
 
 * pixel column and calibration level

@@ -10,9 +10,9 @@ Vccd vccd 0 {vccd}
 Vssa vssa 0 0
 Vssd vssd 0 0
 
-* reference current, drawn from vdda so that Vdda carries it too
-Iref vdda iref 5u
-Rref vdda iref 10meg
+* reference current; its 5 uA at vdda is added to the vdda power below
+Iref 0 iref 5u
+Rref iref 0 10meg
 Cref iref 0 1p
 
 * pixel at 0.5 V reset, 50 mV signal
@@ -56,7 +56,7 @@ meas tran conversion_end when v(done)=0.9 rise=1 td=3.5u
 meas tran supply find v(vdda) at=2u
 meas tran vdda_current avg i(vdda) from=$&conversion_start to=$&conversion_end
 meas tran vccd_current avg i(vccd) from=$&conversion_start to=$&conversion_end
-let analog_uw = -vdda_current * supply * 1e6
+let analog_uw = (5u - vdda_current) * supply * 1e6
 let switch_driver_uw = -vccd_current * supply * 1e6
 print analog_uw switch_driver_uw
 .endc

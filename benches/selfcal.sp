@@ -12,8 +12,8 @@ Vssa vssa 0 0
 Vssd vssd 0 0
 
 * reference current with its source impedance
-Iref vdda iref 5u
-Rref vdda iref 10meg
+Iref 0 iref 5u
+Rref iref 0 10meg
 Cref iref 0 1p
 
 * pixel: reset level 0.5 V, 50 mV signal transferred in precharge 2 of the conversion started at 145 us

@@ -1,0 +1,63 @@
+Design failures
+===============
+
+Each failure met while the first cut was built, with its cause and fix. Figures are from runs of the block's own
+bench at the corner named, on the schematic.
+
+Precharge 0 too short for a back-to-back conversion
+---------------------------------------------------
+With vtop's time constant at the allowed 150 ns and the comparator at 300 ns, the control test's behavioural ramp
+left about 18 mV of the previous conversion's 600 mV drop after 50 counts of precharge 0. The reset flip then moved
+about 35 counts later and landed past the 128-count window, so every back-to-back pixel conversion read 1023 and
+calibration steps were repeated until calibration took 147 to 155 us. Precharge 0 is now 100 counts. A conversion
+takes 18.1 us and calibration ends within 131 us at the slowest allowed vtop and comparator (make test-rtl-slow).
+
+Trim range ran out at ss_cold
+-----------------------------
+The first bias gave trim 127 at ss_cold, still 3.4% slow, and 5 at ff_hot. The 1 uA NMOS mirror output sat on vbp
+(0.49 to 1.03 V) while its diode sat at 0.69 V, and a five-finger iref diode tracked the single-finger outputs only to
+about 5% at ss and ff. A native cascode with its gate on the iref pin, and single-finger units throughout, cut the
+spread of the sink current from -8%/+9% to -3.5%/+2%. The search now lands at 123 at ss_cold and 22 at ff_hot.
+
+Startup bench read 15 us at tt
+------------------------------
+Trapezoidal integration rang on the 10 pF ramp, and the sink current alternated by about 1% every other sample. The
+startup deck and every deck the ramp bench writes now use Gear integration.
+
+First precharge residual read 348 uV
+------------------------------------
+The reference level was taken after the precharge switch had opened, so it held that switch's charge injection. It is
+now taken before pre falls, and the residual is 3 to 10 uV.
+
+Pixel switch had a gap at mid-supply
+------------------------------------
+A regular-Vt transmission gate reached 335 kohm at 0.9 V at ss_cold. The pixel switch is now an LVT transmission gate,
+at most 11.5 kohm over 0 to 1.2 V at every corner.
+
+First stage too slow and noisy at ff_hot
+----------------------------------------
+The first pair (LVT, W=1 L=0.5, two fingers a side) with a 2/1 mirror gave 23 dB of loop gain, 94 uV of comparator
+noise and a 629 ns full-scale delay at ff_hot, where side B went toward triode. The pair is now L=1 with W=2 fingers,
+the mirror 4/2, and the second-stage device an exact copy of the mirror device.
+
+Second stage tripped early
+--------------------------
+A 2.5 um second-stage device tripped before the first stage balanced (a 5.6 ns delay at ff_hot, which is a systematic
+offset). The device now copies the mirror device at the same current.
+
+Coupling attenuations differed by 0.235%
+----------------------------------------
+With equal Cin and Cramp the ratio of the two attenuations was off by 0.235% against a 0.15% budget. While the ramp
+falls the conducting side-A device's source follows gate_a and hides part of its Cgs, so gate_b carries more parasitic
+than gate_a. Cramp is drawn 4.7% larger than Cin, and the column bench reads the ratio within 0.1%.
+
+Column codes 3.6% low
+---------------------
+The first column run at tt read 97 for 50 mV and 963 for 500 mV. The trim search and the column bench fed iref
+through different source impedances (10 Mohm to ground against 10 Mohm to vdda), which moved the reference by 3.6%
+between them. Every bench now uses the same fixture, and the codes read 99 and 995.
+
+Offset bench missed a large offset
+----------------------------------
+The planted auto-zero wiring fault gave one sample whose trip lay outside the bench's 38 mV sweep, so the row read
+no value instead of failing. The sweep now runs from 40 mV above to 40 mV below the auto-zero point.
