@@ -64,6 +64,10 @@ test-cosim: cosim
 	ngspice -b tests/smoke/picramp_conv_smoke.spice > build/tests/smoke/picramp_conv_smoke.log 2>&1 \
 		|| { tail -5 build/tests/smoke/picramp_conv_smoke.log; exit 1; }
 	grep -E "^(PASS|FAIL)" build/tests/smoke/picramp_conv_smoke.log
+	! grep -q "^FAIL" build/tests/smoke/picramp_conv_smoke.log
+	grep -q "^PASS" build/tests/smoke/picramp_conv_smoke.log
 	ngspice -b tests/smoke/picramp_ctrl_smoke.spice > build/tests/smoke/picramp_ctrl_smoke.log 2>&1 \
 		|| { tail -5 build/tests/smoke/picramp_ctrl_smoke.log; exit 1; }
 	grep -E "^(PASS|FAIL)" build/tests/smoke/picramp_ctrl_smoke.log
+	! grep -q "^FAIL" build/tests/smoke/picramp_ctrl_smoke.log
+	grep -q "^PASS" build/tests/smoke/picramp_ctrl_smoke.log

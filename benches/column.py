@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Column bench: trim search on the ramp, then CDS conversions on transistors with picramp_conv in d_cosim."""
+"""Column bench: start-up calibration of the macro, then CDS conversions with picramp_conv and the trim as pins."""
 
 import os
 import pathlib
@@ -9,7 +9,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import picramp_measure as measure  # noqa: E402
-import picramp_trim  # noqa: E402
+import picramp_calibrate  # noqa: E402
 
 PERIOD = 10e-9
 FIRST_START = 3e-6
@@ -188,7 +188,10 @@ def main():
     vccd = float(os.environ["SIGNOFF_VCCD"])
     root = pathlib.Path.cwd()
 
-    trim, _ = picramp_trim.search_trim(header, netlist, str(workdir))
+    try:
+        trim, calibration_time = picramp_calibrate.calibrate(root, workdir, header, netlist, vccd)
+    except (picramp_calibrate.CalibrationError, measure.MeasureError) as failure:
+        sys.exit(f"column.py: {failure}")
     deck = write_deck(root, workdir, header, netlist, trim)
     result = subprocess.run(["ngspice", "-b", "-o", str(workdir / "column.log"), str(deck)],
                             cwd=workdir, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
@@ -197,6 +200,7 @@ def main():
     figures = analyse(measure.read_wrdata(workdir / "column.dat"), vccd)
 
     print(f"trim_word = {trim}")
+    print(f"calibration_time_us = {calibration_time * 1e6:.2f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

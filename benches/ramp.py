@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
-"""Ramp bench: trim search, then slope, sink headroom, precharge residual and vtop at the found word."""
+"""Ramp bench: start-up calibration of the macro, then slope, sink headroom, precharge residual and vtop at its word."""
 
 import os
+import pathlib
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import picramp_calibrate  # noqa: E402
+import picramp_measure as measure  # noqa: E402
 import picramp_trim as trim_search  # noqa: E402
 
 SWING_V = 0.6
@@ -20,19 +23,28 @@ def main():
         print(f"ramp.py: {missing} is not set", file=sys.stderr)
         return 2
 
+    vccd = float(os.environ["SIGNOFF_VCCD"])
+    root = pathlib.Path.cwd()
+
+    # The search on the ramp alone is printed beside the calibrated word. They differ by the column's
+    # level-dependent gain, which calibration absorbs into the slope.
     try:
-        trim, t_fall = trim_search.search_trim(header, netlist, workdir)
+        trim, _ = picramp_calibrate.calibrate(root, workdir, header, netlist, vccd)
+        t_fall, _ = trim_search.simulate_fall(header, netlist, workdir, trim)
+        trim_alone, _ = trim_search.search_trim(header, netlist, workdir)
         slope = (trim_search.LOWER_DROP_V - trim_search.UPPER_DROP_V) / t_fall
         residual, vtop, tau = trim_search.precharge_residual(header, netlist, workdir, trim, slope)
         margin, knee = trim_search.sink_headroom(header, netlist, workdir, trim,
                                                  bottom_level=vtop - SWING_V,
                                                  reference_level=vtop - 0.282)
-    except (trim_search.SimulationError, ValueError) as failure:
+    except (picramp_calibrate.CalibrationError, measure.MeasureError, trim_search.SimulationError,
+            ValueError) as failure:
         print(f"ramp.py: {failure}", file=sys.stderr)
         return 1
 
     print(f"slope_error_pct = {trim_search.slope_error_pct(t_fall):.4f}")
     print(f"trim_word = {trim}")
+    print(f"trim_word_ramp_alone = {trim_alone}")
     print(f"fall_time_us = {t_fall * 1e6:.5f}")
     print(f"sink_margin_v = {margin:.4f}")
     print(f"sink_knee_v = {knee:.4f}")
