@@ -61,3 +61,14 @@ Offset bench missed a large offset
 ----------------------------------
 The planted auto-zero wiring fault gave one sample whose trip lay outside the bench's 38 mV sweep, so the row read
 no value instead of failing. The sweep now runs from 40 mV above to 40 mV below the auto-zero point.
+
+Full-scale codes 0.5% low with a trim found on the ramp alone
+-------------------------------------------------------------
+The column bench first took its trim word from a search on the ramp block alone, which makes the ramp fall 0.5 V
+in 10 us. With that word the column read 995 for 500 mV and 497 for 250 mV at tt and ss_cold, a gain error of
+about 0.5% that is linear in the swing. Calibration on the whole macro lands one word lower at tt (66 against 67),
+and with it the same column reads 999, 499 and 99. The stand-in trim therefore missed a gain of the column that the
+ramp alone does not have. The headroom bench puts the comparator delay at the reset and full-scale crossings
+within 6 ns of each other, so the cause is not the delay, and it is not understood yet. The column and ramp
+benches now take their word from the macro's own start-up calibration on transistors, as the model's
+calibration will, and the ramp bench prints the word found on the ramp alone beside it.
