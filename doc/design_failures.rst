@@ -68,7 +68,10 @@ The column bench first took its trim word from a search on the ramp block alone,
 in 10 us. With that word the column read 995 for 500 mV and 497 for 250 mV at tt and ss_cold, a gain error of
 about 0.5% that is linear in the swing. Calibration on the whole macro lands one word lower at tt (66 against 67),
 and with it the same column reads 999, 499 and 99. The stand-in trim therefore missed a gain of the column that the
-ramp alone does not have. The headroom bench puts the comparator delay at the reset and full-scale crossings
-within 6 ns of each other, so the cause is not the delay, and it is not understood yet. The column and ramp
+ramp alone does not have. The comparator delay is not the cause, because it differs by only 6 ns between the reset and
+full-scale crossings (headroom bench, and the gate waveforms of the column run). The ramp-side attenuation is not
+constant. In the 500 mV signal conversion at tt, gate_b follows the ramp by 0.957 while it is 0.45 V above gate_a,
+and by 0.935 close to the crossing, because the gate capacitance of pair side B follows its share of the tail
+current. The column and ramp
 benches now take their word from the macro's own start-up calibration on transistors, as the model's
 calibration will, and the ramp bench prints the word found on the ramp alone beside it.
