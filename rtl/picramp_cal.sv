@@ -19,7 +19,7 @@ module picramp_cal #(
   output logic [6:0] trim
 );
 
-  localparam logic [6:0] NOMINAL_TRIM = 7'd64;
+  localparam logic [6:0] NOMINAL_TRIM = 7'd68;
   localparam logic [6:0] FIRST_TRIAL  = 7'b1000000;
 
   typedef enum logic [1:0] {
@@ -41,7 +41,7 @@ module picramp_cal #(
   assign decided    = code < 10'(CODE_THRESHOLD) ? trim & ~trial : trim;
 
   // Search
-  // The first trial word (MSB set) is also the nominal slope, so trim resets to it.
+  // Trim resets to the first trial word (MSB set), which is within 1.4% of the nominal slope.
   always_ff @(posedge clk or posedge local_reset) begin
     if (local_reset) begin
       state        <= SETTLE;

@@ -24,32 +24,40 @@ xsc sw vbnc sum vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 * fixed part, 32 units of 12.5 nA
 xsf sum vbn vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=4 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56 $ 0.4 uA, 80% of nominal
 
-* trim bits, binary from 8 units down to 1/8 unit
+* trim bits, each lighter than binary
+* Every bit stays below the sum of the lower bits plus bit 0 by at least three sigma of its mismatch at each
+* corner, so no sample leaves a gap that the MSB-down search can't close; the word is then not monotonic.
+* Weights at tt in LSB of 1.88 nA: 1, 1.82, 3.50, 6.83, 13.1, 25.6, 49.5, and 0.5 uA lands at word 68.
+* The bits are short strings of long devices, not stacks of l=4 units: such a stack carries up to 20% more than
+* 1/n of a unit, loses 10% against the fixed part at ss_cold, and one of more than ten units is still settling
+* when a calibration step converts, 6 us after the bit switch closes.
 xw6 sum t6 d6 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long switch to keep off-state leakage below the LSB
-xs6 d6 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ 8 units, 100 nA
+xs6a d6 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=6 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ 3 fingers at l=6, 29.9 nA of the bit's 93.0 nA; long devices track the fixed part over corners
+xs6b d6 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=6 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ second copy, 29.9 nA
+xs6c d6 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=6 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ third copy, 29.9 nA
+xs6d d6 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger at l=20 adds 3.4 nA
 xw5 sum t5 d5 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bit switch
-xs5 d5 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ 4 units, 50 nA
+xs5a d5 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=6 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 2 fingers at l=6, 19.9 nA of 48.0 nA
+xs5b d5 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=6 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ second copy, 19.9 nA
+xs5c d5 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger at l=8 adds 8.2 nA
 xw4 sum t4 d4 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bit switch
-xs4 d4 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 2 units, 25 nA
+xs4a d4 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 2 fingers at l=8, 16.4 nA of 24.6 nA
+xs4b d4 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger at l=8 adds 8.2 nA
 xw3 sum t3 d3 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bit switch
-xs3 d3 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 unit, 12.5 nA
+xs3a1 d3 vbn m3a1 vssa sky130_fd_pr__nfet_01v8 w=2 l=8 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ two 2-finger devices at l=8 in series, 9.0 nA of 12.8 nA
+xs3a2 m3a1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ stacked device
+xs3b1 d3 vbn m3b1 vssa sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three single fingers at l=6 in series add 3.8 nA
+xs3b2 m3b1 vbn m3b2 vssa sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked device
+xs3b3 m3b2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked device
 xw2 sum t2 d2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bit switch
-xs2a d2 vbn m2a vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 units in series, 6.25 nA
-xs2b m2a vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked unit
+xs2a d2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger at l=16, 4.2 nA of 6.6 nA
+xs2b1 d2 vbn m2b1 vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two at l=16 in series add 2.3 nA
+xs2b2 m2b1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked device
 xw1 sum t1 d1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bit switch
-xs1a d1 vbn m1a vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units in series, 3.125 nA
-xs1b m1a vbn m1b vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked unit
-xs1c m1b vbn m1c vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked unit
-xs1d m1c vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked unit
+xs1a d1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger at l=20, 3.4 nA
 xw0 sum t0 d0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bit switch
-xs0a d0 vbn m0a vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 units in series, 1.5625 nA
-xs0b m0a vbn m0b vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked unit
-xs0c m0b vbn m0c vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked unit
-xs0d m0c vbn m0d vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked unit
-xs0e m0d vbn m0e vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked unit
-xs0f m0e vbn m0f vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked unit
-xs0g m0f vbn m0g vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked unit
-xs0h m0g vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked unit
+xs0a1 d0 vbn m0a1 vssa sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two single fingers at l=20 in series, 1.88 nA or 0.38% of the slope
+xs0a2 m0a1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked device
 
 * precharge gate drivers
 xipren preb pre vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter

@@ -536,7 +536,7 @@ module picramp_ctrl_tb;
     base = conversions;
     suppress_reset_flips = 1000;
     calibrate(0.0, release_cycle, cal_us, finished);
-    ok = finished && conversions - base == STEP_ATTEMPTS && trim == 7'd64 && code == 1023;
+    ok = finished && conversions - base == STEP_ATTEMPTS && trim == 7'd68 && code == 1023;
     for (i = base; i < conversions; i++) ok = ok && !conversion_complete[i];
     report("calibration gives up", ok,
            $sformatf("%0d attempts, trim %0d, code %0d, %.1f us", conversions - base, trim, code, cal_us));
