@@ -75,3 +75,14 @@ and by 0.935 close to the crossing, because the gate capacitance of pair side B 
 current. The column and ramp
 benches now take their word from the macro's own start-up calibration on transistors, as the model's
 calibration will, and the ramp bench prints the word found on the ramp alone beside it.
+
+Binary trim left gaps under mismatch
+------------------------------------
+Over 30 mismatch samples at tt the binary trim had steps between adjacent words from -0.75% to 1.07% of the slope
+(trimstep bench), because the MSB mismatched the sum of the lower bits by about 0.2% of the slope (1 sigma). A
+step above 0.46% moves the SAR landing past its share of the slope budget. The stacked l=4 units of the three
+lowest bits also came out 19% heavy, and stacks of more than about ten units were still settling 6 us after
+their switch closed. The bits are now sub-binary strings of long devices (l = 6 to 20, at most three in series),
+weighted 1, 1.82, 3.50, 6.83, 13.1, 25.6 and 49.5 LSB at tt. The landing excess is 0.364 to 0.390% over 30
+samples at tt. The LSB grew to 0.37 to 0.39% of the slope, the range is -20.0% to +18.1% of 0.5 uA, and word 68
+is nominal.

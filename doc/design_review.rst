@@ -68,8 +68,9 @@ Second review
        swing gate A falls to about 0 V and holds there for about 10 us, so switch leakage can bend the transfer
        curve unseen, and the model carries no hold leakage.
      - high
-     - The column bench also converts 250 mV and 500 mV at every corner, each held to 2 LSB. Held-gate leakage
-       against level and time is still to be added to the model.
+     - The column bench also converts 250 mV and 500 mV at every corner, each held to 2 LSB (498 to 500 and 998
+       to 1000 over the three corners). Held-gate leakage against level and time is still to be added to the
+       model.
      - column bench (code_250mv, code_500mv); the model part is on the pending list.
    * - Precharge 0 of 50 counts leaves up to 12.8 mV of a full-scale conversion at ss_cold, which moves the
        next reset flip past the 128-count window, so a back-to-back pixel reads 1023.
@@ -80,8 +81,9 @@ Second review
    * - The MSB trim current can mismatch against the sum of the lower bits by about 2%, which opens a step of
        0.71% at the 63/64 boundary, and the SAR then lands about 0.5% slow.
      - medium
-     - See the status below.
-     - trimstep bench over 30 mismatch samples (trim_largest_step).
+     - The trim bits are sub-binary. Each bit stays below the sum of the lower bits plus the LSB by at least three
+       sigma of its mismatch, so the search can close any gap, and the SAR landing excess is judged over mismatch.
+     - trimstep bench over 30 mismatch samples (trim_landing): at most 0.390% at tt against 0.46%.
    * - The vpix range was not stated, so NMOS-only switches sized for 0 to 0.5 V would not pass a pixel that
        resets at 1.2 V at ss_cold.
      - medium

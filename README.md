@@ -38,7 +38,40 @@ that ends this work. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 
 (ff, 1.98 V, 85 C, low R and C). A figure that misses its limit is marked with a star and stands in
 signoff/pending.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| selfcal_code_50mv (whole macro, calibrated from reset) | 98 to 102 | 99 | | |
+| code_50mv | 98 to 102 | 99 | 100 | 99 |
+| code_250mv | 498 to 502 | 498 | 500 | 498 |
+| code_500mv | 998 to 1002 | 998 | 1000 | 999 |
+| code_50mv_top (reset level 1.2 V) | 98 to 102 | 100 | 100 | 100 |
+| code_50mv_bottom (signal level 0 V) | 98 to 102 | 99 | 100 | 100 |
+| reset_window, reset count after a full-scale conversion | at most 106 | 76 | 76 | 76 |
+| precharge_match (uV) | within 50 | 0.81 | 0.24 | 0.89 |
+| attenuation_ratio (%) | within 0.15 | 0.079 | 0.195 * | -0.091 |
+| ramp_slope (%) | within 0.5 | -0.243 | -0.459 | -0.203 |
+| trim word by calibration (ramp alone) | | 70 (71) | 122 (124) | 24 (24) |
+| calibration time on transistors (us) | | 127.0 | 130.3 | 126.7 |
+| trim_landing (%), 30 mismatch samples | at most 0.46 | 0.390 | | |
+| noise, estimate from .noise (uV rms) | at most 350 | 216.9 | 187.9 | 252.9 |
+| residual_offset, 30 mismatch samples (mV) | within 4 | 1.20 | 1.25 | 1.21 |
+| az_phase_margin (deg) | at least 55 | 86.5 | 86.2 | 86.5 |
+| first_stage_tail_headroom (V) | at least 0.15 | 0.546 | 0.227 | 0.889 |
+| first_stage_pair_headroom (V) | at least 0.1 | 0.304 | 0.405 | 0.195 |
+| comparator_delay (ns) | at most 300 | 105 | 105 | 131 |
+| bias_startup (us) | at most 10 | 1.97 | 2.23 | 1.76 |
+| analog_power (uW) | at most 100 | 37.8 | | |
+
+Every figure is from the schematic. The selfcal, column, trimstep, startup and power figures come from the runs
+of the final circuit, the ramp figures from runs of the same ramp during its redesign, and the comparator
+figures (noise to comparator_delay) from runs of the unchanged comparator with the previous ramp, which none of
+their decks simulates. The model's rows (calibration_time, inl, dnl, model_agreement), the logic's bench, reset
+test and flow rows have nothing built yet and stand in signoff/pending, as does every other open item.
+
+The column and ramp benches take their trim word from the macro's own start-up calibration on transistors, a
+stand-in until the model's calibration gives it. The word found on the ramp alone is printed beside it. The two
+differ because the ramp-side coupling attenuation depends on how far the ramp is above the crossing, which
+calibration absorbs into the slope. The design failure notes in doc/ give the figures.
 
 ## Pins
 
@@ -54,7 +87,7 @@ RESULTS_TABLE
 | iref | analog input | 5 uA reference current, sunk by the macro |
 | code[9:0] | output | signal count minus reset count, clamped to 0 and 1023 |
 | done | output | high when code (or, after calibration, trim) is valid |
-| trim[6:0] | output | calibration word; word 64 is the nominal slope |
+| trim[6:0] | output | calibration word; the bit weights are sub-binary, so the SAR can close any mismatch gap, and word 68 is the nominal slope |
 
 The reset level must be steady on vpix from start until the reset conversion ends, 509 clock periods after
 the rising clock edge that samples start, and the signal level must have settled when the signal conversion
@@ -91,6 +124,14 @@ state of this first cut.
 
 ## Bench run times
 
-CPU time of one run at tt on one thread, from the runs named in the results.
+| bench | what it runs | time |
+|---|---|---|
+| selfcal | whole macro with picramp_ctrl in d_cosim: calibration, then one conversion (166 us) | 8 min |
+| column | calibration of the macro, then five conversions with picramp_conv and the trim as pins | 12 min |
+| ramp | calibration of the macro, the search on the ramp alone, then the ramp measurements | 8 min |
+| power | one whole conversion | 1 min |
+| offset | 30 mismatch samples | 70 s |
+| trimstep | 30 mismatch samples of the trim currents | 80 s |
+| noise, headroom, startup, azloop | one run each | under 4 s each |
 
-BENCH_TIMES
+Each is the wall time of one single-threaded run while other runs shared the machine.
