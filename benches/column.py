@@ -10,8 +10,10 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import picramp_measure as measure  # noqa: E402
 import picramp_calibrate  # noqa: E402
+import picramp_fixture  # noqa: E402
 
 PERIOD = 10e-9
+RESET_RELEASE_S = 1e-6
 FIRST_START = 3e-6
 SPACING = 19.0e-6
 
@@ -72,6 +74,7 @@ def write_deck(root, workdir, header, netlist, trim):
     trim_sources = "\n".join(
         f"Vtrim{bit} trim{bit}_drive 0 {{{'vccd' if trim >> bit & 1 else '0'}}}\n"
         f"Rtrim{bit} trim{bit}_drive trim{bit} 1k" for bit in range(7))
+    start_lines = f"Vstart start_drive 0 pwl({start_wave(200e-12)})\nRstart start_drive start 1k"
     deck = f"""picramp column conversions
 .include {header}
 .include {netlist}
@@ -80,33 +83,7 @@ def write_deck(root, workdir, header, netlist, trim):
 .include {root}/benches/lib/picramp_conv_dig.spice
 .model picramp_conv_cosim d_cosim simulation="{root}/build/cosim/picramp_conv_cosim.so" delay=300p
 
-* supplies
-Vdda vdda 0 {{vdd}}
-Vccd vccd 0 {{vccd}}
-Vssa vssa 0 0
-Vssd vssd 0 0
-
-* reference current with its source impedance
-Iref 0 iref 5u
-Rref iref 0 10meg
-Cref iref 0 1p
-
-* pixel column and calibration level
-Vpixel pixel 0 pwl({pixel_wave()})
-Rpixel pixel vpix 5k
-Cpixel vpix 0 2p
-Vcal cal_drive 0 0.5
-Rcal cal_drive vcal 5k
-Ccal vcal 0 2p
-
-* clock, reset and start
-Vclock clock_drive 0 pulse(0 {{vccd}} 5n 200p 200p 4.8n 10n)
-Rclock clock_drive clk 1k
-Vreset reset_drive 0 pwl(0 {{vccd}} 1u {{vccd}} 1.0002u 0)
-Rreset reset_drive reset 1k
-Vstart start_drive 0 pwl({start_wave(200e-12)})
-Rstart start_drive start 1k
-
+{picramp_fixture.sources(f'pwl({pixel_wave()})', RESET_RELEASE_S, start_lines)}
 * trim pins
 {trim_sources}
 
@@ -115,18 +92,7 @@ Xcolumn iref vpix vcal pre run az sel_pix sel_cal sel_gnd trim0 trim1 trim2 trim
 Xcontrol clk reset start comp az pre run sel_pix sel_cal sel_gnd
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done vccd vssd picramp_conv_dig
 
-.options method=gear reltol=1e-4
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save {' '.join(VECTORS + CODE_BITS)}
-tran 2n {stop:.9g}
-wrdata {workdir}/column.dat {' '.join(VECTORS + CODE_BITS)}
-quit
-.endc
-.end
-"""
+{picramp_fixture.transient(stop, f'{workdir}/column.dat', VECTORS + CODE_BITS)}"""
     path = pathlib.Path(workdir) / "column.sp"
     path.write_text(deck)
     return path

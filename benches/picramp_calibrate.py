@@ -3,6 +3,7 @@
 import pathlib
 import subprocess
 
+import picramp_fixture
 import picramp_measure as measure
 
 RESET_RELEASE_S = 2e-6
@@ -25,32 +26,7 @@ def write_deck(root, workdir, header, netlist):
 .include {root}/benches/lib/picramp_ctrl_dig.spice
 .model picramp_ctrl_cosim d_cosim simulation="{root}/build/cosim/picramp_ctrl_cosim.so" delay=300p
 
-* supplies
-Vdda vdda 0 {{vdd}}
-Vccd vccd 0 {{vccd}}
-Vssa vssa 0 0
-Vssd vssd 0 0
-
-* reference current with its source impedance
-Iref 0 iref 5u
-Rref iref 0 10meg
-Cref iref 0 1p
-
-* pixel held at a reset level, calibration level
-Vpixel pixel 0 0.5
-Rpixel pixel vpix 5k
-Cpixel vpix 0 2p
-Vcal cal_drive 0 0.5
-Rcal cal_drive vcal 5k
-Ccal vcal 0 2p
-
-* clock, reset released at 2 us, start held low
-Vclock clock_drive 0 pulse(0 {{vccd}} 5n 200p 200p 4.8n 10n)
-Rclock clock_drive clk 1k
-Vreset reset_drive 0 pwl(0 {{vccd}} {RESET_RELEASE_S:.9g} {{vccd}} {RESET_RELEASE_S + 200e-12:.9g} 0)
-Rreset reset_drive reset 1k
-Rstart start 0 1k
-
+{picramp_fixture.sources('0.5', RESET_RELEASE_S, 'Rstart start 0 1k')}
 Xmacro clk reset start vpix vcal iref code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdda vssa vccd vssd picramp
 
@@ -64,18 +40,7 @@ Cload_trim4 trim4 0 5f
 Cload_trim5 trim5 0 5f
 Cload_trim6 trim6 0 5f
 
-.options method=gear reltol=1e-4
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(done) {' '.join(TRIM_BITS)}
-tran 2n {stop:.9g}
-wrdata {workdir}/calibration.dat v(done) {' '.join(TRIM_BITS)}
-quit
-.endc
-.end
-"""
+{picramp_fixture.transient(stop, f'{workdir}/calibration.dat', ['v(done)'] + TRIM_BITS)}"""
     path = pathlib.Path(workdir) / "calibration.sp"
     path.write_text(deck)
     return path
