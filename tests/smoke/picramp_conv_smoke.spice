@@ -19,8 +19,8 @@ rclk clk_source clk 1k       $ logic source impedance
 rreset reset_source reset 1k $ logic source impedance
 rstart start_source start 1k $ logic source impedance
 
-* The pixel moves to its signal level during precharge 2 (the reset conversion ends near 5.1 us).
-vpix vpix 0 pwl(0 {reset_level} 5.5u {reset_level} 5.6u {reset_level - swing})
+* The pixel moves to its signal level during precharge 2 (about 5.6 to 6.6 us).
+vpix vpix 0 pwl(0 {reset_level} 6.0u {reset_level} 6.1u {reset_level - swing})
 
 xlogic clk reset start comp az pre run sel_pix sel_cal sel_gnd
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done vccd vssd picramp_conv_dig
@@ -45,7 +45,7 @@ cdelay comp 0 1p           $ 100 ns comparator delay with 100 kohm
 
 .control
 set num_threads=1
-tran 1n 18.4u 0 1n
+tran 1n 19.2u 0 1n
 * A failed measure keeps the value set here, which the checks reject.
 let bit0 = -1
 let bit1 = -1
@@ -60,18 +60,18 @@ let bit9 = -1
 let done_level = -1
 let done_early = -1
 let pix_level = -1
-meas tran bit0 find v(code0) at=18.3u
-meas tran bit1 find v(code1) at=18.3u
-meas tran bit2 find v(code2) at=18.3u
-meas tran bit3 find v(code3) at=18.3u
-meas tran bit4 find v(code4) at=18.3u
-meas tran bit5 find v(code5) at=18.3u
-meas tran bit6 find v(code6) at=18.3u
-meas tran bit7 find v(code7) at=18.3u
-meas tran bit8 find v(code8) at=18.3u
-meas tran bit9 find v(code9) at=18.3u
-meas tran done_level find v(done) at=18.3u
-meas tran done_early find v(done) at=18.0u
+meas tran bit0 find v(code0) at=19.1u
+meas tran bit1 find v(code1) at=19.1u
+meas tran bit2 find v(code2) at=19.1u
+meas tran bit3 find v(code3) at=19.1u
+meas tran bit4 find v(code4) at=19.1u
+meas tran bit5 find v(code5) at=19.1u
+meas tran bit6 find v(code6) at=19.1u
+meas tran bit7 find v(code7) at=19.1u
+meas tran bit8 find v(code8) at=19.1u
+meas tran bit9 find v(code9) at=19.1u
+meas tran done_level find v(done) at=19.1u
+meas tran done_early find v(done) at=18.4u
 meas tran pix_level find v(sel_pix) at=10u
 let missing = (bit0 lt 0) + (bit1 lt 0) + (bit2 lt 0) + (bit3 lt 0) + (bit4 lt 0) +
 + (bit5 lt 0) + (bit6 lt 0) + (bit7 lt 0) + (bit8 lt 0) + (bit9 lt 0) +
