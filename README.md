@@ -33,9 +33,9 @@ with Verilator.
 
 ## Results
 
-Figures come from `signoff sim` runs of each bench on the schematic, one corner at a time, before the CI run
-that ends this work. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot
-(ff, 1.98 V, 85 C, low R and C). A figure that misses its limit is marked with a star and stands in
+Figures come from the whole `signoff run` of the CI check (`.ci/run`) on a clean clone of commit dd13957,
+which took 13.5 minutes on this machine, and match the earlier `signoff sim` runs of each bench. The corners
+are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). A figure that misses its limit is marked with a star and stands in
 signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot |
@@ -54,7 +54,7 @@ signoff/pending.
 | calibration time on transistors (us) | | 127.0 | 130.3 | 126.7 |
 | trim_landing (%), 30 mismatch samples | at most 0.46 | 0.390 | | |
 | noise, estimate from .noise (uV rms) | at most 350 | 216.9 | 187.9 | 252.9 |
-| residual_offset, 30 mismatch samples (mV) | within 4 | 1.20 | 1.25 | 1.21 |
+| residual_offset, 30 mismatch samples (mV) | within 4 | 1.20 | 1.25 (a) | 1.21 (a) |
 | az_phase_margin (deg) | at least 55 | 86.5 | 86.2 | 86.5 |
 | first_stage_tail_headroom (V) | at least 0.15 | 0.546 | 0.227 | 0.889 |
 | first_stage_pair_headroom (V) | at least 0.1 | 0.304 | 0.405 | 0.195 |
@@ -62,11 +62,10 @@ signoff/pending.
 | bias_startup (us) | at most 10 | 1.97 | 2.23 | 1.76 |
 | analog_power (uW) | at most 100 | 37.8 | | |
 
-Every figure is from the schematic. The selfcal, column, trimstep, startup and power figures come from the runs
-of the final circuit, the ramp figures from runs of the same ramp during its redesign, and the comparator
-figures (noise to comparator_delay) from runs of the unchanged comparator with the previous ramp, which none of
-their decks simulates. The model's rows (calibration_time, inl, dnl, model_agreement), the logic's bench, reset
-test and flow rows have nothing built yet and stand in signoff/pending, as does every other open item.
+Every figure is from the schematic. CI runs the mismatch samples at tt only, so the figures marked (a) come
+from `signoff sim` runs at that corner. The model's rows (calibration_time, inl, dnl, model_agreement), the
+logic's bench, reset test and flow rows have nothing built yet and stand in signoff/pending, as does every other
+open item.
 
 The column and ramp benches take their trim word from the macro's own start-up calibration on transistors, a
 stand-in until the model's calibration gives it. The word found on the ramp alone is printed beside it. The two
