@@ -133,9 +133,9 @@ let superposition_error_pct = 100 * (current[63] - $sink_63) / nominal
 let trim_lsb_pct = 100 * bit[0] / nominal
 let trim_range_low_pct = 100 * (current[0] / nominal - 1)
 let trim_range_high_pct = 100 * (current[127] / nominal - 1)
-let sink_nominal_na = 1e9 * nominal
+let sink_word64_na = 1e9 * nominal
 print bit
 print landing_excess_max_pct trim_step_max_pct trim_step_min_pct trim_lsb_pct superposition_error_pct
-print trim_range_low_pct trim_range_high_pct sink_nominal_na nominal_word
+print trim_range_low_pct trim_range_high_pct sink_word64_na nominal_word
 .endc
 .end
