@@ -21,7 +21,7 @@ setup:
 pytest:
 	python3 -m pytest -q tests
 
-# One CDS conversion at typical on transistors, with the stand-in trim search first
+# CDS conversions at typical on transistors, after the macro's start-up calibration gives the trim word
 convert: setup cosim
 	signoff sim signoff/picramp.toml column --corner tt
 

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met while the first cut was built, with its cause and fix. Figures are from runs of the block's own
-bench at the corner named, on the schematic.
+Each failure met while the first cut was built, with its cause and fix. Figures are from `signoff sim` runs of
+the bench named (or the block's own bench) at the corner named, on the schematic. Words and figures that a later
+note changed are those of their time.
 
 Precharge 0 too short for a back-to-back conversion
 ---------------------------------------------------
@@ -49,7 +50,8 @@ Coupling attenuations differed by 0.235%
 ----------------------------------------
 With equal Cin and Cramp the ratio of the two attenuations was off by 0.235% against a 0.15% budget. While the ramp
 falls the conducting side-A device's source follows gate_a and hides part of its Cgs, so gate_b carries more parasitic
-than gate_a. Cramp is drawn 4.7% larger than Cin, and the column bench reads the ratio within 0.1%.
+than gate_a. Cramp is drawn 4.7% larger than Cin, and the column bench reads the ratio as 0.079% at tt and -0.091% at ff_hot.
+At ss_cold it reads 0.195%, which still misses and stands in the pending list.
 
 Column codes 3.6% low
 ---------------------
@@ -72,9 +74,9 @@ ramp alone does not have. The comparator delay is not the cause, because it diff
 full-scale crossings (headroom bench, and the gate waveforms of the column run). The ramp-side attenuation is not
 constant. In the 500 mV signal conversion at tt, gate_b follows the ramp by 0.957 while it is 0.45 V above gate_a,
 and by 0.935 close to the crossing, because the gate capacitance of pair side B follows its share of the tail
-current. The column and ramp
-benches now take their word from the macro's own start-up calibration on transistors, as the model's
-calibration will, and the ramp bench prints the word found on the ramp alone beside it.
+current. The column and ramp benches now take their word from the macro's own start-up calibration on
+transistors, as the model's calibration will, and the ramp bench prints the word found on the ramp alone beside
+it.
 
 Binary trim left gaps under mismatch
 ------------------------------------
@@ -86,3 +88,10 @@ their switch closed. The bits are now sub-binary strings of long devices (l = 6 
 weighted 1, 1.82, 3.50, 6.83, 13.1, 25.6 and 49.5 LSB at tt. The landing excess is 0.364 to 0.390% over 30
 samples at tt. The LSB grew to 0.37 to 0.39% of the slope, the range is -20.0% to +18.1% of 0.5 uA, and word 68
 is nominal.
+
+Smoke deck of the sequencer read code 0
+---------------------------------------
+The first CI run on a clean clone failed in the picramp_conv smoke deck, which read code 0. Its pixel step and its
+read-out were still timed for a 50-count precharge 0, so done had not risen when the code was read. The step now
+falls in precharge 2 of the longer sequence and the code is read at 19.1 us, where it reads 100. The Makefile also
+fails the smoke target on any FAIL line, not only on ngspice's exit code.

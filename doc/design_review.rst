@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, by reading and hand calculation against the specification
-and the locked limits. A second reading of the plan added four cases. Each finding below was fixed in the plan or
-in the design, and no limit was eased. The last column names the bench or test whose figure shows the case.
+and the locked limits. A second reading of the plan added four cases. Each finding below has a fix in the plan or
+the design, and no limit was eased. Where part of a fix is still open, its row says so and the pending list
+holds it. The last column names the bench or test whose figure shows the case.
 
 First review
 ------------
@@ -40,7 +41,8 @@ First review
      - medium
      - The SAR clears a bit below code 998, the attenuation ratio of Cin and Cramp is held within 0.15%, and the
        budget is 0.26 + 0.15 + 0.05 = 0.46%.
-     - ramp bench (ramp_slope), column bench (attenuation_ratio_error_pct), control test of the SAR landing.
+     - ramp bench (ramp_slope), column bench (attenuation_ratio_error_pct), control test of the SAR landing. The
+       ratio still misses at ss_cold (0.195%) and is pending.
    * - A second stage limited near 300 kHz puts the reset flip at 144 counts, past the 128-count window, so every
        conversion reads 1023.
      - medium

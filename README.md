@@ -33,10 +33,10 @@ with Verilator.
 
 ## Results
 
-Figures come from the whole `signoff run` of the CI check (`.ci/run`) on a clean clone of commit dd13957,
-which took 13.5 minutes on this machine, and match the earlier `signoff sim` runs of each bench. The corners
-are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). A figure that misses its limit is marked with a star and stands in
-signoff/pending.
+Figures come from the whole `signoff run` of the CI check (`.ci/run`) on a clean clone of commit 34da81e,
+which took 13.6 minutes on this machine, and match the earlier `signoff sim` runs of each bench. The corners
+are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+A figure that misses its limit is marked with a star and stands in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -90,13 +90,14 @@ calibration absorbs into the slope. The design failure notes in doc/ give the fi
 
 The reset level must be steady on vpix from start until the reset conversion ends, 509 clock periods after
 the rising clock edge that samples start, and the signal level must have settled when the signal conversion
-begins, 100 periods later. A conversion takes 1806 periods (18.06 us). Its phases are precharge 0 (100 counts), drop (64), auto-zero (50), lead-in (64), precharge 1
-(100), reset conversion (128), precharge 2 (100) and signal conversion (1200).
+begins, 100 periods later. A conversion takes 1806 periods (18.06 us). Its phases are precharge 0 (100
+counts), drop (64), auto-zero (50), lead-in (64), precharge 1 (100), reset conversion (128), precharge 2 (100)
+and signal conversion (1200).
 
 ## Use
 
-Two commands set up everything on a fresh machine. The first runs one CDS conversion at typical and prints its
-codes; the second runs every test and the sign-off.
+Two commands set up everything on a fresh machine. The first calibrates the macro at typical on transistors,
+then runs its CDS conversions and prints their codes; the second runs every test and the sign-off.
 
     make convert
     make test
