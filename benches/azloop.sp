@@ -10,7 +10,8 @@ Vssd vssd 0 0
 Iref 0 iref 5u
 Rref iref 0 10meg
 Cref iref 0 1p
-Xbias iref vbn vbnc vbp vbpc vtop vdda vssa picramp_bias
+Rtrack vccd track 1k
+Xbias iref track vbn vbnc vbp vbpc vtop vdda vssa vccd vssd picramp_bias
 
 * Sources
 Vpix pix_source 0 1.0
@@ -36,7 +37,7 @@ Xpreamp gate_a gate_b_pair drain_a drain_b vbp vdda vssa picramp_preamp
 Xstage2 drain_b vbp comp vdda vssa vccd vssd picramp_stage2
 Xcore_wires gate_a gate_b drain_a drain_b bottom vssa picramp_core_wires
 * pre, run and trim have no block here, so their estimates are tied off
-Xcolumn_wires ramp vtop vbn vbnc vbp vbpc comp vssa vssa az sel_pix sel_cal sel_gnd
+Xcolumn_wires ramp vtop vbn vbnc vbp vbpc comp vssa vssa az track sel_pix sel_cal sel_gnd
 + vssa vssa vssa vssa vssa vssa vssa vssa picramp_column_wires
 
 * Synchroniser input

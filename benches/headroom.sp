@@ -10,7 +10,8 @@ Vssd vssd 0 0
 Iref 0 iref 5u
 Rref iref 0 10meg
 Cref iref 0 1p
-Xbias iref vbn vbnc vbp vbpc vtop vdda vssa picramp_bias
+Rtrack vccd track 1k
+Xbias iref track vbn vbnc vbp vbpc vtop vdda vssa vccd vssd picramp_bias
 
 * Sources
 * Auto-zero ends at 1 us with the ramp 32 mV under vtop (1.1 V). The reset ramp starts at 2 us and the
@@ -36,7 +37,7 @@ Xpreamp gate_a gate_b drain_a drain_b vbp vdda vssa picramp_preamp
 Xstage2 drain_b vbp comp vdda vssa vccd vssd picramp_stage2
 Xcore_wires gate_a gate_b drain_a drain_b bottom vssa picramp_core_wires
 * pre, run and trim have no block here, so their estimates are tied off
-Xcolumn_wires ramp vtop vbn vbnc vbp vbpc comp vssa vssa az sel_pix sel_cal sel_gnd
+Xcolumn_wires ramp vtop vbn vbnc vbp vbpc comp vssa vssa az track sel_pix sel_cal sel_gnd
 + vssa vssa vssa vssa vssa vssa vssa vssa picramp_column_wires
 XPsync sync comp vccd vccd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ flip-flop input stand-in
 XNsync sync comp vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ flip-flop input stand-in

@@ -148,8 +148,8 @@ def column_load():
 
 def bias_and_ramp(trim, pre_events, run_events, ramp_pin="ramp"):
     lines = ["vdda vdda 0 {vdd}", "vccd vccd 0 {vccd}", "vssa vssa 0 0", "vssd vssd 0 0",
-             "iref 0 iref 5u", "rref iref 0 10meg", "cref iref 0 1p",
-             "xbias iref vbn vbnc vbp vbpc vtop vdda vssa picramp_bias",
+             "iref 0 iref 5u", "rref iref 0 10meg", "cref iref 0 1p", "rtrack vccd track 1k",
+             "xbias iref track vbn vbnc vbp vbpc vtop vdda vssa vccd vssd picramp_bias",
              "cw_vbn vbn 0 10f", "cw_vbnc vbnc 0 10f", "cw_vtop vtop 0 15f", "cw_vbp vbp 0 20f"]
     text = "\n".join(lines) + "\n"
     text += "* comparator stand-in on vbp\n"

@@ -41,9 +41,9 @@ Rtrim3 trim3 0 1k
 Rtrim4 trim4 0 1k
 Rtrim5 trim5 0 1k
 
-Xcolumn iref vpix vcal pre run az sel_pix sel_cal sel_gnd trim0 trim1 trim2 trim3 trim4 trim5 trim6 comp
+Xcolumn iref vpix vcal pre run az track sel_pix sel_cal sel_gnd trim0 trim1 trim2 trim3 trim4 trim5 trim6 comp
 + vdda vssa vccd vssd picramp_column
-Xcontrol clk reset start comp az pre run sel_pix sel_cal sel_gnd
+Xcontrol clk reset start comp az pre run track sel_pix sel_cal sel_gnd
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done vccd vssd picramp_conv_dig
 
 .options method=gear reltol=1e-4

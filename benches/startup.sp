@@ -15,7 +15,8 @@ iref 0 iref 5u
 rref iref 0 10meg
 cref iref 0 1p
 
-xbias iref vbn vbnc vbp vbpc vtop vdda_bias vssa picramp_bias
+rtrack vccd track 1k
+xbias iref track vbn vbnc vbp vbpc vtop vdda_bias vssa vccd vssd picramp_bias
 
 * ramp held in precharge at trim 64
 rpre vccd pre 1k

@@ -9,7 +9,8 @@ Vssd vssd 0 0
 * Bias
 Iref 0 iref 5u
 Rref iref 0 10meg
-Xbias iref vbn vbnc vbp vbpc vtop vdda vssa picramp_bias
+Rtrack vccd track 1k
+Xbias iref track vbn vbnc vbp vbpc vtop vdda vssa vccd vssd picramp_bias
 
 * Ramp held at mid-swing while running
 Vhold ramp 0 1.0

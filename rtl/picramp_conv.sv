@@ -24,6 +24,7 @@ module picramp_conv #(
   output logic       az,
   output logic       pre,
   output logic       run,
+  output logic       track,
   output logic       sel_pix,
   output logic       sel_cal,
   output logic       sel_gnd,
@@ -180,6 +181,7 @@ module picramp_conv #(
       finish  <= 1'b0;
       pre     <= 1'b1;
       run     <= 1'b0;
+      track   <= 1'b1;
       az      <= 1'b0;
       sel_pix <= 1'b1;
       sel_cal <= 1'b0;
@@ -197,6 +199,7 @@ module picramp_conv #(
 
       pre     <= next_precharge;
       run     <= next_run;
+      track   <= next_phase == IDLE || next_phase == PRECHARGE0;
       az      <= next_phase == AUTOZERO;
       sel_pix <= !calibrate;
       sel_cal <= calibrate && !next_signal_side;

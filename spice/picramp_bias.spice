@@ -1,6 +1,6 @@
 * picramp bias: cascoded mirrors from the 5 uA reference, and the ramp start level vtop
 
-.subckt picramp_bias iref vbn vbnc vbp vbpc vtop vdda vssa
+.subckt picramp_bias iref track vbn vbnc vbp vbpc vtop vdda vssa vccd vssd
 
 * reference input and NMOS mirror
 xn0a iref iref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of five 1 uA diodes, single fingers like the outputs because nf=5 tracked xn1 only to 5% over corners

@@ -4,7 +4,7 @@
 * Block-to-block distances of the column floorplan at 0.15 fF/um on met1 and met2, plus pin loads. The ramp
 * line runs from the ramp block to one column's Cramp. Control lines run about 120 um from the logic to the
 * driver inverters, trim lines about 150 um to the ramp's trim switches.
-.subckt picramp_column_wires ramp vtop vbn vbnc vbp vbpc comp pre run az sel_pix sel_cal sel_gnd
+.subckt picramp_column_wires ramp vtop vbn vbnc vbp vbpc comp pre run az track sel_pix sel_cal sel_gnd
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 vssa
 Cramp ramp vssa 50f
 Cvtop vtop vssa 15f
@@ -16,6 +16,7 @@ Ccomp comp vssa 15f
 Cpre pre vssa 20f
 Crun run vssa 20f
 Caz az vssa 20f
+Ctrack track vssa 20f
 Csel_pix sel_pix vssa 20f
 Csel_cal sel_cal vssa 20f
 Csel_gnd sel_gnd vssa 20f

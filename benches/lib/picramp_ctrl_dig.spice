@@ -2,7 +2,7 @@
 * The deck defines the d_cosim model, with its output delay set, for example
 * .model picramp_ctrl_cosim d_cosim simulation="$ROOT/build/cosim/picramp_ctrl_cosim.so" delay=300p
 
-.subckt picramp_ctrl_dig clk reset start comp az pre run sel_pix sel_cal sel_gnd
+.subckt picramp_ctrl_dig clk reset start comp az pre run track sel_pix sel_cal sel_gnd
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 vccd vssd
 
@@ -15,14 +15,14 @@ ccomp comp vssd 2f     $ one flip-flop data pin
 * logic core
 ain [clk reset start comp] [dclk dreset dstart dcomp] picramp_logic_in
 acore [dclk dreset dstart dcomp]
-+ [daz dpre drun dsel_pix dsel_cal dsel_gnd
++ [daz dpre drun dtrack dsel_pix dsel_cal dsel_gnd
 +  dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 ddone
 +  dtrim6 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0]
 + picramp_ctrl_cosim
-aout [daz dpre drun dsel_pix dsel_cal dsel_gnd
+aout [daz dpre drun dtrack dsel_pix dsel_cal dsel_gnd
 +     dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dcode9 ddone
 +     dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 dtrim5 dtrim6]
-+ [xaz xpre xrun xsel_pix xsel_cal xsel_gnd
++ [xaz xpre xrun xtrack xsel_pix xsel_cal xsel_gnd
 +  xcode0 xcode1 xcode2 xcode3 xcode4 xcode5 xcode6 xcode7 xcode8 xcode9 xdone
 +  xtrim0 xtrim1 xtrim2 xtrim3 xtrim4 xtrim5 xtrim6]
 + picramp_logic_out
@@ -31,6 +31,7 @@ aout [daz dpre drun dsel_pix dsel_cal dsel_gnd
 raz xaz az 1k                $ drive of a small standard-cell buffer
 rpre xpre pre 1k             $ drive of a small standard-cell buffer
 rrun xrun run 1k             $ drive of a small standard-cell buffer
+rtrack xtrack track 1k       $ drive of a small standard-cell buffer
 rsel_pix xsel_pix sel_pix 1k $ drive of a small standard-cell buffer
 rsel_cal xsel_cal sel_cal 1k $ drive of a small standard-cell buffer
 rsel_gnd xsel_gnd sel_gnd 1k $ drive of a small standard-cell buffer

@@ -2,10 +2,10 @@
 // Bit order is MSB first, matching the bracketed node lists of the d_cosim instance.
 module picramp_conv_cosim (
   input  logic [3:0]  in,
-  output logic [16:0] out
+  output logic [17:0] out
 );
 
-  logic       az, pre, run, sel_pix, sel_cal, sel_gnd, done;
+  logic       az, pre, run, track, sel_pix, sel_cal, sel_gnd, done;
   logic [9:0] code;
 
   // flipped and finish only serve the calibration
@@ -21,6 +21,7 @@ module picramp_conv_cosim (
     .az,
     .pre,
     .run,
+    .track,
     .sel_pix,
     .sel_cal,
     .sel_gnd,
@@ -31,6 +32,6 @@ module picramp_conv_cosim (
   );
   /* verilator lint_on PINCONNECTEMPTY */
 
-  assign out = {az, pre, run, sel_pix, sel_cal, sel_gnd, code, done};
+  assign out = {az, pre, run, track, sel_pix, sel_cal, sel_gnd, code, done};
 
 endmodule

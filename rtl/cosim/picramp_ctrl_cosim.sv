@@ -2,10 +2,10 @@
 // Bit order is MSB first, matching the bracketed node lists of the d_cosim instance.
 module picramp_ctrl_cosim (
   input  logic [3:0]  in,
-  output logic [23:0] out
+  output logic [24:0] out
 );
 
-  logic       az, pre, run, sel_pix, sel_cal, sel_gnd, done;
+  logic       az, pre, run, track, sel_pix, sel_cal, sel_gnd, done;
   logic [9:0] code;
   logic [6:0] trim;
 
@@ -17,6 +17,7 @@ module picramp_ctrl_cosim (
     .az,
     .pre,
     .run,
+    .track,
     .sel_pix,
     .sel_cal,
     .sel_gnd,
@@ -25,6 +26,6 @@ module picramp_ctrl_cosim (
     .trim
   );
 
-  assign out = {az, pre, run, sel_pix, sel_cal, sel_gnd, code, done, trim};
+  assign out = {az, pre, run, track, sel_pix, sel_cal, sel_gnd, code, done, trim};
 
 endmodule

@@ -24,7 +24,7 @@ module picramp_ctrl_tb;
 
   // DUT
   logic       clk = 1'b0, reset = 1'b0, start = 1'b0, comp = 1'b0;
-  logic       az, pre, run, sel_pix, sel_cal, sel_gnd, done;
+  logic       az, pre, run, track, sel_pix, sel_cal, sel_gnd, done;
   logic [9:0] code;
   logic [6:0] trim;
   bit         clock_on = 1'b0;

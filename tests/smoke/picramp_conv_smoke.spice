@@ -22,7 +22,7 @@ rstart start_source start 1k $ logic source impedance
 * The pixel moves to its signal level during precharge 2 (about 5.6 to 6.6 us).
 vpix vpix 0 pwl(0 {reset_level} 6.0u {reset_level} 6.1u {reset_level - swing})
 
-xlogic clk reset start comp az pre run sel_pix sel_cal sel_gnd
+xlogic clk reset start comp az pre run track sel_pix sel_cal sel_gnd
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done vccd vssd picramp_conv_dig
 
 * behavioural ramp: 10 pF, 0.5 uA sink, precharge to vtop with 100 ns

@@ -25,7 +25,7 @@ rstart start_source start 1k $ logic source impedance
 vpix vpix 0 pwl(0 {reset_level} 145u {reset_level} 145.1u {reset_level - swing})
 vcal vcal 0 {vcal}
 
-xlogic clk reset start comp az pre run sel_pix sel_cal sel_gnd
+xlogic clk reset start comp az pre run track sel_pix sel_cal sel_gnd
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 vccd vssd picramp_ctrl_dig
 
