@@ -1,25 +1,26 @@
 // Start-up calibration of the ramp slope. After reset is released we wait for the bias and vtop to
 // settle, then search trim[6:0] from the MSB down: each trial sets one bit, runs a conversion of the
-// 0.5 V calibration swing, and clears the bit again when the code is below the threshold. A step
+// 0.5 V calibration swing, and clears the bit again when the code, read in half counts, is below the
+// threshold of 999 counts. A step
 // whose reset conversion did not flip is repeated, and when all STEP_ATTEMPTS tries of one step fail
 // the search gives up with the nominal trim, so done always rises (with code 1023 in that case).
 module picramp_cal #(
   parameter int SETTLE_COUNTS  = 1000,
-  parameter int CODE_THRESHOLD = 998,
+  parameter int HALF_THRESHOLD = 1998,
   parameter int STEP_ATTEMPTS  = 4
 ) (
   input  logic       clk,
   input  logic       reset,
   input  logic       finish,
   input  logic       flipped,
-  input  logic [9:0] code,
+  input  logic [11:0] half_code,
   output logic       calibrate,
   output logic       request,
   output logic       calibrated,
   output logic [6:0] trim
 );
 
-  localparam logic [6:0] NOMINAL_TRIM = 7'd68;
+  localparam logic [6:0] NOMINAL_TRIM = 7'd64;
   localparam logic [6:0] FIRST_TRIAL  = 7'b1000000;
 
   typedef enum logic [1:0] {
@@ -38,10 +39,10 @@ module picramp_cal #(
 
   assign calibrate  = state != COMPLETE;
   assign calibrated = state == COMPLETE;
-  assign decided    = code < 10'(CODE_THRESHOLD) ? trim & ~trial : trim;
+  assign decided    = half_code < 12'(HALF_THRESHOLD) ? trim & ~trial : trim;
 
   // Search
-  // Trim resets to the first trial word (MSB set), which is within 1.4% of the nominal slope.
+  // Trim resets to the first trial word (MSB set), the nominal slope.
   always_ff @(posedge clk or posedge local_reset) begin
     if (local_reset) begin
       state        <= SETTLE;

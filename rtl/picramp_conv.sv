@@ -2,8 +2,9 @@
 // lead-in, then times the comparator flip in a reset conversion and in a signal conversion, and the
 // code is the difference of the two counts. A conversion starts on a rising edge of start while
 // enabled and idle, or on a request from the calibration, whose mode selects vcal and ground and
-// ends the signal conversion at the flip. Reset is active high and asynchronous, and its release is
-// synchronised to clk.
+// ends the signal conversion at the flip. The flip is also sampled on the falling clock edge, which
+// gives the calibration a code in half counts. Reset is active high and asynchronous, and its
+// release is synchronised to clk.
 module picramp_conv #(
   parameter int PRECHARGE0_COUNTS = 100,
   parameter int DROP_COUNTS       = 64,
@@ -29,6 +30,7 @@ module picramp_conv #(
   output logic       sel_cal,
   output logic       sel_gnd,
   output logic [9:0] code,
+  output logic [11:0] half_code,
   output logic       done,
   output logic       flipped,
   output logic       finish
@@ -50,16 +52,30 @@ module picramp_conv #(
   logic        [10:0] count, next_count, phase_length;
   logic        [10:0] reset_count, signal_count, signal_value;
   logic               reset_flipped, signal_flipped;
+  logic               reset_early, signal_early;
   logic               local_reset, start_seen, start_last, comp_seen;
+  logic               comp_fall_first, comp_fall_seen, comp_half;
   logic               accept, phase_end, conversion_end;
   logic               next_precharge, next_run, next_signal_side;
   logic signed [11:0] difference;
+  logic signed [12:0] half_difference;
   logic        [9:0]  next_code;
 
   // Synchronisers
   picramp_sync #(.RESET_VALUE(1'b1)) reset_sync (.clk, .reset, .d(1'b0), .q(local_reset));
   picramp_sync #(.RESET_VALUE(1'b1)) start_sync (.clk, .reset, .d(start), .q(start_seen));
   picramp_sync #(.RESET_VALUE(1'b0)) comp_sync (.clk, .reset, .d(comp), .q(comp_seen));
+
+  // Half-count capture
+  // comp_half is comp as it was half a period before the sample that comp_seen holds, so at the
+  // first edge where comp_seen is high, comp_half tells whether the flip came in the earlier half.
+  always_ff @(negedge clk or posedge reset)
+    if (reset) {comp_fall_seen, comp_fall_first} <= 2'b00;
+    else       {comp_fall_seen, comp_fall_first} <= {comp_fall_first, comp};
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset) comp_half <= 1'b0;
+    else       comp_half <= comp_fall_seen;
 
   // Start edge
   // Precharge 0 begins on the third rising clk edge after start rises. The detector runs in every
@@ -130,6 +146,7 @@ module picramp_conv #(
     if (local_reset) begin
       reset_flipped  <= 1'b0;
       reset_count    <= '0;
+      reset_early    <= 1'b0;
       signal_flipped <= 1'b0;
       signal_count   <= '0;
     end else if (accept) begin
@@ -139,6 +156,7 @@ module picramp_conv #(
       if (phase == RESET_CONV && comp_seen && !reset_flipped) begin
         reset_flipped <= 1'b1;
         reset_count   <= count;
+        reset_early   <= comp_half;
       end
       if (phase == SIGNAL_CONV && comp_seen && !signal_flipped) begin
         signal_flipped <= 1'b1;
@@ -163,6 +181,19 @@ module picramp_conv #(
                    : difference < 0     ? 10'd0
                    : difference > 1023  ? 10'd1023
                    : difference[9:0];
+
+  // Calibration code in half counts
+  // Each flip is taken half a count earlier when it came in the earlier half. Only the calibration
+  // reads it, and its signal conversion ends on the edge that sees the flip.
+  assign signal_early = comp_seen && !signal_flipped && comp_half;
+  assign half_difference = $signed({difference, 1'b0}) - $signed({12'd0, signal_early})
+                           + $signed({12'd0, reset_early});
+
+  always_ff @(posedge clk or posedge local_reset)
+    if (local_reset)         half_code <= '0;
+    else if (conversion_end) half_code <= !reset_flipped      ? 12'd4095
+                                        : half_difference < 0 ? 12'd0
+                                        : half_difference[11:0];
 
   // Sequencer and outputs
   assign next_precharge = next_phase == IDLE || next_phase == PRECHARGE0

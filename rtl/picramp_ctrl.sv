@@ -19,7 +19,8 @@ module picramp_ctrl (
   output logic [6:0] trim
 );
 
-  logic calibrate, calibrated, request, finish, flipped, conv_done;
+  logic        calibrate, calibrated, request, finish, flipped, conv_done;
+  logic [11:0] half_code;
 
   picramp_conv conv (
     .clk,
@@ -37,6 +38,7 @@ module picramp_ctrl (
     .sel_cal,
     .sel_gnd,
     .code,
+    .half_code,
     .done(conv_done),
     .flipped,
     .finish
@@ -47,7 +49,7 @@ module picramp_ctrl (
     .reset,
     .finish,
     .flipped,
-    .code,
+    .half_code,
     .calibrate,
     .request,
     .calibrated,

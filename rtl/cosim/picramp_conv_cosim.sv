@@ -8,7 +8,7 @@ module picramp_conv_cosim (
   logic       az, pre, run, track, sel_pix, sel_cal, sel_gnd, done;
   logic [9:0] code;
 
-  // flipped and finish only serve the calibration
+  // flipped, finish and half_code only serve the calibration
   /* verilator lint_off PINCONNECTEMPTY */
   picramp_conv conv (
     .clk(in[3]),
@@ -26,6 +26,7 @@ module picramp_conv_cosim (
     .sel_cal,
     .sel_gnd,
     .code,
+    .half_code(),
     .done,
     .flipped(),
     .finish()

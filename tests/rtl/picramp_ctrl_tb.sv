@@ -77,15 +77,24 @@ module picramp_ctrl_tb;
   logic [5:0] segment_value [MAX_SEGMENTS];
   int         segment_start [MAX_SEGMENTS];
   int         segments = 0, cycle = 0;
-  int         unknown_errors = 0, phase_errors = 0, mux_errors = 0;
+  int         unknown_errors = 0, phase_errors = 0, mux_errors = 0, track_errors = 0;
   int         done_rises = 0, reset_ends = 0;
   int         conversions = 0;
   logic [6:0] conversion_trim [MAX_CONVERSIONS];
   logic [9:0] conversion_code [MAX_CONVERSIONS];
+  logic [11:0] conversion_half [MAX_CONVERSIONS];
   bit         conversion_complete [MAX_CONVERSIONS];
   logic [5:0] vector;
   logic [23:0] outputs;
-  logic       last_run = 1'b0, last_done = 1'b0, last_az = 1'b0;
+  logic       last_run = 1'b0, last_done = 1'b0, last_az = 1'b0, track_expected;
+  int         held_samples = 0, held_high = 0;
+
+  always @(posedge reset)
+    if (held_samples > 0) begin
+      track_errors += held_samples - held_high;
+      held_samples = 0;
+      held_high = 0;
+    end
 
   always @(posedge clk) begin
     cycle = cycle + 1;
@@ -96,6 +105,22 @@ module picramp_ctrl_tb;
     if ($isunknown(outputs)) unknown_errors++;
     if ($countones(vector[5:3]) != 1) phase_errors++;
     if ($countones(vector[2:0]) != 1) mux_errors++;
+
+    // track is high only while idle and in precharge 0. The precharge after the reset conversion is
+    // precharge 2 if run rises again after exactly its length, and otherwise an aborted calibration
+    // step gone back to idle, so those samples are judged when run rises or reset comes.
+    if (run && !last_run && held_samples > 0) begin
+      track_errors += held_samples == PRECHARGE2 ? held_high : held_samples - held_high;
+      held_samples = 0;
+      held_high = 0;
+    end
+    if (pre && run_pulses == 2) begin
+      held_samples++;
+      if (track) held_high++;
+    end else begin
+      track_expected = pre && run_pulses != 1;
+      if (track !== track_expected) track_errors++;
+    end
 
     if (segments == 0 || vector != segment_value[segments-1]) begin
       segment_value[segments] = vector;
@@ -112,6 +137,7 @@ module picramp_ctrl_tb;
     if (last_run && !run && run_pulses == 3 && conversions > 0) begin
       conversion_complete[conversions-1] = 1'b1;
       conversion_code[conversions-1]     = code;
+      conversion_half[conversions-1]     = dut.half_code;
     end
     if (done && !last_done) done_rises++;
 
@@ -258,6 +284,7 @@ module picramp_ctrl_tb;
     string      problem, detail;
     int         i, j, complete, first;
     logic [6:0] word;
+    bit         kept;
     real        landing;
     problem = "";
 
@@ -271,7 +298,8 @@ module picramp_ctrl_tb;
                           expected_steps);
     else problem = check_segments(first, release_cycle + RELEASE_LATENCY + SETTLE + PRECHARGE0);
 
-    // SAR order and decisions against the codes read on the pins
+    // SAR order, and each decision against the tried word's ideal code. The code is read in half
+    // counts against 999, so a word within half a count of the threshold may go either way.
     if (problem == "") begin
       complete = 0;
       word = 7'd0;
@@ -281,18 +309,31 @@ module picramp_ctrl_tb;
         if (conversion_trim[i] != (word | (7'd1 << j)))
           problem = $sformatf("step %0d tried %0d, expected %0d", complete, conversion_trim[i],
                               word | (7'd1 << j));
-        else if (conversion_code[i] >= 10'd998) word = conversion_trim[i];
+        else begin
+          landing = ideal_code(conversion_trim[i], error);
+          // A code above about 1100 runs out of signal conversion, so only nearer words are read.
+          if (landing < 1100.0 && (conversion_half[i] / 2.0 < landing - 0.55
+                                   || conversion_half[i] / 2.0 > landing + 0.55))
+            problem = $sformatf("word %0d read as %.1f counts, ideal %.2f", conversion_trim[i],
+                                conversion_half[i] / 2.0, landing);
+          kept = j == 0 ? trim[0] : (i + 1 < conversions && conversion_trim[i+1][j]);
+          if (kept && landing < 998.5)
+            problem = $sformatf("word %0d kept at %.2f", conversion_trim[i], landing);
+          else if (!kept && landing >= 999.5)
+            problem = $sformatf("word %0d cleared at %.2f", conversion_trim[i], landing);
+          if (kept) word = conversion_trim[i];
+        end
         complete++;
       end
       if (problem == "" && word != trim)
         problem = $sformatf("trim %0d, decisions give %0d", trim, word);
     end
 
-    // Landing
+    // Landing within 0.15% fast and a step plus 0.05% slow
     landing = ideal_code(trim, error);
-    if (problem == "" && (landing < 997.0 || landing > 1001.6))
+    if (problem == "" && (landing < 998.5 || landing > 1002.7))
       problem = $sformatf("lands at %.2f", landing);
-    if (problem == "" && trim != 7'd127 && ideal_code(trim + 1, error) >= 998.0)
+    if (problem == "" && trim != 7'd127 && ideal_code(trim + 1, error) >= 999.5)
       problem = $sformatf("stopped low: word %0d lands at %.2f", trim + 1, ideal_code(trim + 1, error));
 
     detail = $sformatf("trim %0d, landing %.2f, %.1f us", trim, landing, cal_us);
@@ -302,7 +343,7 @@ module picramp_ctrl_tb;
   // Tests
   int         release_cycle, start_cycle, first, i, n, base, old_rises, nominal_trim;
   int         conversions_before;
-  real        cal_us, errors [3];
+  real        cal_us, errors [3], near_codes [6], near_threshold [6];
   bit         finished, ok;
   logic [9:0] result;
   string      problem;
@@ -315,6 +356,9 @@ module picramp_ctrl_tb;
     errors[0] = 0.0;
     errors[1] = -0.15;
     errors[2] = 0.15;
+    // Word 64 converts 0.5 V just either side of the threshold, outside the half-count band
+    near_codes = '{998.1, 998.25, 998.4, 999.6, 999.75, 999.9};
+    foreach (near_codes[k]) near_threshold[k] = 1000.0 / near_codes[k] - 1.0;
 
     // Outputs known from reset alone, before any clock edge
     #1 reset = 1'b1;
@@ -341,6 +385,16 @@ module picramp_ctrl_tb;
       report($sformatf("0.5 V after calibration at slope %0d%%", $rtoi(100.0 * errors[i])),
              finished && result >= 997 && result <= 1002, $sformatf("code %0d", result));
       if (i == 0) nominal_trim = trim;
+    end
+
+    // Landing at the threshold
+    for (i = 0; i < 6; i++) begin
+      base = conversions;
+      calibrate(near_threshold[i], release_cycle, cal_us, finished);
+      check_calibration($sformatf("calibration at %.2f counts", near_codes[i]), near_threshold[i],
+                        release_cycle, base, cal_us, finished, 7);
+      report($sformatf("word 64 %s at %.2f counts", either(i < 3, "cleared", "kept"), near_codes[i]),
+             finished && trim == (i < 3 ? 7'd63 : 7'd64), $sformatf("trim %0d", trim));
     end
 
     // Start during calibration is ignored
@@ -536,7 +590,7 @@ module picramp_ctrl_tb;
     base = conversions;
     suppress_reset_flips = 1000;
     calibrate(0.0, release_cycle, cal_us, finished);
-    ok = finished && conversions - base == STEP_ATTEMPTS && trim == 7'd68 && code == 1023;
+    ok = finished && conversions - base == STEP_ATTEMPTS && trim == 7'd64 && code == 1023;
     for (i = base; i < conversions; i++) ok = ok && !conversion_complete[i];
     report("calibration gives up", ok,
            $sformatf("%0d attempts, trim %0d, code %0d, %.1f us", conversions - base, trim, code, cal_us));
@@ -563,6 +617,8 @@ module picramp_ctrl_tb;
     report("outputs known", unknown_errors == 0, $sformatf("%0d samples with unknowns", unknown_errors));
     report("one of pre, run, az", phase_errors == 0, $sformatf("%0d samples violate", phase_errors));
     report("one input selected", mux_errors == 0, $sformatf("%0d samples violate", mux_errors));
+    report("track in idle and precharge 0 only", track_errors == 0,
+           $sformatf("%0d samples violate", track_errors));
 
     $display("failures = %0d", failed);
     $display("unknown_outputs = %0d", unknown_errors);
