@@ -5,7 +5,7 @@ COSIM_DIR := build/cosim
 RTL_TEST_DIR := build/tests/rtl
 VERILATOR_FLAGS := --build-jobs 1 -Wall -Wno-DECLFILENAME
 
-.PHONY: all setup test pytest convert cosim test-rtl test-rtl-slow test-cosim lint-rtl synth-rtl
+.PHONY: all setup test pytest convert cosim test-rtl test-rtl-slow test-cosim lint-rtl synth-rtl layout
 
 all: cosim
 
@@ -71,3 +71,13 @@ test-cosim: cosim
 	grep -E "^(PASS|FAIL)" build/tests/smoke/picramp_ctrl_smoke.log
 	! grep -q "^FAIL" build/tests/smoke/picramp_ctrl_smoke.log
 	grep -q "^PASS" build/tests/smoke/picramp_ctrl_smoke.log
+
+# Comparator core layout from the kit's device generators. Magic exits 0 even when the script fails, so the
+# target checks that a fresh GDS was written without CIF errors.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/picramp_comparator.gds
+	(echo "source layout/picramp_comparator.tcl"; echo "quit -noprompt") | magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc > build/layout/picramp_comparator.log 2>&1
+	test -s build/layout/picramp_comparator.gds
+	! grep -q "problems occurred" build/layout/picramp_comparator.log
