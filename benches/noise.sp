@@ -1,4 +1,4 @@
-picramp noise: comparator at its crossing point, referred to vpix, with kT/C of both coupling capacitors
+picramp noise: comparator and coupling kT/C referred to vpix, and the ramp's start-level and sink terms
 
 * Supplies
 Vdda vdda 0 {vdd}
@@ -46,6 +46,33 @@ XNsync sync comp vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 Rhold_a gate_a drain_a 10g noisy=0
 Rhold_b gate_b cross 10g noisy=0
 Vcross cross 0 0.6
+
+* Ramp at the end of a precharge, vtop held
+* A second bias and ramp, with the precharge gate on and the follower gate held (track low).
+Iref_start 0 iref_start dc 5u ac 1
+Rref_start iref_start 0 10meg
+Rtrack_start track_start vssd 1k
+Xbias_start iref_start track_start vbn_start vbnc_start vbp_start vbpc_start vtop_start vdda vssa vccd vssd
++ picramp_bias
+Rpre_start vccd pre_start 1k
+Rrun_start run_start vssd 1k
+Xramp_start vbn_start vbnc_start vtop_start pre_start run_start vssd vssd vssd vssd vssd vssd vccd
++ ramp_start vdda vssa vccd vssd picramp_ramp
+Cload_start ramp_start vssa 260f
+
+* Ramp sink while running, at word 64
+* The ramp node is held at 1.0 V through a silent 10 ohm sense resistor, which carries the sink's noise current.
+Iref_sink 0 iref_sink dc 5u ac 1
+Rref_sink iref_sink 0 10meg
+Rtrack_sink track_sink vssd 1k
+Xbias_sink iref_sink track_sink vbn_sink vbnc_sink vbp_sink vbpc_sink vtop_sink vdda vssa vccd vssd
++ picramp_bias
+Rpre_sink pre_sink vssd 1k
+Rrun_sink vccd run_sink 1k
+Xramp_sink vbn_sink vbnc_sink vtop_sink pre_sink run_sink vssd vssd vssd vssd vssd vssd vccd
++ ramp_sink vdda vssa vccd vssd picramp_ramp
+Rsense ramp_sink sense 10 noisy=0
+Vsense sense 0 1.0
 
 * Capacitor replica and temperature, for kT/C at this corner
 Vreplica_in replica_in 0 dc 0 ac 1
@@ -121,10 +148,60 @@ if $miss < 0.05
 else
   echo "no crossing found, second stage $miss V off its midpoint"
 end
+
+set cds_value = "$&cds_uv"
 echo "c_gate_a_ff = $&c_gate_a_ff"
 echo "c_gate_b_ff = $&c_gate_b_ff"
 echo "attenuation_in = $attenuation_in"
 echo "attenuation_ramp = $attenuation_ramp"
 echo "stage_gain = $gain_10k"
+
+* Ramp start level
+* Precharges 1 and 2 end 2.28 us apart, so their difference weights the ramp's noise by 4 sin^2(pi f T).
+* Each noise run leaves its spectrum in the plot before the current one.
+noise v(ramp_start) iref_start dec 20 10 1g
+setplot previous
+let weight = 4 * sin(pi * frequency * 2.28e-6)^2
+let start_density = onoise_spectrum^2 * weight
+let start_variance = integ(start_density)
+let start_points = length(frequency)
+let ramp_start_uv = sqrt(start_variance[start_points - 1]) * 1e6
+set ramp_start_value = "$&ramp_start_uv"
+
+* Ramp sink over both conversions
+* The ramp's error at a crossing is the sink's noise current integrated from the ramp's start, over 10.3 pF.
+* The reset conversion flips 0.76 us after its ramp starts, and the signal conversion starts 2.28 us after the
+* reset one and runs longer by the swing over the 50 mV/us slope. The integral starts at 10 Hz, so slower
+* flicker noise, which moves the slope of many frames together, counts as gain drift and not here.
+noise v(ramp_sink, sense) iref_sink dec 20 10 1g
+setplot previous
+let current_density = (onoise_spectrum / 10)^2
+let omega = 2 * pi * frequency
+let reset_end = 0.76e-6
+let signal_start = 2.28e-6
+foreach swing 0.05 0.5
+  let signal_end = signal_start + reset_end + $swing / 50e3
+  let real_part = cos(omega * signal_end) - cos(omega * signal_start) - cos(omega * reset_end) + 1
+  let imaginary_part = sin(omega * signal_end) - sin(omega * signal_start) - sin(omega * reset_end)
+  let window = (real_part^2 + imaginary_part^2) / (omega * 10.3e-12)^2
+  let sink_variance = integ(current_density * window)
+  let sink_points = length(frequency)
+  let sink_uv = sqrt(sink_variance[sink_points - 1]) * 1e6
+  if $swing < 0.1
+    let ramp_sink_uv = sink_uv
+  else
+    let ramp_sink_fs_uv = sink_uv
+  end
+end
+
+let total_uv = sqrt($cds_value^2 + $ramp_start_value^2 + ramp_sink_uv^2)
+let total_fs_uv = sqrt($cds_value^2 + $ramp_start_value^2 + ramp_sink_fs_uv^2)
+if $miss < 0.05
+  echo "ramp_start_uv = $ramp_start_value"
+  echo "ramp_sink_uv = $&ramp_sink_uv"
+  echo "ramp_sink_fs_uv = $&ramp_sink_fs_uv"
+  echo "total_uv = $&total_uv"
+  echo "total_fs_uv = $&total_fs_uv"
+end
 .endc
 .end
