@@ -5,14 +5,15 @@ COSIM_DIR := build/cosim
 RTL_TEST_DIR := build/tests/rtl
 VERILATOR_FLAGS := --build-jobs 1 -Wall -Wno-DECLFILENAME
 
-.PHONY: all setup test pytest convert cosim test-rtl test-rtl-slow test-cosim lint-rtl synth-rtl layout
+.PHONY: all setup test pytest convert crossings cosim test-rtl test-rtl-slow test-cosim lint-rtl synth-rtl layout
 
 all: cosim
 
 # Everything CI runs. signoff prints its verdict last; SIGNOFF OPEN passes with the open items listed.
-test: setup cosim pytest test-rtl test-cosim
+test: setup cosim layout pytest test-rtl test-cosim
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/picramp_comparator.toml
 	signoff run signoff/picramp.toml
 
 setup:
@@ -21,9 +22,22 @@ setup:
 pytest:
 	python3 -m pytest -q tests
 
-# CDS conversions at typical on transistors, after the macro's start-up calibration gives the trim word
-convert: setup cosim
-	signoff sim signoff/picramp.toml column --corner tt
+# Calibration from reset and one 50 mV conversion of the whole macro at typical, on transistors with the
+# drawn comparator
+convert: setup cosim layout
+	mkdir -p build
+	signoff sim signoff/picramp.toml selfcal --corner tt --out build/convert > build/convert.log \
+		|| { tail -20 build/convert.log; exit 1; }
+	@grep -E "^selfcal tt:" build/convert.log | tr ',' '\n' | grep -E "trim_word|cal_time_us|code_50mv"
+
+# Each block's shortest benches at the crossings outside the three corners, one thread each; not in CI
+CROSSINGS := ss_cold_typical_rc,ff_hot_low_supply,ss_cold_low_rc,ff_hot_high_rc
+
+crossings: cosim layout
+	mkdir -p build
+	status=0; signoff sim -j 4 signoff/picramp_crossings.toml startup azloop headroom noise offset trimstep \
+		power --corner $(CROSSINGS) --samples 0 --out build/crossings > build/crossings.log || status=$$?; \
+	cat build/crossings.log; exit $$status
 
 cosim: $(COSIM_DIR)/picramp_ctrl_cosim.so $(COSIM_DIR)/picramp_conv_cosim.so
 

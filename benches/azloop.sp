@@ -22,20 +22,21 @@ Rcal cal_source vcal 1k
 Vramp ramp_source 0 1.1
 Rramp ramp_source ramp 1k
 Chold ramp vssa 10p
-Vaz az_source 0 {vccd}
-Raz az_source az 1k
+Raz az vssd 1k
 Vsel_pix sel_pix_source 0 {vccd}
 Rsel_pix sel_pix_source sel_pix 1k
 Rsel_cal sel_cal vssd 1k
 Rsel_gnd sel_gnd vssd 1k
 
-* Comparator, side B gate opened
-Xinput vpix vcal ramp sel_pix sel_cal sel_gnd az gate_a gate_b drain_a drain_b bottom vdda vssa vccd vssd picramp_input
-Vinject gate_b_pair gate_b dc 0 ac 1
-Iinject 0 gate_b dc 0 ac 0
-Xpreamp gate_a gate_b_pair drain_a drain_b vbp vdda vssa picramp_preamp
-Xstage2 drain_b vbp comp vdda vssa vccd vssd picramp_stage2
-Xcore_wires gate_a gate_b drain_a drain_b bottom vssa picramp_core_wires
+* Comparator, auto-zero switches outside
+* The drawn core's own switches are held open, and copies of them close the loop from outside, so the loop can
+* be broken between the side B switch and its gate. The copies reach the core's nets by the names that ngspice
+* gives them inside the instance, which joins them.
+Xcomparator vpix vcal ramp sel_pix sel_cal sel_gnd az vbp comp vdda vssa vccd vssd picramp_comparator
+XNaz_a xcomparator.gate_a vccd xcomparator.drain_a vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the side A switch
+XNaz_b switch_b vccd xcomparator.drain_b vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the side B switch
+Vinject xcomparator.gate_b switch_b dc 0 ac 1
+Iinject 0 switch_b dc 0 ac 0
 * pre, run and trim have no block here, so their estimates are tied off
 Xcolumn_wires ramp vtop vbn vbnc vbp vbpc comp vssa vssa az track sel_pix sel_cal sel_gnd
 + vssa vssa vssa vssa vssa vssa vssa vssa picramp_column_wires
@@ -46,7 +47,7 @@ XNsync sync comp vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 
 .control
 op
-let tail_vsd = v(vdda) - v(xpreamp.tail)
+let tail_vsd = v(vdda) - v(xcomparator.xpreamp.tail)
 echo "tail_vsd_az_v = $&tail_vsd"
 
 * Voltage and current injection, combined as Middlebrook's return ratio
@@ -54,7 +55,7 @@ ac dec 40 10k 10g
 alter @vinject[acmag] = 0
 alter @iinject[acmag] = 1
 ac dec 40 10k 10g
-let voltage_ratio = -ac1.v(gate_b) / ac1.v(gate_b_pair)
+let voltage_ratio = -ac1.v(switch_b) / ac1.v(xcomparator.gate_b)
 let current_ratio = (1 + i(vinject)) / (-i(vinject))
 let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 let loop_db = db(loop)

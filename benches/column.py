@@ -78,7 +78,6 @@ def write_deck(root, workdir, header, netlist, trim):
     deck = f"""picramp column conversions
 .include {header}
 .include {netlist}
-.include {root}/spice/picramp_comparator.spice
 .include {root}/spice/picramp_column.spice
 .include {root}/benches/lib/picramp_conv_dig.spice
 .model picramp_conv_cosim d_cosim simulation="{root}/build/cosim/picramp_conv_cosim.so" delay=300p

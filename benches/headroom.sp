@@ -32,10 +32,7 @@ Rsel_cal sel_cal vssd 1k
 Rsel_gnd sel_gnd vssd 1k
 
 * Comparator
-Xinput vpix vcal ramp sel_pix sel_cal sel_gnd az gate_a gate_b drain_a drain_b bottom vdda vssa vccd vssd picramp_input
-Xpreamp gate_a gate_b drain_a drain_b vbp vdda vssa picramp_preamp
-Xstage2 drain_b vbp comp vdda vssa vccd vssd picramp_stage2
-Xcore_wires gate_a gate_b drain_a drain_b bottom vssa picramp_core_wires
+Xcomparator vpix vcal ramp sel_pix sel_cal sel_gnd az vbp comp vdda vssa vccd vssd picramp_comparator
 * pre, run and trim have no block here, so their estimates are tied off
 Xcolumn_wires ramp vtop vbn vbnc vbp vbpc comp vssa vssa az track sel_pix sel_cal sel_gnd
 + vssa vssa vssa vssa vssa vssa vssa vssa picramp_column_wires
@@ -43,13 +40,13 @@ XPsync sync comp vccd vccd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 XNsync sync comp vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ flip-flop input stand-in
 
 .control
-save v(gate_a) v(gate_b) v(drain_a) v(drain_b) v(xpreamp.tail) v(comp) v(vpix) v(ramp) v(vdda) v(vccd)
+save v(xcomparator.gate_a) v(xcomparator.gate_b) v(xcomparator.drain_a) v(xcomparator.drain_b) v(xcomparator.xpreamp.tail) v(comp) v(vpix) v(ramp) v(vdda) v(vccd)
 tran 2n 17u 0 2n
-let difference = v(gate_b) - v(gate_a)
+let difference = v(xcomparator.gate_b) - v(xcomparator.gate_a)
 let half = v(vccd) / 2
-let tail_vsd = v(vdda) - v(xpreamp.tail)
-let pair_vsd_a = v(xpreamp.tail) - v(drain_a)
-let pair_vsd_b = v(xpreamp.tail) - v(drain_b)
+let tail_vsd = v(vdda) - v(xcomparator.xpreamp.tail)
+let pair_vsd_a = v(xcomparator.xpreamp.tail) - v(xcomparator.drain_a)
+let pair_vsd_b = v(xcomparator.xpreamp.tail) - v(xcomparator.drain_b)
 
 * Auto-zero point, after the switches have opened
 meas tran tail_vsd_az_v find tail_vsd at = 0.9u
@@ -70,19 +67,19 @@ let delay_ns = (flip_full - ideal_full) * 1e9
 meas tran vsd_a find pair_vsd_a at = ideal_full
 meas tran vsd_b find pair_vsd_b at = ideal_full
 let pair_vsd_fs_v = min(vsd_a, vsd_b)
-meas tran gate_drop find v(gate_a) at = 4.9u
+meas tran gate_drop find v(xcomparator.gate_a) at = 4.9u
 let before_full = ideal_full - 0.2u
 let hold_end = ideal_full - 2u
-meas tran gate_late find v(gate_a) at = hold_end
+meas tran gate_late find v(xcomparator.gate_a) at = hold_end
 let gate_droop_mv = (gate_drop - gate_late) * 1e3
 
 * Attenuations over the 0.5 V swings
-meas tran gate_a_high find v(gate_a) at = 3.4u
+meas tran gate_a_high find v(xcomparator.gate_a) at = 3.4u
 meas tran vpix_high find v(vpix) at = 3.4u
 meas tran vpix_low find v(vpix) at = 4.9u
-meas tran gate_b_start find v(gate_b) at = 5u
+meas tran gate_b_start find v(xcomparator.gate_b) at = 5u
 meas tran ramp_start find v(ramp) at = 5u
-meas tran gate_b_late find v(gate_b) at = before_full
+meas tran gate_b_late find v(xcomparator.gate_b) at = before_full
 meas tran ramp_late find v(ramp) at = before_full
 let attenuation_in = (gate_a_high - gate_drop) / (vpix_high - vpix_low)
 let attenuation_ramp = (gate_b_start - gate_b_late) / (ramp_start - ramp_late)

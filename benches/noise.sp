@@ -30,10 +30,7 @@ Rsel_cal sel_cal vssd 1k
 Rsel_gnd sel_gnd vssd 1k
 
 * Comparator
-Xinput vpix vcal ramp sel_pix sel_cal sel_gnd az gate_a gate_b drain_a drain_b bottom vdda vssa vccd vssd picramp_input
-Xpreamp gate_a gate_b drain_a drain_b vbp vdda vssa picramp_preamp
-Xstage2 drain_b vbp comp vdda vssa vccd vssd picramp_stage2
-Xcore_wires gate_a gate_b drain_a drain_b bottom vssa picramp_core_wires
+Xcomparator vpix vcal ramp sel_pix sel_cal sel_gnd az vbp comp vdda vssa vccd vssd picramp_comparator
 * pre, run and trim have no block here, so their estimates are tied off
 Xcolumn_wires ramp vtop vbn vbnc vbp vbpc comp vssa vssa az track sel_pix sel_cal sel_gnd
 + vssa vssa vssa vssa vssa vssa vssa vssa picramp_column_wires
@@ -42,9 +39,10 @@ XNsync sync comp vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 
 * Gate holds
 * Silent 10 Gohm resistors give the open gates an operating point. Side A sits at its auto-zero level, and side B
-* at the level found below that puts the second stage on its crossing.
-Rhold_a gate_a drain_a 10g noisy=0
-Rhold_b gate_b cross 10g noisy=0
+* at the level found below that puts the second stage on its crossing. They reach the core's nets by the names
+* that ngspice gives them inside the instance, which joins them.
+Rhold_a xcomparator.gate_a xcomparator.drain_a 10g noisy=0
+Rhold_b xcomparator.gate_b cross 10g noisy=0
 Vcross cross 0 0.6
 
 * Ramp at the end of a precharge, vtop held
@@ -90,14 +88,14 @@ repeat 40
   set middle = "$&middle"
   alter vcross dc = $middle
   op
-  if v(xstage2.stage) > v(vccd) / 2
+  if v(xcomparator.xstage2.stage) > v(vccd) / 2
     set high = $middle
   else
     set low = $middle
   end
 end
 op
-let stage_level = v(xstage2.stage)
+let stage_level = v(xcomparator.xstage2.stage)
 let miss = abs(stage_level - v(vccd) / 2)
 set miss = "$&miss"
 let kelvin = v(temperature) + 273.15
@@ -107,8 +105,8 @@ echo "cross_stage_v = $&stage_level"
 
 * Attenuations and node capacitances
 ac dec 10 10k 1meg
-let gain = abs(v(xstage2.stage) / v(vpix))
-let input_attenuation = abs(v(gate_a) / v(vpix))
+let gain = abs(v(xcomparator.xstage2.stage) / v(vpix))
+let input_attenuation = abs(v(xcomparator.gate_a) / v(vpix))
 let c_in = abs(i(vreplica_in)) / (2 * pi * frequency)
 let c_ramp = abs(i(vreplica_ramp)) / (2 * pi * frequency)
 meas ac gain_10k find gain at = 10k
@@ -122,14 +120,14 @@ set c_ramp_value = "$&c_ramp_value"
 alter @vpix[acmag] = 0
 alter @vramp[acmag] = 1
 ac dec 10 10k 1meg
-let ramp_attenuation = abs(v(gate_b) / v(ramp))
+let ramp_attenuation = abs(v(xcomparator.gate_b) / v(ramp))
 meas ac attenuation_ramp find ramp_attenuation at = 100k
 set attenuation_ramp = "$&attenuation_ramp"
 
 * Comparator noise over its band
 * An estimate from .noise at the crossing. Noise below 10 kHz is taken as cancelled by auto-zero and the CDS
 * subtraction, which lie about 10 us apart.
-noise v(xstage2.stage) vpix dec 50 10k 1g
+noise v(xcomparator.xstage2.stage) vpix dec 50 10k 1g
 let comparator = onoise_total / $gain_10k
 let c_gate_a = $c_in_value / $attenuation_in
 let c_gate_b = $c_ramp_value / $attenuation_ramp

@@ -1,5 +1,4 @@
 picramp offset: trip point after auto-zero against a slow ramp, referred to vpix
-.include $ROOT/spice/picramp_comparator.spice
 
 * Supplies
 Vdda vdda 0 {vdd}

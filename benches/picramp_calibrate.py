@@ -20,7 +20,6 @@ def write_deck(root, workdir, header, netlist):
     deck = f"""picramp start-up calibration
 .include {header}
 .include {netlist}
-.include {root}/spice/picramp_comparator.spice
 .include {root}/spice/picramp_column.spice
 .include {root}/spice/picramp.spice
 .include {root}/benches/lib/picramp_ctrl_dig.spice

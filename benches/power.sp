@@ -1,5 +1,4 @@
 picramp power: one whole conversion on transistors
-.include $ROOT/spice/picramp_comparator.spice
 .include $ROOT/spice/picramp_column.spice
 .include $ROOT/benches/lib/picramp_conv_dig.spice
 .model picramp_conv_cosim d_cosim simulation="$ROOT/build/cosim/picramp_conv_cosim.so" delay=300p

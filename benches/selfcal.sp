@@ -1,5 +1,4 @@
 picramp selfcal: start-up calibration, then one 50 mV conversion
-.include $ROOT/spice/picramp_comparator.spice
 .include $ROOT/spice/picramp_column.spice
 .include $ROOT/spice/picramp.spice
 .include $ROOT/benches/lib/picramp_ctrl_dig.spice

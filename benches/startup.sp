@@ -1,5 +1,4 @@
 * picramp bias, ramp and comparator start-up from a supply ramp
-.include $ROOT/spice/picramp_comparator.spice
 
 * supplies ramp together in 1 us
 vdda vdda 0 pwl(0 0 1u {vdd})

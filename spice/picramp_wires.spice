@@ -1,4 +1,4 @@
-* picramp estimated wire loads, dropped block by block as the layout is drawn and extracted
+* picramp estimated wire loads of the column, outside the drawn comparator core
 
 * Column nets
 * Block-to-block distances of the column floorplan at 0.15 fF/um on met1 and met2, plus pin loads. The ramp
@@ -28,14 +28,3 @@ Ctrim4 trim4 vssa 25f
 Ctrim5 trim5 vssa 25f
 Ctrim6 trim6 vssa 25f
 .ends picramp_column_wires
-
-* Comparator core nets
-* The core is about 40 um by 40 um. Gate nets are short capm/met4 straps from the MIM top plates to the pair,
-* about 20 um. The bottom plate of Cin adds its met3-to-substrate area cap to the mux output.
-.subckt picramp_core_wires gate_a gate_b drain_a drain_b bottom vssa
-Cgate_a gate_a vssa 3f
-Cgate_b gate_b vssa 3f
-Cdrain_a drain_a vssa 4f
-Cdrain_b drain_b vssa 4f
-Cbottom bottom vssa 5f
-.ends picramp_core_wires
