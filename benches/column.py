@@ -123,26 +123,21 @@ def analyse(wave, vccd):
             gate_a = wave["v(xcolumn.xcomparator.gate_a)"]
             figures["gate_droop_mv_500mv"] = 1e3 * (measure.value_at(time, gate_a, signal_start + 10 * PERIOD)
                                                    - measure.value_at(time, gate_a, flip_signal - 20 * PERIOD))
-        if suffix == "50mv":
-            gate_a = wave["v(xcolumn.xcomparator.gate_a)"]
-            gate_b = wave["v(xcolumn.xcomparator.gate_b)"]
+        if suffix in ("50mv", "500mv"):
+            reset_interval = flip_reset - reset_start
+            signal_interval = flip_signal - signal_start
+            extra_start = signal_start + reset_interval
+            slope = (measure.value_at(time, ramp, extra_start) - measure.value_at(time, ramp, flip_signal)) \
+                / (flip_signal - extra_start)
             bottom = wave["v(xcolumn.xcomparator.bottom)"]
-            transfer_before = start + (PIXEL_TRANSFER - 5) * PERIOD
-            transfer_after = signal_start - 5 * PERIOD
-            input_side = measure.attenuation(measure.value_at(time, bottom, transfer_before),
-                                             measure.value_at(time, bottom, transfer_after),
-                                             measure.value_at(time, gate_a, transfer_before),
-                                             measure.value_at(time, gate_a, transfer_after))
-            ramp_before = reset_start + 10 * PERIOD
-            ramp_after = flip_reset - 20 * PERIOD
-            ramp_side = measure.attenuation(measure.value_at(time, ramp, ramp_before),
-                                            measure.value_at(time, ramp, ramp_after),
-                                            measure.value_at(time, gate_b, ramp_before),
-                                            measure.value_at(time, gate_b, ramp_after))
-            figures["attenuation_input"] = input_side
-            figures["attenuation_ramp"] = ramp_side
-            figures["attenuation_ratio_error_pct"] = 100 * (input_side / ramp_side - 1)
+            pixel_swing = (measure.value_at(time, bottom, reset_start - 20 * PERIOD)
+                           - measure.value_at(time, bottom, signal_start - 5 * PERIOD))
+            ratio = measure.conversion_ratio(reset_interval, signal_interval, slope, pixel_swing)
+            figures[f"ramp_per_pixel_volt_{suffix}"] = ratio
+        if suffix == "50mv":
             figures["signal_count_50mv"] = measure.counts(flip_signal - signal_start, PERIOD)
+    ratios = [figures["ramp_per_pixel_volt_50mv"], figures["ramp_per_pixel_volt_500mv"]]
+    figures["attenuation_ratio_error_pct"] = max((100 * (ratio - 1) for ratio in ratios), key=abs)
     return figures
 
 

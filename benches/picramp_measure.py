@@ -87,6 +87,20 @@ def attenuation(before_in, after_in, before_out, after_out):
     return (after_out - before_out) / step
 
 
+def conversion_ratio(reset_interval, signal_interval, slope, swing):
+    """Ramp volts that a CDS conversion spends per volt of pixel swing.
+
+    The signal conversion runs longer than the reset one by the swing as the ramp sees it, and the comparator's
+    delay and its approach to each crossing cancel in the difference. This is the ratio of the input-side to
+    the ramp-side coupling attenuation as the conversion sees it."""
+    extra = signal_interval - reset_interval
+    if swing <= 0 or slope <= 0:
+        raise MeasureError("slope and swing must be positive")
+    if extra <= 0:
+        raise MeasureError("the signal conversion is not longer than the reset one")
+    return extra * slope / swing
+
+
 def counts(interval, period):
     """An interval in clock counts, rounded up as a counter sees it."""
     if period <= 0:

@@ -77,3 +77,19 @@ def test_wrdata_garbled_fails(tmp_path):
     short.write_text("time v(a) v(b)\n0 1\n1e-9 2\n")
     with pytest.raises((measure.MeasureError, ValueError)):
         measure.read_wrdata(short)
+
+
+def test_conversion_ratio_known_answer():
+    # 0.5 V swing, the signal conversion 10.1 us longer at 49.5 mV/us: 0.9999 ramp volts per pixel volt
+    assert measure.conversion_ratio(0.76e-6, 10.86e-6, 49.5e3, 0.5) == pytest.approx(0.9999, rel=1e-9)
+    # the reset interval is taken off, not added
+    assert measure.conversion_ratio(2e-6, 3e-6, 50e3, 0.05) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_conversion_ratio_refuses_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.conversion_ratio(3e-6, 2e-6, 50e3, 0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.conversion_ratio(1e-6, 2e-6, 50e3, -0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.conversion_ratio(1e-6, 2e-6, 0.0, 0.05)
