@@ -95,3 +95,54 @@ The first CI run on a clean clone failed in the picramp_conv smoke deck, which r
 read-out were still timed for a 50-count precharge 0, so done had not risen when the code was read. The step now
 falls in precharge 2 of the longer sequence and the code is read at 19.1 us, where it reads 100. The Makefile also
 fails the smoke target on any FAIL line, not only on ngspice's exit code.
+
+Start level of the ramp carried the vtop chain's noise
+------------------------------------------------------
+The noise bench of the first cut drove the comparator from an ideal ramp, so no bench saw the ramp's own noise.
+Run on the real bias and ramp, the start levels of precharges 1 and 2, 2.28 us apart, differ by 2416 uV rms at tt
+(noise bench, `signoff sim signoff/picramp.toml noise --corner tt` on the first-cut bias), seven times the noise
+row. Every mirror's current noise in the vtop chain appears across the 1.13 Mohm resistor, and the follower passes
+it to the ramp. The follower's gate is now held on 0.3 pF while track is low, from the end of precharge 0 until the
+next conversion, so both precharges copy one sample.
+
+Sink noise at full scale
+------------------------
+On the same run the sink's current noise put 114 uV rms on the ramp at the crossing for a 50 mV swing and 498 uV at
+full scale, mostly flicker noise of the small devices that set vbn (1 uA NMOS output w=1 l=2, vbp units w=4 l=1,
+iref diodes w=1 l=2). The sink's chain now has its own long mirror (4/16 NMOS units, 8/16 PMOS pair), which
+brings the full-scale term to about 190 uV at every corner.
+
+Attenuation ratio read through the comparator's approach
+--------------------------------------------------------
+The column bench took the ramp-side attenuation from gate_b against the ramp over the reset conversion, ending 20
+counts before the flip. On the drawn core it read 0.884 against 0.922 on the input side, an error of 4.29% at tt
+(column bench on the extracted core, before the change below), while the codes were 100, 500 and 1001 and the
+calibrated ramp was only 0.55% slow (ramp bench). Near the crossing the first stage is linear, and about 0.8 fF
+of drawn coupling from drain_b to gate_b, multiplied by its gain, slows gate_b. That approach is the same in both
+conversions and cancels in the CDS result. The bench now takes the ratio from the conversion itself: the signal
+conversion's extra time over the reset one, times the ramp's slope over that time, per volt of pixel swing. On
+the same run it reads -0.32% at tt, and the first-cut schematic reads -0.16% where the old measure gave +0.10%.
+
+Second stage coupled back onto gate_b in the first drawing
+-----------------------------------------------------------
+In the first drawing of the core, 36 aF from the second stage's output to gate_b, multiplied by the stage's gain
+of several thousand, lifted the extracted ramp attenuation at the crossing to 1.42. The script now keeps every
+piece of the stage net more than 8.5 um from gate_b's wiring, beyond Magic's 8 um coupling halo, and the extracted
+netlist has no stage-to-gate coupling.
+
+Planted auto-zero fault lost once the core was drawn
+-----------------------------------------------------
+The fault that wires the side B auto-zero switch to drain_a patched only the schematic. Once every bench simulates
+the extracted core, that patch no longer changes what is simulated. It now makes the same slip in the drawing, on
+a met2 track of its own, so LVS still matches. At nominal both sides are alike and the offset reads -0.70 mV
+against -0.68 mV clean, so only the 30 mismatch samples show it (3 sigma about the mean -27.7 mV against plus or
+minus 4 mV).
+
+Matched trim units against start-up
+-----------------------------------
+Units sized for the step (3/16, about 1.4% mismatch each, 703 of them with the fixed part and the vbn diode) put
+about 100 to 140 pF on vbn. A unit's gate capacitance over its 46 nS transconductance is 3 to 4 us, so a plain
+0.5 uA diode settles vbn in about 60 us against the 10 us start-up row, and smaller units bring back the step
+failure. A native follower from the diode's drain onto vbn went into a relaxation oscillation of about 16 us at
+power-up, because the diode units in triode coupled vbn into the drain node and the follower could pull the line
+down only with its bias current.
