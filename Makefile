@@ -5,7 +5,7 @@ COSIM_DIR := build/cosim
 RTL_TEST_DIR := build/tests/rtl
 VERILATOR_FLAGS := --build-jobs 1 -Wall -Wno-DECLFILENAME
 
-.PHONY: all setup test pytest convert crossings cosim test-rtl test-rtl-slow test-cosim lint-rtl synth-rtl layout
+.PHONY: all setup test pytest convert crossings search cosim test-rtl test-rtl-slow test-cosim lint-rtl synth-rtl layout
 
 all: cosim
 
@@ -95,3 +95,9 @@ layout:
 		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc > build/layout/picramp_comparator.log 2>&1
 	test -s build/layout/picramp_comparator.gds
 	! grep -q "problems occurred" build/layout/picramp_comparator.log
+
+# Corner-aware sizing search of the comparator and the ramp sink, outside CI. It writes search/record.csv.
+SEARCH_JOBS ?= 8
+SEARCH_BUDGET ?= 2000
+search: setup
+	python3 -m search.run -j $(SEARCH_JOBS) --budget $(SEARCH_BUDGET)
