@@ -76,7 +76,7 @@ Vsense sense 0 1.0
 Vreplica_in replica_in 0 dc 0 ac 1
 XCreplica_in replica_in vssa sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0 $ copy of Cin
 Vreplica_ramp replica_ramp 0 dc 0 ac 1
-XCreplica_ramp replica_ramp vssa sky130_fd_pr__cap_mim_m3_1 w=10.97 l=10.97 $ copy of Cramp
+XCreplica_ramp replica_ramp vssa sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ copy of Cramp
 Btemperature temperature 0 v = temper
 
 .control

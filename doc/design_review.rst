@@ -92,3 +92,72 @@ Second review
      - The pin table states vpix from 0 V (lowest signal) to 1.2 V (highest reset). The pixel switch is an LVT
        transmission gate, and the column bench converts 50 mV at both ends of that range at every corner.
      - column bench (code_50mv_top, code_50mv_bottom).
+
+Review of the first cut
+-----------------------
+
+The first cut and the plan's revision were read against the specification, and each finding was shown on a run.
+The figures in the fix column come from `signoff sim signoff/picramp.toml BENCH --corner C` runs on commit
+ed8dfd0 or later, as the last column says, with the comparator core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 40 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The ramp's start level carries the vtop chain's noise. Precharges 1 and 2, 2.28 us apart, differ by
+       2416 uV rms at tt, because every mirror's noise appears across the 1.13 Mohm resistor and the follower
+       passes it to the ramp. The noise bench drove the ramp from a source, so no row saw it.
+     - high
+     - The follower's gate is held on 0.3 pF from the end of precharge 0 until the next conversion (sequencer
+       output track), so both precharges copy one sample. The noise bench adds the ramp's start-level and sink
+       terms from .noise on the real bias and ramp. The start term is now 46 uV at tt, 39 uV at ss_cold and
+       55 uV at ff_hot.
+     - noise bench (ramp_start_uv, total_uv, total_fs_uv) at every corner; rows noise_total and
+       noise_total_fs.
+   * - The slope budget has no room left. A code read in whole counts can be off by almost one count, so the
+       landing spans 0.3% fast to a step plus 0.1% slow.
+     - high
+     - During calibration the flip is also sampled on the falling clock edge, the code is read in half counts
+       against 999, and the landing lies within 0.15% fast and a step less 0.05% slow. The project row
+       trim_landing is tightened from 0.46% to 0.35%, the share left for the landing in the 0.5% slope row.
+     - control test (make test-rtl): landings at 998.10 to 998.40 and 999.60 to 999.90 counts, and each
+       step's half-count code against the behavioural ramp; trimstep bench (trim_landing).
+   * - Start-up was shown on a stand-in for the comparator and with the ramp's vtop ideal beyond the bias.
+     - medium
+     - The start-up bench runs the real bias, ramp (with the hold) and comparator from a supply ramp, each
+       loaded by the next, with only pins driven. It settles in 3.5 us at tt, 4.1 us at ss_cold and 1.6 us at
+       ff_hot.
+     - startup bench (bias_startup) at every corner.
+   * - The trim's steps (0.37 to 0.39%) are not the specification's 0.31%, and the range may run out at
+       ss_cold over mismatch.
+     - high
+     - A trim of matched single-finger units (binary bits 0 to 3 and seven 16-unit segments) met the step, with
+       a largest step of 0.35 to 0.38% over 30 samples, but its 100 to 140 pF of unit gates settle vbn in about
+       60 us against the 10 us start-up row, and a driver on the diode's drain was unstable. The sink is back on
+       the sub-binary bits, and the step stays open (see the design failures).
+     - trimstep bench; pending rows trim_steps and trim_range_over_mismatch.
+   * - A hold capacitor sized for the injection (about 4 pF) settles vtop in about 22 us.
+     - medium
+     - 0.3 pF, sized for droop, with a half-size dummy switch. vtop settles within 2.2 us at every corner, and
+       the step at the hold is under 0.04 mV (scratch transient of the bias and ramp at each corner).
+     - startup bench (settle_vtop_us), column bench (precharge_match, reset_window).
+   * - The search could return a trim unit of 1 um2, since no figure it saw depends on matching.
+     - high
+     - The trim's largest step and range margin over a fixed-seed mismatch set are hard constraints of the search.
+     - the search's record (search/record.csv).
+   * - A candidate that misses one corner by 3% (Q) outscores one that passes every corner (P).
+     - high
+     - A failed hard constraint scores at most 0.45 and the soft term is squashed into [0, 1), so any candidate
+       that passes every corner scores at least 5 and any that fails one less than 4.9.
+     - tests/test_search_score.py, with P and Q in both orders, in CI.
+   * - The sink's current noise puts 498 uV on the ramp at the full-scale crossing, mostly flicker noise of the
+       small mirrors that set vbn.
+     - high
+     - The sink's chain has its own cascoded mirror of long devices (4/16 NMOS units, 4/8 low-Vt PMOS units),
+       which brings the full-scale term to 250 uV, and Cin and Cramp grew by 25% for the kT/C term, so the total
+       at full scale is 320 uV at tt and 340 uV at ff_hot.
+     - noise bench (ramp_sink_fs_uv, total_fs_uv) at every corner.

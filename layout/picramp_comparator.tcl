@@ -18,7 +18,7 @@ set gain_l 2.0
 set gain_fingers 2
 set cload_side 6.92
 set cin_side 11.0
-set cramp_side 10.97
+set cramp_side 11.03
 
 set pix_nw 1.0
 set pix_nl 0.15

@@ -1,0 +1,156 @@
+Corners, mismatch and crossings
+===============================
+
+Every figure here comes from `signoff sim signoff/picramp.toml BENCH --corner C` on commit be7e6f7 with the
+comparator core extracted from its drawing, unless a line names another run. CI repeats the three corners and
+the 30 mismatch samples at tt (README). The runs below add the mismatch samples at ss_cold and ff_hot, the
+mirrors' tracking, and the crossings outside the three corners.
+
+Mismatch at every corner
+------------------------
+
+The specification's mismatch rows run at tt in CI. We ran the same 30 samples (`--samples 30`) at the other two
+corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - residual_offset, 3 sigma about the mean (mV)
+     - within 4
+     - -1.57
+     - -1.66
+     - -1.57
+   * - trim_landing, largest over the samples (%)
+     - at most 0.35
+     - 0.392
+     - 0.383
+     - 0.392
+   * - sink at word 64, least to greatest (nA)
+     -
+     - 479 to 502
+     - 475 to 502
+     - 480 to 500
+
+The trim landing misses at every corner, because the sub-binary trim's steps are 0.37 to 0.39% of the slope
+(pending rows trim_landing and trim_steps). The sink's spread, 1.3 to 1.5% at one sigma, comes from the mirror
+chain between the iref pin and vbn.
+
+Mirror tracking
+---------------
+
+Every mirror in the bias is built from whole single-finger units of one size (4/16 NMOS units from the iref pin,
+4/1 PMOS vbp units), and the drawn comparator copies vbp with the same 4/1 single-finger unit and its mirror and
+gain device with equal fingers. The start-up bench reads the settled currents after a supply ramp:
+
+.. list-table::
+   :header-rows: 1
+
+   * - current
+     - nominal
+     - tt
+     - ss_cold
+     - ff_hot
+   * - comparator supply, six tail units with the second stage off (uA)
+     - 6
+     - 6.159
+     - 6.096
+     - 6.196
+   * - ramp sink at word 64 (uA)
+     - 0.5
+     - 0.4887
+     - 0.4869
+     - 0.4889
+   * - bias supply (uA)
+     -
+     - 8.489
+     - 8.438
+     - 8.514
+
+Over the corners the tail moves by 1.6% and the sink by 0.4%. The sink sits 2.3% low at every corner, of which
+1.4% is the 10 Mohm source resistance of the bench's reference current.
+
+Crossings
+---------
+
+`make crossings` runs each block's shorter benches at four more corners of signoff/picramp_crossings.toml:
+ss at 1.62 V and -20 C with typical resistors and capacitors, ff at 1.62 V and 85 C, ss at 1.62 V and -20 C with
+low resistors and capacitors, and ff at 1.98 V and 85 C with high ones. Every row the benches judge was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ss, typical RC
+     - ff, 1.62 V
+     - ss, low RC
+     - ff, high RC
+   * - start-up settle (us)
+     - at most 10
+     - 3.72
+     - 2.13
+     - 2.52
+     - 4.36
+   * - az loop phase margin (deg)
+     - at least 55
+     - 86.3
+     - 87.4
+     - 85.8
+     - 87.2
+   * - tail Vsd at auto-zero (V)
+     - at least 0.15
+     - 0.219
+     - 0.583
+     - 0.219
+     - 0.888
+   * - pair Vsd at the full-scale crossing (V)
+     - at least 0.1
+     - 0.407
+     - 0.158
+     - 0.409
+     - 0.191
+   * - comparator delay (ns)
+     - at most 300
+     - 115
+     - 163
+     - 113
+     - 163
+   * - noise, total at 50 mV (uV rms)
+     - at most 350
+     - 204
+     - 252
+     - 215
+     - 225
+   * - noise, total at full scale (uV rms)
+     - at most 350
+     - 311
+     - 341
+     - 318
+     - 322
+   * - residual offset, nominal (mV)
+     - within 4
+     - -0.71
+     - -0.59
+     - -0.70
+     - -0.59
+   * - trim landing, nominal (%)
+     - at most 0.35
+     - 0.367
+     - 0.378
+     - 0.367
+     - 0.378
+   * - analog power (uW)
+     - at most 100
+     - 34.5
+     - 35.4
+     - 34.5
+     - 43.6
+
+The trim landing misses here as at the three corners. The tightest crossing is ff at 1.62 V, where the pair keeps
+0.158 V at the full-scale crossing and the total noise at full scale is 341 uV. The column, selfcal and ramp
+benches were not run at the crossings.

@@ -7,21 +7,22 @@ level, the reset and signal levels are both converted against the same falling r
 the two counts. At start-up the control trims the ramp slope by a successive-approximation search until a
 0.5 V calibration swing converts to code 1000.
 
-Every analog block is still a schematic: hand-written SPICE subcircuits on the SKY130 devices, with junction
-areas and estimated wire loads. The control is synthesisable SystemVerilog, run in ngspice through d_cosim
-with Verilator.
+The comparator core is drawn in Magic from the kit's device generators and every bench simulates its extracted
+netlist. The bias and the ramp are hand-written SPICE subcircuits on the SKY130 devices, with junction areas and
+estimated wire loads. The control is synthesisable SystemVerilog, run in ngspice through d_cosim with Verilator.
+The datasheet and the real-number model are not written yet.
 
 ```
             vcal  vpix (5 kohm, 2 pF line)
               |    |
           +---v----v---+  bottom   +--------+   +--------+   +--------+
   sel_* ->| input mux  |--plate--->| Cin    |-->| first  |-->| second |--> comp ---+
-          +------------+           | 200 fF | A | stage  |   | stage  |           |
+          +------------+           | 250 fF | A | stage  |   | stage  |           |
                                    +--------+   | PMOS   |   | CS, BW |           |
   iref --> bias --vbias------------------------>| pair   |-->| limited|           |
   5 uA      |                      +--------+ B |        |   +--------+           |
             +--vbias, vtop-> ramp->| Cramp  |-->|  az switches gate=drain, A and B  |
-                 ^  ^   (10 pF    | 210 fF |   +--------+                        |
+                 ^  ^   (10 pF    | 250 fF |   +--------+                        |
            trim[6:0] pre,run MIM)  +--------+                                     |
                  |  |                                                             |
              +---+--+---------------------------------------------------------+  |
@@ -86,7 +87,7 @@ calibration absorbs into the slope. The design failure notes in doc/ give the fi
 | iref | analog input | 5 uA reference current, sunk by the macro |
 | code[9:0] | output | signal count minus reset count, clamped to 0 and 1023 |
 | done | output | high when code (or, after calibration, trim) is valid |
-| trim[6:0] | output | calibration word; the bit weights are sub-binary, so the SAR can close any mismatch gap, and word 68 is the nominal slope |
+| trim[6:0] | output | calibration word; the bit weights are sub-binary, so the SAR can close any mismatch gap, and word 70 is the nominal slope at tt |
 
 The reset level must be steady on vpix from start until the reset conversion ends, 509 clock periods after
 the rising clock edge that samples start, and the signal level must have settled when the signal conversion
@@ -96,31 +97,40 @@ and signal conversion (1200).
 
 ## Use
 
-Two commands set up everything on a fresh machine. The first calibrates the macro at typical on transistors,
-then runs its CDS conversions and prints their codes; the second runs every test and the sign-off.
+Two commands set up everything on a fresh machine. The first builds the comparator's layout and the Verilator
+models, calibrates the whole macro from reset at typical on transistors, converts one 50 mV swing and prints the
+trim word, the calibration time and the code. It takes about 10 minutes. The second runs every test and the
+sign-off of both configurations.
 
     make convert
     make test
 
 `make test` is what CI runs (`.ci/run`). It installs the pinned Python packages, builds the Verilator models
-for d_cosim, runs the Python tests of the project's measurements, the directed test of the control in Icarus,
-the d_cosim smoke decks, prints signoff/pending and then runs `signoff run signoff/picramp.toml`.
+for d_cosim, draws the comparator core, runs the Python tests of the project's measurements and of the search's
+score, the directed test of the control in Icarus and the d_cosim smoke decks, prints signoff/pending, and then
+runs `signoff run signoff/picramp_comparator.toml` (the drawn core alone) and `signoff run signoff/picramp.toml`
+(the column and ramp with the extracted core).
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice 45, Verilator,
-Icarus Verilog, Yosys, Python 3 and the SKY130 kit under PDK_ROOT. Its last line is its verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, which is the
-state of this first cut.
+Icarus Verilog, Yosys, Magic, Netgen, KLayout, Python 3 and the SKY130 kit under PDK_ROOT. Its last line is its
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+
+Three more targets run outside CI. `make crossings` runs the block benches at four corners beyond the three
+(doc/corners.rst), `make search` runs the sizing search (below), and `make test-rtl-slow` runs the control test
+with the slowest vtop and comparator allowed.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| spice/ | one subcircuit a file: bias, ramp, input, first stage (preamp), second stage, comparator, column, the macro, and the estimated wire loads |
+| spice/ | one subcircuit a file: bias, ramp, input, first stage (preamp), second stage, comparator core, column, the macro, and the estimated wire loads outside the core |
+| layout/ | the Magic script that draws the comparator core, and the script that plots it |
 | rtl/ | picramp_conv (sequencer and counter), picramp_cal (SAR trim search), picramp_ctrl (their top), and the d_cosim wrappers |
 | benches/ | ngspice decks and the command benches in Python, with their measurement code |
-| tests/ | Python tests of the measurement code, the directed control test, d_cosim smoke decks, planted faults |
-| signoff/ | the configuration, the copied limits and the pending list |
-| doc/ | the design review and the design failures met on the way |
+| search/ | the corner-aware sizing search, its templates and its record |
+| tests/ | Python tests of the measurement code and the search's score, the directed control test, d_cosim smoke decks, planted faults |
+| signoff/ | both configurations, the copied limits, the crossings' corners and the pending list |
+| doc/ | the design review, the design failures met on the way, and the corner, mismatch and crossing runs |
 
 ## Bench run times
 
