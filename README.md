@@ -34,44 +34,59 @@ The datasheet and the real-number model are not written yet.
 
 ## Results
 
-Figures come from the whole `signoff run` of the CI check (`.ci/run`) on a clean clone of commit 34da81e,
-which took 13.6 minutes on this machine, and match the earlier `signoff sim` runs of each bench. The corners
-are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
-A figure that misses its limit is marked with a star and stands in signoff/pending.
+The figures come from `signoff sim signoff/picramp.toml BENCH --corner C` runs of each bench on commit d9a6ee7,
+and the comparator's own configuration from `signoff run signoff/picramp_comparator.toml`; the CI run of the
+final commit is named below the table. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and
+C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Every bench simulates the comparator core extracted from its
+drawing (capacitance only) with the bias and ramp on their schematics. A figure that misses its limit is marked
+with a star and stands in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| selfcal_code_50mv (whole macro, calibrated from reset) | 98 to 102 | 99 | | |
-| code_50mv | 98 to 102 | 99 | 100 | 99 |
-| code_250mv | 498 to 502 | 498 | 500 | 498 |
-| code_500mv | 998 to 1002 | 998 | 1000 | 999 |
+| selfcal_code_50mv (whole macro, calibrated from reset) | 98 to 102 | 101 | | |
+| code_50mv | 98 to 102 | 100 | 100 | 100 |
+| code_250mv | 498 to 502 | 500 | 500 | 499 |
+| code_500mv | 998 to 1002 | 1000 | 1001 | 1001 |
 | code_50mv_top (reset level 1.2 V) | 98 to 102 | 100 | 100 | 100 |
-| code_50mv_bottom (signal level 0 V) | 98 to 102 | 99 | 100 | 100 |
-| reset_window, reset count after a full-scale conversion | at most 106 | 76 | 76 | 76 |
-| precharge_match (uV) | within 50 | 0.81 | 0.24 | 0.89 |
-| attenuation_ratio (%) | within 0.15 | 0.079 | 0.195 * | -0.091 |
-| ramp_slope (%) | within 0.5 | -0.243 | -0.459 | -0.203 |
-| trim word by calibration (ramp alone) | | 70 (71) | 122 (124) | 24 (24) |
-| calibration time on transistors (us) | | 127.0 | 130.3 | 126.7 |
-| trim_landing (%), 30 mismatch samples | at most 0.46 | 0.390 | | |
-| noise, estimate from .noise (uV rms) | at most 350 | 216.9 | 187.9 | 252.9 |
-| residual_offset, 30 mismatch samples (mV) | within 4 | 1.20 | 1.25 (a) | 1.21 (a) |
-| az_phase_margin (deg) | at least 55 | 86.5 | 86.2 | 86.5 |
-| first_stage_tail_headroom (V) | at least 0.15 | 0.546 | 0.227 | 0.889 |
-| first_stage_pair_headroom (V) | at least 0.1 | 0.304 | 0.405 | 0.195 |
-| comparator_delay (ns) | at most 300 | 105 | 105 | 131 |
-| bias_startup (us) | at most 10 | 1.97 | 2.23 | 1.76 |
-| analog_power (uW) | at most 100 | 37.8 | | |
+| code_50mv_bottom (signal level 0 V) | 98 to 102 | 100 | 100 | 100 |
+| reset_window, reset count after a full-scale conversion | at most 106 | 76 | 77 | 76 |
+| precharge_match (uV) | within 50 | -9.1 | -3.1 | -26.0 |
+| attenuation_ratio (%), worse of 50 mV and full scale | within 0.15 | -0.129 | -0.144 | -0.146 |
+| ramp_slope (%) | within 0.5 | -0.245 | -0.310 | -0.058 |
+| trim word by calibration (ramp alone) | | 73 (74) | 116 (117) | 32 (32) |
+| calibration time on transistors (us) | | 127.5 | 129.9 | 126.0 |
+| trim_landing (%), 30 mismatch samples | at most 0.35 | 0.392 * | 0.383 (a) | 0.392 (a) |
+| noise row: comparator and kT/C, column (uV rms) | at most 350 | 192.8 | 167.5 | 224.6 |
+| noise row on the comparator alone (uV rms) | at most 350 | 193.1 | 167.8 | 225.0 |
+| ramp start-level term (uV rms) | | 46.2 | 39.0 | 54.7 |
+| ramp sink term, 50 mV and full scale (uV rms) | | 94, 250 | 92, 251 | 94, 249 |
+| noise_total, 50 mV (uV rms) | at most 350 | 219.3 | 195.1 | 249.6 |
+| noise_total_fs, full scale (uV rms) | at most 350 | 319.3 | 304.6 | 339.5 |
+| residual_offset, 30 mismatch samples (mV) | within 4 | -1.57 | -1.66 (a) | -1.57 (a) |
+| az_phase_margin (deg) | at least 55 | 87.1 | 86.8 | 87.1 |
+| first_stage_tail_headroom (V) | at least 0.15 | 0.542 | 0.219 | 0.888 |
+| first_stage_pair_headroom (V) | at least 0.1 | 0.303 | 0.405 | 0.194 |
+| comparator_delay (ns) | at most 300 | 116 | 117 | 143 |
+| bias_startup (us) | at most 10 | 3.49 | 4.06 | 1.61 |
+| analog_power (uW) | at most 100 | 38.7 | | |
 
-Every figure is from the schematic. CI runs the mismatch samples at tt only, so the figures marked (a) come
-from `signoff sim` runs at that corner. The model's rows (calibration_time, inl, dnl, model_agreement), the
-logic's bench, reset test and flow rows have nothing built yet and stand in signoff/pending, as does every other
-open item.
+The noise rows add up in quadrature: the row's own figure (comparator over both conversions and kT/C of both
+coupling capacitors), the difference of the ramp's start levels at precharges 1 and 2, and the sink's current
+noise integrated over both conversions. The ramp sink term grows with the swing, so the total is larger at full
+scale. CI runs the mismatch samples at tt only, so the figures marked (a) come from `--samples 30` runs at that
+corner (doc/corners.rst). The drawn core is 2462 um2 and passes DRC (KLayout and Magic) and LVS.
 
-The column and ramp benches take their trim word from the macro's own start-up calibration on transistors, a
-stand-in until the model's calibration gives it. The word found on the ramp alone is printed beside it. The two
-differ because the ramp-side coupling attenuation depends on how far the ramp is above the crossing, which
-calibration absorbs into the slope. The design failure notes in doc/ give the figures.
+The attenuation ratio holds with little room: at ff_hot it is -0.146% at 50 mV and +0.140% at full scale, so its
+dependence on the swing there nearly fills the window. Calibration takes the full-scale value. The trim's
+sub-binary steps (0.37 to 0.39%) miss the landing row and the specification's 0.31% step, and the attempts to
+meet them are in doc/design_failures.rst.
+
+The model's rows (calibration_time, inl, dnl, model_agreement), the logic's bench, reset test and flow rows have
+nothing built yet and stand in signoff/pending, as does every other open item. The column and ramp benches take
+their trim word from the macro's own start-up calibration on transistors, a stand-in until the model's
+calibration gives it.
+
+![comparator core layout](doc/picramp_comparator_layout.png)
 
 ## Pins
 
@@ -118,6 +133,24 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every fail
 Three more targets run outside CI. `make crossings` runs the block benches at four corners beyond the three
 (doc/corners.rst), `make search` runs the sizing search (below), and `make test-rtl-slow` runs the control test
 with the slowest vtop and comparator allowed.
+
+## Sizing search
+
+`make search` sizes the comparator (pair, mirror, tail units, second-stage device and Cload) and the ramp sink
+(fixed unit, cascode, trim unit) against five hard constraints, each at the worst of TT, FF, SS, FS and SF at
+1.62 V and -20 C and at 1.98 V and 85 C, with soft scores for noise and power at typical (search/README.md).
+A candidate that holds every hard constraint scores at least 5, one that fails any less than 4.9. Its one run so
+far (search/record.csv, seed and count in its first line) used 438 of the 2,000 simulations it is allowed, in
+60.6 minutes on 3 workers, and found no candidate that holds every constraint.
+
+| candidate | decision | first-stage headroom | ramp headroom | trim step | trim range | noise (uV) | power (uW) | score |
+|---|---|---|---|---|---|---|---|---|
+| hand-sized first cut | 1 | 1 | 1 | 0.005 (0.85% at fs, 1.62 V, -20 C) | 0.180 | 216.9 | 40.0 | 3.186 |
+| best found | 1 | 1 | 1 | 0.177 (0.50% at sf, 1.62 V, -20 C) | 1 | 213.5 | 40.0 | 4.276 |
+
+Both comparators hold their constraints at all ten corners, so the drawn comparator keeps its hand sizes. The
+search's sink, built from matched units in the search's own deck, misses the step, and the macro's sink is still
+the first cut's sub-binary trim (signoff/pending, corner_search and trim_steps).
 
 ## Files
 
