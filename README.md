@@ -34,9 +34,10 @@ The datasheet and the real-number model are not written yet.
 
 ## Results
 
-The figures come from `signoff sim signoff/picramp.toml BENCH --corner C` runs of each bench on commit d9a6ee7,
-and the comparator's own configuration from `signoff run signoff/picramp_comparator.toml`; the CI run of the
-final commit is named below the table. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and
+The figures come from the CI check (`.ci/run`) on a clean clone of commit ed8f1d1, which took 19.8 minutes on
+this machine. It ended SIGNOFF PASS for the drawn comparator (signoff/picramp_comparator.toml) and SIGNOFF OPEN
+for the column (signoff/picramp.toml), and its figures equal those of the earlier `signoff sim` runs of each
+bench on commit d9a6ee7. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and
 C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Every bench simulates the comparator core extracted from its
 drawing (capacitance only) with the bias and ramp on their schematics. A figure that misses its limit is marked
 with a star and stands in signoff/pending.
@@ -167,14 +168,17 @@ the first cut's sub-binary trim (signoff/pending, corner_search and trim_steps).
 
 ## Bench run times
 
-| bench | what it runs | time |
+| bench | what it runs | time at each corner |
 |---|---|---|
-| selfcal | whole macro with picramp_ctrl in d_cosim: calibration, then one conversion (166 us) | 8 min |
-| column | calibration of the macro, then five conversions with picramp_conv and the trim as pins | 12 min |
-| ramp | calibration of the macro, the search on the ramp alone, then the ramp measurements | 8 min |
-| power | one whole conversion | 1 min |
-| offset | 30 mismatch samples | 70 s |
-| trimstep | 30 mismatch samples of the trim currents | 80 s |
-| noise, headroom, startup, azloop | one run each | under 4 s each |
+| selfcal | whole macro with picramp_ctrl in d_cosim: calibration, then one conversion (166 us) | 12 min (tt only) |
+| column | calibration of the macro, then five conversions with picramp_conv and the trim as pins | 18 to 19 min |
+| ramp | calibration of the macro, the search on the ramp alone, then the ramp measurements | 11 to 13 min |
+| power | one whole conversion | 2 min (tt only) |
+| offset | one mismatch sample, 30 at tt | 4 s each |
+| trimstep | one mismatch sample of the trim currents, 30 at tt | 4 s each |
+| noise | .noise of the comparator and of the ramp's start level and sink | under 30 s |
+| headroom, startup, azloop | one run each | under 5 s each |
+| comparator noise (signoff/picramp_comparator.toml) | .noise of the drawn core alone | under 5 s |
 
-Each is the wall time of one single-threaded run while other runs shared the machine.
+Each is the wall time of one single-threaded run in that CI run, while the other runs shared the machine's 8
+cores. `signoff run` of the column's configuration took 18.8 minutes, most of it the column runs in parallel.
