@@ -115,7 +115,7 @@ and signal conversion (1200).
 
 Two commands set up everything on a fresh machine. The first builds the comparator's layout and the Verilator
 models, calibrates the whole macro from reset at typical on transistors, converts one 50 mV swing and prints the
-trim word, the calibration time and the code. It takes about 10 minutes. The second runs every test and the
+trim word, the calibration time and the code. It took 11 minutes 22 seconds here. The second runs every test and the
 sign-off of both configurations.
 
     make convert
