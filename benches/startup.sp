@@ -78,8 +78,23 @@ let final = level[n-1]
 let last = vecmax((abs(level - final) gt 0.01*abs(final))*index)
 let settle_vtop_us = (time[last+1] - ramp_end)*1e6
 
+* Drift over the last 2 us
+* Settling is judged against the run's last sample, so a node still moving at the end would pass. Any current
+* or level that moves by more than 0.1% in the last 2 us leaves settle_us unprinted, and the row fails.
+let drift_start = vecmax((time lt (time[n-1] - 2u)) * index)
+let drift_sink = abs(sink_current[n-1] - sink_current[drift_start]) / abs(sink_current[n-1])
+let drift_bias = abs(bias_current[n-1] - bias_current[drift_start]) / abs(bias_current[n-1])
+let drift_vtop = abs(level[n-1] - level[drift_start]) / abs(level[n-1])
+let drift_pct = max(max(drift_sink, drift_bias), drift_vtop) * 100
+print drift_pct
+
 let settle_us = max(max(max(settle_comparator_us, settle_sink_us), max(settle_bias_us, settle_vtop_us)), 0)
-print settle_us settle_comparator_us settle_sink_us settle_bias_us settle_vtop_us
+if drift_pct lt 0.1
+  print settle_us
+else
+  echo "still moving at the end of the run"
+end
+print settle_comparator_us settle_sink_us settle_bias_us settle_vtop_us
 let vtop_v = level[n-1]
 let comparator_ua = comparator_current[n-1]*1e6
 let sink_ua = sink_current[n-1]*1e6

@@ -146,3 +146,10 @@ about 100 to 140 pF on vbn. A unit's gate capacitance over its 46 nS transconduc
 failure. A native follower from the diode's drain onto vbn went into a relaxation oscillation of about 16 us at
 power-up, because the diode units in triode coupled vbn into the drain node and the follower could pull the line
 down only with its bias current.
+
+Start-up bench passed a line still moving
+-----------------------------------------
+With the matched-unit trim, the start-up bench read 3.6 us at tt while vbn was still at 0.106 V of its 0.397 V at
+the end of the 16 us run, because settling was judged against the run's own last sample. The bench now also
+reads the drift of the sink and bias currents and of vtop over the last 2 us, and leaves settle_us unprinted,
+so the row fails, when any moves by more than 0.1%. On the final bias the drift is under 0.006% at every corner.
