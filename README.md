@@ -34,7 +34,7 @@ The datasheet and the real-number model are not written yet.
 
 ## Results
 
-The figures come from the CI check (`.ci/run`) on a clean clone of commit ed8f1d1, which took 19.8 minutes on
+The figures come from the CI check (`.ci/run`) on a clean clone of commit 648c542, which took 19.6 minutes on
 this machine. It ended SIGNOFF PASS for the drawn comparator (signoff/picramp_comparator.toml) and SIGNOFF OPEN
 for the column (signoff/picramp.toml), and its figures equal those of the earlier `signoff sim` runs of each
 bench on commit d9a6ee7. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and
@@ -180,5 +180,5 @@ the first cut's sub-binary trim (signoff/pending, corner_search and trim_steps).
 | headroom, startup, azloop | one run each | under 5 s each |
 | comparator noise (signoff/picramp_comparator.toml) | .noise of the drawn core alone | under 5 s |
 
-Each is the wall time of one single-threaded run in that CI run, while the other runs shared the machine's 8
-cores. `signoff run` of the column's configuration took 18.8 minutes, most of it the column runs in parallel.
+Each is the wall time of one single-threaded run in the CI run of ed8f1d1 (the same benches but for the start-up
+bench's drift check), while the other runs shared the machine's 8 cores. `signoff run` of the column's configuration took 18.8 minutes, most of it the column runs in parallel.
