@@ -281,6 +281,23 @@ set y_gate_b [expr {$y_p - $pair_pad - 0.6}]
 set y_vbp [expr {max($y_p + $tail_pad, $y_gate_a + 0.9)}]
 set y_vdda [expr {$y_vbp + 1.0}]
 
+# Finger row centred on x = 0
+proc place_row {prefix model width length y pitch order} {
+    set slots [llength $order]
+    set names {}
+    array set count {A 0 B 0 D 0}
+    array set suffix {A a B b D dummy}
+    for {set k 0} {$k < $slots} {incr k} {
+        set x [expr {($k - ($slots - 1) / 2.0) * $pitch}]
+        set kind [lindex $order $k]
+        set name $prefix$suffix($kind)$count($kind)
+        incr count($kind)
+        device $name $model $width $length $x $y
+        lappend names $name $kind
+    }
+    return $names
+}
+
 # Row P: tail, pair and load in one vdda well
 set pair_pitch [expr {$pair_l + 1.2}]
 set tail_pitch [expr {$tail_l + 1.2}]
@@ -291,21 +308,7 @@ for {set k 0} {$k < $pair_fingers / 2} {incr k} {
 }
 lappend pair_order D
 set pair_slots [llength $pair_order]
-set pair_names {}
-set count_a 0
-set count_b 0
-set count_d 0
-for {set k 0} {$k < $pair_slots} {incr k} {
-    set x [expr {($k - ($pair_slots - 1) / 2.0) * $pair_pitch}]
-    set kind [lindex $pair_order $k]
-    switch $kind {
-        A {set name XPa$count_a; incr count_a}
-        B {set name XPb$count_b; incr count_b}
-        D {set name XPdummy$count_d; incr count_d}
-    }
-    device $name sky130_fd_pr__pfet_01v8_lvt $pair_w $pair_l $x $y_p
-    lappend pair_names $name $kind
-}
+set pair_names [place_row XP sky130_fd_pr__pfet_01v8_lvt $pair_w $pair_l $y_p $pair_pitch $pair_order]
 set pair_edge [expr {($pair_slots - 1) / 2.0 * $pair_pitch + $pair_l / 2.0 + 0.47}]
 set x_gate_a [expr {-($pair_edge + 0.8)}]
 set x_gate_b [expr {$pair_edge + 0.8}]
@@ -333,21 +336,7 @@ for {set k 0} {$k < $mirror_fingers / 2} {incr k} {
 lappend mirror_order D
 set mirror_slots [llength $mirror_order]
 set mirror_pitch [expr {$mirror_l + 1.2}]
-set mirror_names {}
-set count_a 0
-set count_b 0
-set count_d 0
-for {set k 0} {$k < $mirror_slots} {incr k} {
-    set x [expr {($k - ($mirror_slots - 1) / 2.0) * $mirror_pitch}]
-    set kind [lindex $mirror_order $k]
-    switch $kind {
-        A {set name XNa$count_a; incr count_a}
-        B {set name XNb$count_b; incr count_b}
-        D {set name XNdummy$count_d; incr count_d}
-    }
-    device $name sky130_fd_pr__nfet_01v8_lvt $mirror_fw $mirror_l $x $y_n
-    lappend mirror_names $name $kind
-}
+set mirror_names [place_row XN sky130_fd_pr__nfet_01v8_lvt $mirror_fw $mirror_l $y_n $mirror_pitch $mirror_order]
 set mirror_edge [expr {($mirror_slots - 1) / 2.0 * $mirror_pitch + $mirror_l / 2.0 + 0.47}]
 
 set x_az_a [expr {-($mirror_edge + 1.4)}]
