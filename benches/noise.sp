@@ -56,7 +56,7 @@ Rpre_start vccd pre_start 1k
 Rrun_start run_start vssd 1k
 Xramp_start vbn_start vbnc_start vtop_start pre_start run_start vssd vssd vssd vssd vssd vssd vccd
 + ramp_start vdda vssa vccd vssd picramp_ramp
-Cload_start ramp_start vssa 260f
+Cload_start ramp_start vssa 300f $ one column's Cramp and the 50 fF ramp wire
 
 * Ramp sink while running, at word 64
 * The ramp node is held at 1.0 V through a silent 10 ohm sense resistor, which carries the sink's noise current.

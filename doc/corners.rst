@@ -1,8 +1,9 @@
 Corners, mismatch and crossings
 ===============================
 
-Every figure here comes from `signoff sim signoff/picramp.toml BENCH --corner C` on commit be7e6f7 with the
-comparator core extracted from its drawing, unless a line names another run. CI repeats the three corners and
+Every figure here comes from `signoff sim signoff/picramp.toml BENCH --corner C` runs on the circuits of commit
+d9a6ee7, with the comparator core extracted from its drawing and the bias and ramp on their schematics. Those
+circuits are the ones the final CI run simulates. CI repeats the three corners and
 the 30 mismatch samples at tt (README). The runs below add the mismatch samples at ss_cold and ff_hot, the
 mirrors' tracking, and the crossings outside the three corners.
 

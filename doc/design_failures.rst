@@ -153,3 +153,27 @@ With the matched-unit trim, the start-up bench read 3.6 us at tt while vbn was s
 the end of the 16 us run, because settling was judged against the run's own last sample. The bench now also
 reads the drift of the sink and bias currents and of vtop over the last 2 us, and leaves settle_us unprinted,
 so the row fails, when any moves by more than 0.1%. On the final bias the drift is under 0.006% at every corner.
+
+Sink 3% low at ss_cold
+----------------------
+With the sink's chain on long uncascoded mirrors, the sink at word 64 read 484 nA against 500 nA at ss_cold (DC
+deck of the bias and ramp at trim 64). The feed device's drain sat at 0.35 V against its diode's 0.69 V, and the
+PMOS copy's Vsd differed from its diode's, which cost 1.5% and 0.4%. A native cascode on the feed device and
+vbpc cascodes on both PMOS sides bring the sink to 487 to 489 nA at all three corners (trimstep bench), of which
+1.4% is the 10 Mohm source resistance of the benches' reference current.
+
+Driver of the vbn line was unstable
+-----------------------------------
+A follower that drove the vbn line from the diode's drain, with the diode's gate on the line, gave a phase margin
+of -35 to -80 degrees at every corner (Middlebrook loop-gain run of the bias). Each 3/16 unit's drain charge
+moves with its gate (Cdg about 52 fF against gm about 38 nS), which puts a right-half-plane zero near 120 kHz
+into any loop that senses the diode's drain, and the cascode node adds a pole near 1 MHz. The driver was taken
+out and the sink went back to the first cut's sub-binary trim, whose few long devices settle vbn in 3.5 us.
+
+Longer fixed sink moved the trim weights
+----------------------------------------
+To cut the sink's flicker noise at full scale, the vbn diode and the fixed part were drawn at 2/8 fingers in place
+of 1/4 at the same W/L. The full-scale sink term fell from 249 to 219 uV at ff_hot, but the long devices carry more
+at one Vgs, so vbn fell, the trim bits lost current against the fixed part, the LSB shrank to 0.27% and the range
+to plus or minus 13% (trimstep bench at tt, nominal word 108). The change was reverted, and Cin and Cramp grew by
+25% instead to bring the total at full scale under 350 uV.

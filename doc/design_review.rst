@@ -97,8 +97,10 @@ Review of the first cut
 -----------------------
 
 The first cut and the plan's revision were read against the specification, and each finding was shown on a run.
-The figures in the fix column come from `signoff sim signoff/picramp.toml BENCH --corner C` runs on commit
-ed8dfd0 or later, as the last column says, with the comparator core extracted.
+The figures in the fix column come from `signoff sim signoff/picramp.toml BENCH --corner C` runs on the circuits
+of commit d9a6ee7, as the last column says, with the comparator core extracted and the bias and ramp on their
+schematics. The CI run named in the README repeats them. The 2416 uV and 498 uV of the failing cases come from
+the noise bench on the first cut's bias and ramp (commit 98ae1c3).
 
 .. list-table::
    :header-rows: 1

@@ -58,8 +58,8 @@ with a star and stands in signoff/pending.
 | calibration time on transistors (us) | | 127.5 | 129.9 | 126.0 |
 | trim_landing (%), 30 mismatch samples | at most 0.35 | 0.392 * | 0.383 (a) | 0.392 (a) |
 | noise row: comparator and kT/C, column (uV rms) | at most 350 | 192.8 | 167.5 | 224.6 |
-| noise row on the comparator alone (uV rms) | at most 350 | 193.1 | 167.8 | 225.0 |
-| ramp start-level term (uV rms) | | 46.2 | 39.0 | 54.7 |
+| noise row on the comparator alone, its own configuration (uV rms) | at most 350 | 192.8 | 167.5 | 224.5 |
+| ramp start-level term (uV rms) | | 46.1 | 38.9 | 54.6 |
 | ramp sink term, 50 mV and full scale (uV rms) | | 94, 250 | 92, 251 | 94, 249 |
 | noise_total, 50 mV (uV rms) | at most 350 | 219.3 | 195.1 | 249.6 |
 | noise_total_fs, full scale (uV rms) | at most 350 | 319.3 | 304.6 | 339.5 |
