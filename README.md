@@ -34,7 +34,7 @@ The datasheet and the real-number model are not written yet.
 
 ## Results
 
-The figures come from the CI check (`.ci/run`) on a clean clone of commit 7c9382d, which took 20.1 minutes on
+The figures come from the CI check (`.ci/run`) on a clean clone of commit 0f97d1f, which took 19.8 minutes on
 this machine. It ended SIGNOFF PASS for the drawn comparator (signoff/picramp_comparator.toml) and SIGNOFF OPEN
 for the column (signoff/picramp.toml), and its figures equal those of the earlier `signoff sim` runs of each
 bench on commit d9a6ee7. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and
