@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Column bench: start-up calibration of the macro, then CDS conversions with picramp_conv and the trim as pins."""
+"""Column bench: the model's calibration gives the trim, then CDS conversions on transistors with picramp_conv."""
 
 import os
 import pathlib
@@ -9,8 +9,10 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import picramp_measure as measure  # noqa: E402
-import picramp_calibrate  # noqa: E402
+import model  # noqa: E402
 import picramp_fixture  # noqa: E402
+import picramp_model_params  # noqa: E402
+import picramp_trim  # noqa: E402
 
 PERIOD = 10e-9
 RESET_RELEASE_S = 1e-6
@@ -50,9 +52,9 @@ def pwl(points):
     return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
 
 
-def pixel_wave():
-    points = [(0.0, CONVERSIONS[0][0])]
-    for index, (reset, swing, _) in enumerate(CONVERSIONS):
+def pixel_wave(conversions):
+    points = [(0.0, conversions[0][0])]
+    for index, (reset, swing, _) in enumerate(conversions):
         start = FIRST_START + index * SPACING
         transfer = start + PIXEL_TRANSFER * PERIOD
         points += [(start - 0.5e-6, reset), (transfer, reset), (transfer + 100e-9, reset - swing),
@@ -60,21 +62,21 @@ def pixel_wave():
     return pwl(points)
 
 
-def start_wave(edge):
+def start_wave(edge, count):
     points = [(0.0, 0.0)]
-    for index in range(len(CONVERSIONS)):
+    for index in range(count):
         start = FIRST_START + index * SPACING
         points += [(start - edge / 2, 0.0), (start + edge / 2, "{vccd}"), (start + 200e-9, "{vccd}"),
                    (start + 200e-9 + edge, 0.0)]
     return " ".join(f"{time:.9g} {value}" for time, value in points)
 
 
-def write_deck(root, workdir, header, netlist, trim):
-    stop = FIRST_START + len(CONVERSIONS) * SPACING
+def write_deck(root, workdir, header, netlist, trim, conversions=CONVERSIONS, name="column", vectors=VECTORS):
+    stop = FIRST_START + len(conversions) * SPACING
     trim_sources = "\n".join(
         f"Vtrim{bit} trim{bit}_drive 0 {{{'vccd' if trim >> bit & 1 else '0'}}}\n"
         f"Rtrim{bit} trim{bit}_drive trim{bit} 1k" for bit in range(7))
-    start_lines = f"Vstart start_drive 0 pwl({start_wave(200e-12)})\nRstart start_drive start 1k"
+    start_lines = f"Vstart start_drive 0 pwl({start_wave(200e-12, len(conversions))})\nRstart start_drive start 1k"
     deck = f"""picramp column conversions
 .include {header}
 .include {netlist}
@@ -82,7 +84,7 @@ def write_deck(root, workdir, header, netlist, trim):
 .include {root}/benches/lib/picramp_conv_dig.spice
 .model picramp_conv_cosim d_cosim simulation="{root}/build/cosim/picramp_conv_cosim.so" delay=300p
 
-{picramp_fixture.sources(f'pwl({pixel_wave()})', RESET_RELEASE_S, start_lines)}
+{picramp_fixture.sources(f'pwl({pixel_wave(conversions)})', RESET_RELEASE_S, start_lines)}
 * trim pins
 {trim_sources}
 
@@ -91,8 +93,8 @@ Xcolumn iref vpix vcal pre run az track sel_pix sel_cal sel_gnd trim0 trim1 trim
 Xcontrol clk reset start comp az pre run track sel_pix sel_cal sel_gnd
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done vccd vssd picramp_conv_dig
 
-{picramp_fixture.transient(stop, f'{workdir}/column.dat', VECTORS + CODE_BITS)}"""
-    path = pathlib.Path(workdir) / "column.sp"
+{picramp_fixture.transient(stop, f'{workdir}/{name}.dat', vectors + CODE_BITS)}"""
+    path = pathlib.Path(workdir) / f"{name}.sp"
     path.write_text(deck)
     return path
 
@@ -146,12 +148,18 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vccd = float(os.environ["SIGNOFF_VCCD"])
+    corner = os.environ["SIGNOFF_CORNER"]
     root = pathlib.Path.cwd()
 
+    # Trim word from the model's calibration at this corner, noise off
     try:
-        trim, calibration_time = picramp_calibrate.calibrate(root, workdir, header, netlist, vccd)
-    except (picramp_calibrate.CalibrationError, measure.MeasureError) as failure:
+        params = picramp_model_params.extract(root, workdir, header, netlist, vccd, corner)
+        trim, calibration_time = model.run_calibration(root, workdir, params, noise=False)
+        model_code = model.run_conversion(root, workdir, params, reset_level=0.5, swing=0.05)
+    except (picramp_model_params.ParameterError, picramp_trim.SimulationError, measure.MeasureError,
+            model.BenchError, ValueError) as failure:
         sys.exit(f"column.py: {failure}")
+
     deck = write_deck(root, workdir, header, netlist, trim)
     result = subprocess.run(["ngspice", "-b", "-o", str(workdir / "column.log"), str(deck)],
                             cwd=workdir, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
@@ -160,7 +168,10 @@ def main():
     figures = analyse(measure.read_wrdata(workdir / "column.dat"), vccd)
 
     print(f"trim_word = {trim}")
-    print(f"calibration_time_us = {calibration_time * 1e6:.2f}")
+    print(f"model_calibration_time_us = {calibration_time * 1e6:.2f}")
+    print(f"model_code_50mv = {model_code}")
+    print(f"model_difference_lsb = {model_code - figures['code_50mv']:.0f}")
+    print(f"model_error_lsb = {abs(model_code - figures['code_50mv']):.0f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -159,8 +159,13 @@ def bias_and_ramp(trim, pre_events, run_events, ramp_pin="ramp"):
                  "w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n")
     text += _logic_source("pre", pre_events, "{vccd}")
     text += _logic_source("run", run_events, "{vccd}")
-    for k, bit in enumerate(trim_bits(trim)):
-        text += f"rtrim{k} trim{k} {'vccd' if bit else 'vssd'} 1k\n"
+    if trim is None:
+        # trim bits as sources, for a control block that alters them
+        for k in range(TRIM_BITS):
+            text += f"vtrim{k} trim{k} 0 0\n"
+    else:
+        for k, bit in enumerate(trim_bits(trim)):
+            text += f"rtrim{k} trim{k} {'vccd' if bit else 'vssd'} 1k\n"
     pins = " ".join(f"trim{k}" for k in range(TRIM_BITS))
     text += f"xramp vbn vbnc vtop pre run {pins} {ramp_pin} vdda vssa vccd vssd picramp_ramp\n"
     return text

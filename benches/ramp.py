@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Ramp bench: start-up calibration of the macro, then slope, sink headroom, precharge residual and vtop at its word."""
+"""Ramp bench: the model's calibration gives the trim, then slope, sink headroom, precharge residual and vtop."""
 
 import os
 import pathlib
@@ -7,8 +7,9 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import picramp_calibrate  # noqa: E402
+import model  # noqa: E402
 import picramp_measure as measure  # noqa: E402
+import picramp_model_params  # noqa: E402
 import picramp_trim as trim_search  # noqa: E402
 
 SWING_V = 0.6
@@ -24,12 +25,14 @@ def main():
         return 2
 
     vccd = float(os.environ["SIGNOFF_VCCD"])
+    corner = os.environ["SIGNOFF_CORNER"]
     root = pathlib.Path.cwd()
 
     # The search on the ramp alone is printed beside the calibrated word. They differ by the column's
     # level-dependent gain, which calibration absorbs into the slope.
     try:
-        trim, _ = picramp_calibrate.calibrate(root, workdir, header, netlist, vccd)
+        params = picramp_model_params.extract(root, workdir, header, netlist, vccd, corner)
+        trim, _ = model.run_calibration(root, workdir, params, noise=False)
         t_fall, _ = trim_search.simulate_fall(header, netlist, workdir, trim)
         trim_alone, _ = trim_search.search_trim(header, netlist, workdir)
         slope = (trim_search.LOWER_DROP_V - trim_search.UPPER_DROP_V) / t_fall
@@ -37,7 +40,7 @@ def main():
         margin, knee = trim_search.sink_headroom(header, netlist, workdir, trim,
                                                  bottom_level=vtop - SWING_V,
                                                  reference_level=vtop - 0.282)
-    except (picramp_calibrate.CalibrationError, measure.MeasureError, trim_search.SimulationError,
+    except (picramp_model_params.ParameterError, model.BenchError, measure.MeasureError, trim_search.SimulationError,
             ValueError) as failure:
         print(f"ramp.py: {failure}", file=sys.stderr)
         return 1

@@ -1,0 +1,299 @@
+"""Parameters of the real-number model from the column's block benches at one corner."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+import column
+import picramp_measure as measure
+import picramp_trim as trim_bench
+
+TRIM_BITS = 7
+NOMINAL_WORD = 64
+REFERENCE_DROP_V = 0.25
+LEVEL_DROPS_V = (0.0, 0.15, 0.3, 0.45, 0.6)
+SLOPE_TARGET_V_PER_S = 0.5 / 10e-6
+
+# Conversions of the comparator bench: (reset level, swing, suffix). The full-scale one comes first, as in the
+# column bench, so the later ones start from a full precharge 0 recovery.
+CONVERSIONS = [
+    (0.5, 0.5, "500mv"),
+    (0.5, 0.05, "50mv"),
+    (0.5, 0.25, "250mv"),
+]
+CONVERSION_VECTORS = ["v(start)", "v(run)", "v(az)", "v(comp)", "v(xcolumn.ramp)",
+                      "v(xcolumn.xcomparator.gate_a)", "v(xcolumn.xcomparator.gate_b)",
+                      "v(xcolumn.xcomparator.bottom)", "v(done)"]
+NOISE_FIGURES = ["cds_uv", "ramp_start_uv", "ramp_sink_uv", "ramp_sink_fs_uv"]
+
+PARAMETERS = (["vcal_v", "ramp_start_v", "precharge_tau_s", "ramp_cap_f", "sink_zero_a"]
+              + [f"sink_bit{bit}_a" for bit in range(TRIM_BITS)]
+              + ["sink_reference_v"]
+              + [f"sink_level{index}_v" for index in range(len(LEVEL_DROPS_V))]
+              + [f"sink_scale{index}" for index in range(len(LEVEL_DROPS_V))]
+              + [f"ratio_swing{index}_v" for index in range(3)] + [f"ratio{index}" for index in range(3)]
+              + [f"delay_swing{index}_v" for index in range(3)] + [f"delay{index}_s" for index in range(3)]
+              + ["offset_v"]
+              + [f"leak_level{index}_v" for index in range(3)] + [f"leak{index}_v_per_s" for index in range(3)]
+              + ["noise_comparator_v", "noise_start_v", "noise_sink_50mv_v", "noise_sink_fs_v"])
+
+
+class ParameterError(RuntimeError):
+    pass
+
+
+# measurements
+
+def ramp_capacitance(fall_time, levels, currents, upper, lower):
+    """Capacitance that a sink of current(level) discharges from upper to lower in fall_time."""
+    levels = np.asarray(levels, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    order = np.argsort(levels)
+    levels, currents = levels[order], currents[order]
+    if not levels[0] <= lower < upper <= levels[-1]:
+        raise measure.MeasureError("the fall lies outside the sink's sweep")
+    if fall_time <= 0 or np.any(currents <= 0):
+        raise measure.MeasureError("fall time and sink currents must be positive")
+    grid = np.linspace(lower, upper, 501)
+    inverse = 1.0 / np.interp(grid, levels, currents)
+    seconds_per_farad = float(np.sum((inverse[1:] + inverse[:-1]) / 2 * np.diff(grid)))
+    return fall_time / seconds_per_farad
+
+
+def conversion_ratio(reset_crossing_ramp, signal_crossing_ramp, swing):
+    """Ramp volts per pixel volt, from the ramp's levels where the gates cross in both conversions.
+
+    The held gates' drift between the two crossings is part of what is measured, so the ratio carries it at
+    this swing and this sequence's timing."""
+    if swing <= 0:
+        raise measure.MeasureError("swing must be positive")
+    travel = reset_crossing_ramp - signal_crossing_ramp
+    if travel <= 0:
+        raise measure.MeasureError("the signal crossing is not below the reset crossing")
+    return travel / swing
+
+
+def format_parameters(values, sources, corner):
+    """Parameter file text; every name of PARAMETERS must have a finite value and a source."""
+    missing = [name for name in PARAMETERS if name not in values]
+    unknown = [name for name in values if name not in PARAMETERS]
+    if missing or unknown:
+        raise ParameterError(f"missing {missing}, unknown {unknown}")
+    lines = [f"# picramp model parameters at {corner}, written by benches/picramp_model_params.py"]
+    for name in PARAMETERS:
+        value = values[name]
+        if not np.isfinite(value):
+            raise ParameterError(f"{name} is not finite")
+        if name not in sources:
+            raise ParameterError(f"{name} has no source")
+        lines.append(f"{name} = {value:.9g}  # {sources[name]}")
+    return "\n".join(lines) + "\n"
+
+
+# sink currents
+
+def sink_deck(header, netlist, reference_level, data_file):
+    body = trim_bench.bias_and_ramp(None, [(0, 0)], [(0, 1)], ramp_pin="ramp_forced")
+    body += f"vforce ramp_forced 0 {reference_level:.4f}\n"
+    bit_ops = ""
+    for bit in range(TRIM_BITS):
+        bit_ops += (f"alter vtrim{bit} dc = $high\nop\nlet sink = -i(vforce)\necho \"sink_bit{bit} = $&sink\"\n"
+                    f"alter vtrim{bit} dc = 0\n")
+    control = ("op\nlet high_level = v(vccd)\nset high = \"$&high_level\"\n"
+               "let sink = -i(vforce)\necho \"sink_zero = $&sink\"\n"
+               f"{bit_ops}"
+               f"alter vtrim{NOMINAL_WORD.bit_length() - 1} dc = $high\n"
+               "dc vforce 1.4 0.3 -0.005\n"
+               f"wrdata {data_file} i(vforce) v(vtop)\n"
+               "echo simulation_done = 1\n")
+    return trim_bench._deck("sink currents by trim bit and against the ramp level", header, netlist, body, control)
+
+
+def sink_currents(header, netlist, workdir, reference_level):
+    data_file = os.path.join(workdir, "model_sink.txt")
+    log = trim_bench.run_ngspice(sink_deck(header, netlist, reference_level, data_file), workdir, "model_sink")
+    figures = measure.read_figures(open(log).read(), ["sink_zero"] + [f"sink_bit{bit}" for bit in range(TRIM_BITS)])
+    zero = figures["sink_zero"]
+    bits = [figures[f"sink_bit{bit}"] - zero for bit in range(TRIM_BITS)]
+    levels, (current, _) = trim_bench.read_columns(data_file, 2)
+    return zero, bits, np.asarray(levels), -np.asarray(current)
+
+
+# comparator and conversion ratio
+
+def comparator_conversions(root, workdir, header, netlist, trim, vccd):
+    deck = column.write_deck(root, workdir, header, netlist, trim, conversions=CONVERSIONS,
+                             name="model_comparator", vectors=CONVERSION_VECTORS)
+    log = pathlib.Path(workdir) / "model_comparator.log"
+    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=workdir,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise ParameterError(f"ngspice exited {result.returncode}; see {log}")
+    return analyse_conversions(measure.read_wrdata(pathlib.Path(workdir) / "model_comparator.dat"), vccd)
+
+
+def analyse_conversions(wave, vccd):
+    time = wave["time"]
+    ramp = wave["v(xcolumn.ramp)"]
+    gate_a = wave["v(xcolumn.xcomparator.gate_a)"]
+    gate_b = wave["v(xcolumn.xcomparator.gate_b)"]
+    bottom = wave["v(xcolumn.xcomparator.bottom)"]
+    results = {}
+    for index, (_, _, suffix) in enumerate(CONVERSIONS):
+        start = measure.first_crossing(time, wave["v(start)"], vccd / 2, 1,
+                                       column.FIRST_START + index * column.SPACING - 1e-6)
+        end = start + (column.START_LATENCY + column.CONVERSION + 20) * column.PERIOD
+        runs = measure.crossings(time, wave["v(run)"], vccd / 2, 1)
+        runs = runs[(runs > start) & (runs < end)]
+        if runs.size != 4:
+            raise measure.MeasureError(f"conversion {suffix}: {runs.size} run pulses, not 4")
+        reset_start, signal_start = runs[2], runs[3]
+        az_end = measure.first_crossing(time, wave["v(az)"], vccd / 2, -1, start, reset_start)
+        difference = gate_b - gate_a
+        crossing = {}
+        for side, begin, length in (("reset", reset_start, column.RESET_WINDOW),
+                                    ("signal", signal_start, column.SIGNAL_WINDOW)):
+            gates = measure.first_crossing(time, difference, 0.0, -1, begin, begin + length * column.PERIOD)
+            flip = measure.first_crossing(time, wave["v(comp)"], vccd / 2, 1, gates, begin + length * column.PERIOD)
+            crossing[side] = {"time": gates, "ramp": measure.value_at(time, ramp, gates), "delay": flip - gates}
+        swing = (measure.value_at(time, bottom, reset_start - 20 * column.PERIOD)
+                 - measure.value_at(time, bottom, signal_start - 5 * column.PERIOD))
+        results[suffix] = {
+            "az_end": az_end,
+            "ramp_at_az": measure.value_at(time, ramp, az_end),
+            "crossing": crossing,
+            "swing": swing,
+        }
+    return results
+
+
+def comparator_parameters(results):
+    """Offset, delays and conversion ratios in the model's terms, from analyse_conversions.
+
+    The held gates' leakage gets no term of its own. A drift fitted to the gates in the last 400 ns of a
+    precharge read about -490 V/s at tt, which would shift a full-scale crossing by 6 mV, yet the crossings
+    themselves put the ratios within 0.06% of 1, so that window does not show the leakage of a whole
+    conversion. Whatever drift there is stays inside the ratio that each swing measures."""
+    full, small, middle = results["500mv"], results["50mv"], results["250mv"]
+    reset = full["crossing"]["reset"]
+    values = {"offset_v": reset["ramp"] - full["ramp_at_az"]}
+    values.update({"delay_swing0_v": 0.0, "delay0_s": reset["delay"],
+                   "delay_swing1_v": small["swing"], "delay1_s": small["crossing"]["signal"]["delay"],
+                   "delay_swing2_v": full["swing"], "delay2_s": full["crossing"]["signal"]["delay"]})
+    values.update({"leak_level0_v": 0.0, "leak0_v_per_s": 0.0, "leak_level1_v": 0.5, "leak1_v_per_s": 0.0,
+                   "leak_level2_v": 1.2, "leak2_v_per_s": 0.0})
+    for index, result in enumerate((small, middle, full)):
+        values[f"ratio_swing{index}_v"] = result["swing"]
+        values[f"ratio{index}"] = conversion_ratio(result["crossing"]["reset"]["ramp"],
+                                                   result["crossing"]["signal"]["ramp"], result["swing"])
+    return values
+
+
+# noise
+
+def noise_figures(root, workdir, header, netlist):
+    lines = (root / "benches" / "noise.sp").read_text().splitlines()
+    text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+    # The extracted core is flat, so a net of its stages is named with underscores (xstage2_stage), as
+    # signoff names it when it runs the deck itself.
+    if "xstage2_stage" in pathlib.Path(netlist).read_text():
+        text = re.sub(r"xcomparator\.([A-Za-z0-9_.]+)",
+                      lambda match: "xcomparator." + match.group(1).replace(".", "_"), text)
+    # Its own folder, because the ramp decks' .spiceinit sets HSPICE compatibility, under which this deck's
+    # vector expressions fail.
+    folder = pathlib.Path(workdir) / "model_noise"
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    deck = folder / "model_noise.sp"
+    deck.write_text(text)
+    log = folder / "model_noise.log"
+    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise ParameterError(f"ngspice exited {result.returncode}; see {log}")
+    return measure.read_figures(log.read_text(), NOISE_FIGURES)
+
+
+# all of it
+
+def nominal_word(zero, bits, reference_current):
+    """Word whose sink current at the reference level is nearest reference_current."""
+    currents = [zero + sum(bits[bit] for bit in range(TRIM_BITS) if word >> bit & 1) for word in range(128)]
+    return int(np.argmin([abs(current - reference_current) for current in currents]))
+
+
+def extract(root, workdir, header, netlist, vccd, corner):
+    """Run the block benches and write model.params in workdir; returns its path."""
+    root = pathlib.Path(root)
+    workdir = str(workdir)
+    values, sources = {}, {}
+
+    def record(name, value, source):
+        values[name] = float(value)
+        sources[name] = f"{source}, {corner}"
+
+    record("vcal_v", 0.5, "vcal source of the column bench")
+
+    t_fall, start = trim_bench.simulate_fall(header, netlist, workdir, NOMINAL_WORD)
+    slope = (trim_bench.LOWER_DROP_V - trim_bench.UPPER_DROP_V) / t_fall
+    _, settled, tau = trim_bench.precharge_residual(header, netlist, workdir, NOMINAL_WORD, slope)
+    record("ramp_start_v", settled, "model_residual: ramp settled at the end of precharge")
+    record("precharge_tau_s", tau, "model_residual: first time constant of the precharge")
+
+    reference = settled - REFERENCE_DROP_V
+    zero, bits, levels, currents = sink_currents(header, netlist, workdir, reference)
+    record("sink_reference_v", reference, "ramp start less 0.25 V")
+    record("sink_zero_a", zero, "model_sink: op at word 0")
+    for bit, current in enumerate(bits):
+        record(f"sink_bit{bit}_a", current, f"model_sink: op with bit {bit} alone, less word 0")
+    order = np.argsort(levels)
+    nominal_at_reference = float(np.interp(reference, levels[order], currents[order]))
+    for index, drop in enumerate(LEVEL_DROPS_V):
+        level = settled - drop
+        record(f"sink_level{index}_v", level, "ramp start less a fixed drop")
+        record(f"sink_scale{index}", np.interp(level, levels[order], currents[order]) / nominal_at_reference,
+               f"model_sink: dc sweep at word {NOMINAL_WORD}")
+
+    capacitance = ramp_capacitance(t_fall, levels, currents, start - trim_bench.UPPER_DROP_V,
+                                   start - trim_bench.LOWER_DROP_V)
+    record("ramp_cap_f", capacitance, f"fall_trim{NOMINAL_WORD:03d}: 0.5 V fall time against the model_sink sweep")
+
+    word = nominal_word(zero, bits, SLOPE_TARGET_V_PER_S * capacitance)
+    comparator = comparator_parameters(comparator_conversions(root, workdir, header, netlist, word, vccd))
+    for name, value in comparator.items():
+        source = ("no leakage term, the gates' drift is inside the ratios" if name.startswith("leak")
+                  else f"model_comparator: three conversions at word {word}")
+        record(name, value, source)
+
+    noise = noise_figures(root, workdir, header, netlist)
+    record("noise_comparator_v", noise["cds_uv"] * 1e-6 / np.sqrt(2), "model_noise: cds_uv over sqrt(2)")
+    record("noise_start_v", noise["ramp_start_uv"] * 1e-6, "model_noise: ramp_start_uv")
+    record("noise_sink_50mv_v", noise["ramp_sink_uv"] * 1e-6, "model_noise: ramp_sink_uv")
+    record("noise_sink_fs_v", noise["ramp_sink_fs_uv"] * 1e-6, "model_noise: ramp_sink_fs_uv")
+
+    path = pathlib.Path(workdir) / "model.params"
+    path.write_text(format_parameters(values, sources, corner))
+    return path
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ["SIGNOFF_DIR"]
+        corner = os.environ["SIGNOFF_CORNER"]
+        vccd = float(os.environ["SIGNOFF_VCCD"])
+    except KeyError as missing:
+        raise SystemExit(f"picramp_model_params.py: {missing} is not set")
+    try:
+        path = extract(pathlib.Path.cwd(), workdir, header, netlist, vccd, corner)
+    except (ParameterError, measure.MeasureError, trim_bench.SimulationError, ValueError) as failure:
+        raise SystemExit(f"picramp_model_params.py: {failure}")
+    print(path.read_text(), end="")
+
+
+if __name__ == "__main__":
+    main()
