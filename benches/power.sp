@@ -1,5 +1,4 @@
 picramp power: one whole conversion on transistors
-.include $ROOT/spice/picramp_column.spice
 .include $ROOT/benches/lib/picramp_conv_dig.spice
 .model picramp_conv_cosim d_cosim simulation="$ROOT/build/cosim/picramp_conv_cosim.so" delay=300p
 
@@ -40,23 +39,37 @@ Rtrim3 trim3 0 1k
 Rtrim4 trim4 0 1k
 Rtrim5 trim5 0 1k
 
-Xcolumn iref vpix vcal pre run az track sel_pix sel_cal sel_gnd trim0 trim1 trim2 trim3 trim4 trim5 trim6 comp
-+ vdda vssa vccd vssd picramp_column
+* the column's blocks, as picramp_column joins them, each on its own vdda ammeter
+Vsense_bias vdda vdda_bias 0
+Vsense_ramp vdda vdda_ramp 0
+Vsense_comparator vdda vdda_comparator 0
+Xbias iref track vbn vbnc vbp vbpc vtop vdda_bias vssa vccd vssd picramp_bias
+Xramp vbn vbnc vtop pre run trim0 trim1 trim2 trim3 trim4 trim5 trim6 ramp vdda_ramp vssa vccd vssd picramp_ramp
+Xcomparator vpix vcal ramp sel_pix sel_cal sel_gnd az vbp comp vdda_comparator vssa vccd vssd picramp_comparator
+Xwires ramp vtop vbn vbnc vbp vbpc comp pre run az track sel_pix sel_cal sel_gnd
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 vssa picramp_column_wires
 Xcontrol clk reset start comp az pre run track sel_pix sel_cal sel_gnd
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done vccd vssd picramp_conv_dig
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(start) v(done) v(vdda) v(vccd) i(vdda) i(vccd)
+save v(start) v(done) v(vdda) v(vccd) i(vdda) i(vccd) i(vsense_bias) i(vsense_ramp) i(vsense_comparator)
 tran 2n 22u
 meas tran conversion_start when v(start)=0.9 rise=1
 meas tran conversion_end when v(done)=0.9 rise=1 td=3.5u
 meas tran supply find v(vdda) at=2u
 meas tran vdda_current avg i(vdda) from=$&conversion_start to=$&conversion_end
 meas tran vccd_current avg i(vccd) from=$&conversion_start to=$&conversion_end
+meas tran bias_current avg i(vsense_bias) from=$&conversion_start to=$&conversion_end
+meas tran ramp_current avg i(vsense_ramp) from=$&conversion_start to=$&conversion_end
+meas tran comparator_current avg i(vsense_comparator) from=$&conversion_start to=$&conversion_end
 let analog_uw = (5u - vdda_current) * supply * 1e6
 let switch_driver_uw = -vccd_current * supply * 1e6
-print analog_uw switch_driver_uw
+let reference_uw = 5u * supply * 1e6
+let bias_uw = bias_current * supply * 1e6
+let ramp_uw = ramp_current * supply * 1e6
+let comparator_uw = comparator_current * supply * 1e6
+print analog_uw switch_driver_uw reference_uw bias_uw ramp_uw comparator_uw
 .endc
 .end

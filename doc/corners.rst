@@ -155,3 +155,34 @@ low resistors and capacitors, and ff at 1.98 V and 85 C with high ones. Every ro
 The trim landing misses here as at the three corners. The tightest crossing is ff at 1.62 V, where the pair keeps
 0.158 V at the full-scale crossing and the total noise at full scale is 341 uV. The column, selfcal and ramp
 benches were not run at the crossings.
+
+Conversion ratio against the swing
+----------------------------------
+
+The column bench takes the attenuation ratio from the flip times and one average slope of the ramp, and at
+ff_hot that figure is 0.28% higher at full scale than at 50 mV. We applied both measures to the same
+conversions, the model bench's comparator run at each corner (`make model-cases`, file model_comparator.dat of
+each corner): the column bench's measure on the flip times, and the ramp's level where the two gates cross,
+which the model's parameters use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ratio error (%)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - flip times and slope, 50 mV and full scale
+     - -0.124, -0.108
+     - -0.138, -0.131
+     - -0.147, +0.136
+   * - gates' crossing, 50 mV and full scale
+     - -0.055, -0.026
+     - -0.057, -0.047
+     - -0.048, -0.043
+
+The coupling ratio itself is flat over the swing. What moves at ff_hot is the comparator's delay, 124 ns at
+50 mV and 143 ns at full scale (model parameters delay1_s and delay2_s). The full-scale crossing at ff_hot is also
+where the first stage's pair has the least Vsd, 0.194 V (headroom bench). At 50 mV/us the extra 19 ns is 0.19% of a 500 mV swing. The sink's current, which
+falls by about 0.08% over the same swing (model parameters sink_scale0 to sink_scale4), adds most of the rest. The model carries both, in its delay and sink tables, so its codes follow the
+transistors' (model_agreement), and the bow shows in its INL of 0.51 LSB at ff_hot.

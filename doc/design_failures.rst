@@ -177,3 +177,20 @@ of 1/4 at the same W/L. The full-scale sink term fell from 249 to 219 uV at ff_h
 at one Vgs, so vbn fell, the trim bits lost current against the fixed part, the LSB shrank to 0.27% and the range
 to plus or minus 13% (trimstep bench at tt, nominal word 108). The change was reverted, and Cin and Cramp grew by
 25% instead to bring the total at full scale under 350 uV.
+
+Model's crossing level went stale
+---------------------------------
+The first model planned each comparator crossing over a 2 us horizon. When a precharge settled inside that
+horizon, the crossing level was not recomputed, so at the next wake the ramp jumped back to an older level. Some
+conversions then started their drop from about 1.18 V, missed the reset flip and gave code 1023 (a short
+repro in the logic bench's run folder read 0.959 V after 4 us of precharge, against 1.210 V). The crossing search
+now sets the level when it stops on a settled precharge too, and the logic bench's back-to-back and random
+sequences cover it.
+
+A precharge window does not show the gates' leakage
+---------------------------------------------------
+The first parameter extraction fitted the drift of gate_a against gate_b in the last 400 ns of precharges 1 and
+2 and took it as leakage, about -490 V/s at tt. Carried into the model, it moved the conversion ratio at 50 mV
+to 0.967, while the crossings of the same run put it at 0.9995. The window sits too close to the comparator's
+flip and the ramp's return to show a leakage that holds for a whole conversion. The extraction now takes the
+ratio straight from the crossings and gives the leakage table zero.

@@ -163,3 +163,73 @@ the noise bench on the first cut's bias and ramp (commit 98ae1c3).
        which brings the full-scale term to 250 uV, and Cin and Cramp grew by 25% for the kT/C term, so the total
        at full scale is 320 uV at tt and 340 uV at ff_hot.
      - noise bench (ramp_sink_fs_uv, total_fs_uv) at every corner.
+
+Review of the model, the control's benches and the flow
+-------------------------------------------------------
+
+The model, its parameter extraction and the control's benches were read against the specification and run,
+and each case below was shown on a run. Model figures come from `make model-cases` (the model bench at the
+three corners), logic figures from the logic bench, and flow figures from the flow bench, all on the circuits
+and RTL that the CI run named in the README checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 40 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With 8 conversions a code and the model's noise on, an ideal converter (every table of the model flat)
+       reads an INL of 0.99 LSB and a DNL of 1.00 LSB, so the sweep's own scatter hides the 0.5 LSB DNL row.
+     - high
+     - The sweep runs in Verilator with 128 conversions a code, which leaves a scatter of about 0.25 LSB. DNL
+       then reads 0.20, 0.21 and 0.25 LSB at tt, ss_cold and ff_hot, and INL 0.44, 0.27 and 0.51 LSB.
+     - model bench (inl, dnl) at every corner; tests of picramp_linearity.
+   * - A drift fitted to the held gates in the last 400 ns of a precharge reads about -490 V/s at tt. Taken as
+       leakage it would move a full-scale crossing by 6 mV, while the conversions' own crossings put the
+       conversion ratio within 0.06% of one.
+     - medium
+     - The extraction gives the model's leakage table zero and takes the conversion ratio at each swing from
+       the ramp's level where the gates cross, so the drift that a real conversion sees stays inside the
+       ratio. A bench long enough to show the leakage itself is still open (pending held_gate_leakage_model).
+     - model bench (the ratios in its parameter file); column bench (model_agreement, 0 LSB at tt).
+   * - Noise flips calibration decisions. The model's noisy calibration lands one word high at tt and ss_cold
+       (74 and 117 against 73 and 116), and the sweep then reads a gain error of -0.165%, past the 0.15% fast
+       side of the slope budget.
+     - medium
+     - No fix yet. Averaging the last steps would cost about 18 us a step against the 150 us row, where
+       calibration now takes 127.6 to 129.9 us (pending calibration_noise).
+     - model bench (gain_error_pct, sweep_trim_word).
+   * - An early version of the model left its crossing level stale when a precharge settled inside the
+       integration horizon. The ramp jumped back to an old level, and some conversions missed their reset
+       flip and gave code 1023.
+     - high
+     - The crossing search now sets the crossing level when it stops on a settled precharge too
+       (model/picramp_model.sv).
+     - logic bench (back_to_back and the 64 random sequences).
+   * - The control's directed test does not catch a start edge that is accepted in any phase once calibration
+       is done, which clears the flips recorded so far.
+     - medium
+     - The logic bench sends start pulses in every phase and in random sequences, and the planted fault
+       (start_accepted_in_any_phase) raises its failures from 0 to 23.
+     - logic bench (logic_bench), its [[fault]].
+   * - A sink whose cascode is bypassed still calibrates to the right slope, so every code row at 50 mV can
+       pass while the transfer bows.
+     - medium
+     - The model takes the sink's current against the ramp level from a DC sweep, so the bow shows in its INL.
+       The planted fault (ramp_steering_on_sum) moves the sink by 3.5% over the swing and the INL to 5.03 LSB
+       at tt (model bench on a patched copy).
+     - model bench (inl), its [[fault]].
+   * - The slow-corner setup slack after routing was 0.49 ns with the flow's default repair margin, on the
+       half-count code's adder.
+     - low
+     - The flow repairs setup with a 0.6 ns margin, which leaves 0.72 ns at the slow corner.
+     - flow bench (setup_slack_slow_ns).
+   * - No bench put a ripple on the supplies. A 1 mV ripple on vdda moves a full-scale CDS result by up to
+       199 uV at tt, almost all through the ramp's start level (126 of 132 uV at 100 kHz). The likely paths,
+       the native vtop follower's drain and the hold switch's well, are not yet separated by a run.
+     - medium
+     - No fix yet. A drain cascode for the follower is the one to try, if it keeps its headroom at 1.62 V
+       (pending supply_rejection). The datasheet asks for a vdda ripple well under 1 mV.
+     - supply bench (vdda_error_uv_worst, vccd_error_uv_worst) at every corner.

@@ -9,8 +9,10 @@ the two counts. At start-up the control trims the ramp slope by a successive-app
 
 The comparator core is drawn in Magic from the kit's device generators and every bench simulates its extracted
 netlist. The bias and the ramp are hand-written SPICE subcircuits on the SKY130 devices, with junction areas and
-estimated wire loads. The control is synthesisable SystemVerilog, run in ngspice through d_cosim with Verilator.
-The datasheet and the real-number model are not written yet.
+estimated wire loads. The control is synthesisable SystemVerilog, run in ngspice through d_cosim with Verilator,
+proven against a real-number model of the column (model/) whose parameters the benches extract from the
+transistors at each corner, and taken through the stock OpenROAD flow. The datasheet for integrators is
+[doc/datasheet.md](doc/datasheet.md).
 
 ```
             vcal  vpix (5 kohm, 2 pF line)
@@ -70,6 +72,15 @@ with a star and stands in signoff/pending.
 | comparator_delay (ns) | at most 300 | 116 | 117 | 143 |
 | bias_startup (us) | at most 10 | 3.49 | 4.06 | 1.61 |
 | analog_power (uW) | at most 100 | 38.7 | | |
+| calibration_time, model from reset release (us) | at most 150 | 127.6 | 129.9 | 126.3 |
+| inl, model after calibration, noise on (LSB) | at most 1.5 | 0.44 | 0.27 | 0.51 |
+| dnl, model after calibration, noise on (LSB) | at most 0.5 | 0.20 | 0.21 | 0.25 |
+| model_agreement, model code minus transistor code at 50 mV (LSB) | within 2 | 0 | 0 | 0 |
+| logic_bench, failures over 129 cases | 0 | 0 | | |
+| logic_reset, unknown output bits in reset | 0 | 0 | | |
+| flow_violations, routed picramp_ctrl | 0 | 0 | | |
+| setup and hold slack, slow corner (ns) | at least 0 | 0.72, 0.26 | | |
+| setup and hold slack, fast corner (ns) | at least 0 | 2.16, 0.10 | | |
 
 The noise rows add up in quadrature: the row's own figure (comparator over both conversions and kT/C of both
 coupling capacitors), the difference of the ramp's start levels at precharges 1 and 2, and the sink's current
@@ -78,14 +89,19 @@ scale. CI runs the mismatch samples at tt only, so the figures marked (a) come f
 corner (doc/corners.rst). The drawn core is 2462 um2 and passes DRC (KLayout and Magic) and LVS.
 
 The attenuation ratio holds with little room: at ff_hot it is -0.146% at 50 mV and +0.140% at full scale, so its
-dependence on the swing there nearly fills the window. Calibration takes the full-scale value. The trim's
+dependence on the swing there nearly fills the window. The coupling ratio itself is flat within 0.02%, and the
+spread is the comparator's delay, which grows by 19 ns at full scale there (doc/corners.rst). Calibration takes
+the full-scale value. The trim's
 sub-binary steps (0.37 to 0.39%) miss the landing row and the specification's 0.31% step, and the attempts to
 meet them are in doc/design_failures.rst.
 
-The model's rows (calibration_time, inl, dnl, model_agreement), the logic's bench, reset test and flow rows have
-nothing built yet and stand in signoff/pending, as does every other open item. The column and ramp benches take
-their trim word from the macro's own start-up calibration on transistors, a stand-in until the model's
-calibration gives it.
+The model's figures come from the model bench, which extracts the model's parameters from the block benches at
+its corner (benches/picramp_model_params.py), calibrates with the model's noise off and sweeps the whole code
+range at 128 conversions a code with the noise on, in Verilator. The column and ramp benches take their trim word
+from the same calibration at their corner, and the words (73, 116, 32) equal those of the macro's own start-up
+calibration on transistors. The logic's rows stand at one corner, since the control is judged by its own
+simulators (logic bench, Icarus) and by the flow's own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+corners with a 5% derate (flow bench).
 
 ![comparator core layout](doc/picramp_comparator_layout.png)
 
@@ -103,7 +119,7 @@ calibration gives it.
 | iref | analog input | 5 uA reference current, sunk by the macro |
 | code[9:0] | output | signal count minus reset count, clamped to 0 and 1023 |
 | done | output | high when code (or, after calibration, trim) is valid |
-| trim[6:0] | output | calibration word; the bit weights are sub-binary, so the SAR can close any mismatch gap, and word 70 is the nominal slope at tt |
+| trim[6:0] | output | calibration word; the bit weights are sub-binary, so the SAR can close any mismatch gap, and word 73 calibrates at tt |
 
 The reset level must be steady on vpix from start until the reset conversion ends, 509 clock periods after
 the rising clock edge that samples start, and the signal level must have settled when the signal conversion
@@ -131,9 +147,11 @@ The project needs `signoff`, the sign-off command installed on this machine, bes
 Icarus Verilog, Yosys, Magic, Netgen, KLayout, Python 3 and the SKY130 kit under PDK_ROOT. Its last line is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-Three more targets run outside CI. `make crossings` runs the block benches at four corners beyond the three
-(doc/corners.rst), `make search` runs the sizing search (below), and `make test-rtl-slow` runs the control test
-with the slowest vtop and comparator allowed.
+More targets run outside CI. `make crossings` runs the block benches at four corners beyond the three
+(doc/corners.rst), `make search` runs the sizing search (below), `make test-rtl-slow` runs the control test with
+the slowest vtop and comparator allowed, `make flow` runs the control through the OpenROAD flow alone,
+`make model-cases` writes the model's parameter files at the three corners that the logic bench reads from
+tests/cases, and `make plots` draws the datasheet's plots from the last sign-off run.
 
 ## Sizing search
 
@@ -160,11 +178,13 @@ the first cut's sub-binary trim (signoff/pending, corner_search and trim_steps).
 | spice/ | one subcircuit a file: bias, ramp, input, first stage (preamp), second stage, comparator core, column, the macro, and the estimated wire loads outside the core |
 | layout/ | the Magic script that draws the comparator core, and the script that plots it |
 | rtl/ | picramp_conv (sequencer and counter), picramp_cal (SAR trim search), picramp_ctrl (their top), and the d_cosim wrappers |
+| model/ | the real-number model of the column |
+| flow/ | the OpenROAD flow's configuration, constraints and post-tree repair for picramp_ctrl |
 | benches/ | ngspice decks and the command benches in Python, with their measurement code |
 | search/ | the corner-aware sizing search, its templates and its record |
-| tests/ | Python tests of the measurement code and the search's score, the directed control test, d_cosim smoke decks, planted faults |
+| tests/ | Python tests of the measurement code and the search's score, the directed control test, the logic bench and reset test, the model's testbench and parameter files, d_cosim smoke decks, planted faults |
 | signoff/ | both configurations, the copied limits, the crossings' corners and the pending list |
-| doc/ | the design review, the design failures met on the way, and the corner, mismatch and crossing runs |
+| doc/ | the datasheet and its plots, the design review, the design failures met on the way, and the corner, mismatch and crossing runs |
 
 ## Bench run times
 

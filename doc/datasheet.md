@@ -127,8 +127,16 @@ sink's current noise integrated over both conversions. Only the sink term grows 
 
 ## Power and area
 
-At tt the macro draws 16.5 uA from vdda over a whole conversion, plus the 5 uA reference, 38.7 uW in all. The
-switch drivers draw 0.035 uW from vccd. The power bench does not split the analog current by block.
+At tt the macro draws 16.5 uA from vdda over a whole conversion, plus the 5 uA reference, 38.7 uW in all
+(power bench, each block on its own ammeter):
+
+| block | power at tt (uW) |
+|---|---|
+| bias, with vtop's follower, which also charges the ramp at each precharge | 14.7 |
+| comparator | 15.0 |
+| ramp (its vdda pin carries only well and bulk current) | 0.0 |
+| 5 uA reference at vdda | 9.0 |
+| switch drivers, from vccd | 0.035 |
 
 The drawn comparator core (input mux, Cin, Cramp, both auto-zero switches, first and second stage) is 2462 um2
 and passes DRC and LVS. The bias, the ramp and the control are not drawn yet. The control alone, through the
@@ -139,8 +147,11 @@ at the slow and fast corners with no routing violation.
 
 ## Integration
 
-- Supplies: vdda and vccd from 1.62 to 1.98 V. Each conversion's noise figures assume quiet supplies, since no
-  supply-rejection bench has been run yet.
+- Supplies: vdda and vccd from 1.62 to 1.98 V. The noise figures assume quiet supplies. A 1 mV ripple on vdda
+  moves a full-scale result by up to about 200 uV (worst over 1 kHz to 10 MHz, 132 uV at 100 kHz and 18 uV at
+  10 kHz, supply bench at tt), mostly because the ripple reaches the ramp's start level, which the two
+  precharges copy at different times. Keep vdda's ripple well under 1 mV between the two precharges of a conversion. A 1 mV ripple on
+  vccd moves the result by under 2.1 uV.
 - Reference: a 5 uA current into iref. The benches drive it from an ideal source with 10 Mohm and 1 pF, and
   its own noise and drift are not in the figures above.
 - Pixel: the benches drive vpix through 5 kohm and a 2 pF column line. vpix may run from 0 V to 1.2 V, with a
