@@ -53,6 +53,9 @@ Rrun_start run_start vssd 1k
 Xramp_start vbn_start vbnc_start vtop_start pre_start run_start vssd vssd vssd vssd vssd vssd vccd
 + ramp_start vdda vssa vccd vssd picramp_ramp
 Cload_start ramp_start vssa 300f $ one column's Cramp and the 50 fF ramp wire
+* A DC path for the held follower gate. Without it the operating point leaves the gate at its leakage level,
+* about 1.7 V, and vtop 0.3 V high. At 10 Gohm on 0.3 pF it passes nothing above 100 Hz.
+Rhold_start xbias_start.vgh xbias_start.vg 10g
 
 * Ramp sink while running, at word 64, the ramp held at 1.0 V through a 10 ohm sense resistor
 Iref_sink 0 iref_sink 5u

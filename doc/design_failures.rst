@@ -194,3 +194,12 @@ The first parameter extraction fitted the drift of gate_a against gate_b in the 
 to 0.967, while the crossings of the same run put it at 0.9995. The window sits too close to the comparator's
 flip and the ramp's return to show a leakage that holds for a whole conversion. The extraction now takes the
 ratio straight from the crossings and gives the leakage table zero.
+
+Held follower gate without an operating point
+---------------------------------------------
+In the noise bench the ramp copy for the start level holds the follower's gate (track low), and the gate then
+had no DC path. The operating point left it at its leakage level, 1.70 V against 1.29 V when tracking at tt, and
+vtop at 1.52 V against 1.18 V, so the start-level term was taken with the follower at the wrong Vds. The supply
+bench, built on the same copy, showed it first (its start-level coupling fell from 0.096 to 0.072 V/V at 100 kHz
+once fixed). A silent 10 Gohm resistor from the held gate to its tracking node now gives both benches the
+tracked operating point, and passes nothing above 100 Hz. The start-level term moved from 46.1 to 44.6 uV at tt.

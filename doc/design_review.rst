@@ -227,8 +227,9 @@ and RTL that the CI run named in the README checks.
      - The flow repairs setup with a 0.6 ns margin, which leaves 0.72 ns at the slow corner.
      - flow bench (setup_slack_slow_ns).
    * - No bench put a ripple on the supplies. A 1 mV ripple on vdda moves a full-scale CDS result by up to
-       199 uV at tt, almost all through the ramp's start level (126 of 132 uV at 100 kHz). The likely paths,
-       the native vtop follower's drain and the hold switch's well, are not yet separated by a run.
+       151 uV at tt, almost all through the ramp's start level. With the vtop follower's drain on a quiet
+       supply that term falls from 94 to 3 uV at 100 kHz at tt, so the path is the follower's drain, through the
+       held gate's coupling and the follower's output conductance.
      - medium
      - No fix yet. A drain cascode for the follower is the one to try, if it keeps its headroom at 1.62 V
        (pending supply_rejection). The datasheet asks for a vdda ripple well under 1 mV.

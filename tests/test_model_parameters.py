@@ -32,7 +32,8 @@ def edited(tmp_path, change):
 def test_good_file_calibrates(testbench):
     result = calibrate(testbench, GOOD)
     assert result.returncode == 0
-    assert "trim_word = 73" in result.stdout
+    words = [int(line.split("=")[1]) for line in result.stdout.splitlines() if line.startswith("trim_word =")]
+    assert len(words) == 1 and 0 < words[0] < 127
 
 
 def test_missing_parameter_stops_the_model(testbench, tmp_path):

@@ -148,7 +148,7 @@ at the slow and fast corners with no routing violation.
 ## Integration
 
 - Supplies: vdda and vccd from 1.62 to 1.98 V. The noise figures assume quiet supplies. A 1 mV ripple on vdda
-  moves a full-scale result by up to about 200 uV (worst over 1 kHz to 10 MHz, 132 uV at 100 kHz and 18 uV at
+  moves a full-scale result by up to about 150 uV (worst over 1 kHz to 10 MHz, 100 uV at 100 kHz and 15 uV at
   10 kHz, supply bench at tt), mostly because the ripple reaches the ramp's start level, which the two
   precharges copy at different times. Keep vdda's ripple well under 1 mV between the two precharges of a conversion. A 1 mV ripple on
   vccd moves the result by under 2.1 uV.
