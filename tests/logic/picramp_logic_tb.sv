@@ -380,6 +380,24 @@ module picramp_logic_tb;
     return "";
   endfunction
 
+  // Reset held for 20 counts with the outputs checked again, then released for a new calibration
+  task automatic hold_reset_and_recalibrate(inout string problem);
+    int old_rises;
+    bit finished;
+    step(20);
+    if (problem == "") problem = outputs_at_reset();
+    if (problem == "") begin
+      first_step = conversions;
+      old_rises = done_rises;
+      reset = 1'b0;
+      release_cycle = cycle;
+      wait_done(old_rises, 20000, finished);
+      cal_us = (cycle - release_cycle) / 100.0;
+      problem = check_calibration(finished);
+    end
+    reset = 1'b0;
+  endtask
+
   // One pixel conversion: start rises after gap counts and stays high for width counts.
   int start_cycle;
 
@@ -625,18 +643,7 @@ module picramp_logic_tb;
     step(START_LATENCY + CONVERSION - 500);
     #1 reset = 1'b1;
     #1 problem = outputs_at_reset();
-    step(20);
-    if (problem == "") problem = outputs_at_reset();
-    if (problem == "") begin
-      first_step = conversions;
-      old_rises = done_rises;
-      reset = 1'b0;
-      release_cycle = cycle;
-      wait_done(old_rises, 20000, finished);
-      cal_us = (cycle - release_cycle) / 100.0;
-      problem = check_calibration(finished);
-    end
-    reset = 1'b0;
+    hold_reset_and_recalibrate(problem);
     if (problem == "") begin
       convert(1.0, 0.6, 5, 2, result, problem);
       if (problem == "") problem = check_code(0.4, result, NOISE_TOL);
@@ -660,18 +667,7 @@ module picramp_logic_tb;
     #1 reset = 1'b1;
     #1 problem = outputs_at_reset();
     if (problem == "" && n >= 40000) problem = "the third step never came";
-    step(20);
-    if (problem == "") problem = outputs_at_reset();
-    if (problem == "") begin
-      first_step = conversions;
-      old_rises = done_rises;
-      reset = 1'b0;
-      release_cycle = cycle;
-      wait_done(old_rises, 20000, finished);
-      cal_us = (cycle - release_cycle) / 100.0;
-      problem = check_calibration(finished);
-    end
-    reset = 1'b0;
+    hold_reset_and_recalibrate(problem);
     if (problem == "") begin
       convert(1.0, 0.75, 5, 2, result, problem);
       if (problem == "") problem = check_code(0.25, result, NOISE_TOL);
