@@ -16,12 +16,13 @@ SOURCES = ["rtl/picramp_conv.sv", "rtl/picramp_cal.sv", "rtl/picramp_ctrl.sv", "
            "tests/model/picramp_model_tb.sv"]
 TOP = "picramp_model_tb"
 
-# Sweep at a fixed reset level from 2 LSB below zero to beyond code 1023, SWEEP_HITS conversions an LSB
+# Sweep at a fixed reset level from 2 LSB below zero to 20% past code 1023, SWEEP_HITS conversions an LSB. The
+# margin keeps the top code in reach when the trim runs out of range and the slope stays fast.
 SWEEP_SEED = 1
 SWEEP_HITS = 128
 SWEEP_RESET_V = 1.0
 SWEEP_FIRST_V = -1.0e-3
-SWEEP_LAST_V = 0.514
+SWEEP_LAST_V = 0.6
 
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?\d+)?)$")
 FAILURE = re.compile(r"FATAL|%Fatal|%Error|ERROR|error:", re.IGNORECASE)

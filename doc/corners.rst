@@ -11,9 +11,7 @@ Mismatch at every corner
 ------------------------
 
 The specification's mismatch rows run at tt in CI. We ran the same 30 samples (`--samples 30`) at the other two
-corners. The trim rows below come from a run after the sink's fixed part grew from 32 to 34 units
-(`signoff sim signoff/picramp.toml trimstep --samples 30 --corner tt,ss_cold,ff_hot`), which moved the
-calibrated words away from the ends of the range.
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -30,22 +28,21 @@ calibrated words away from the ends of the range.
      - -1.57
    * - trim_landing, largest over the samples (%)
      - at most 0.35
-     - 0.373
-     - 0.364
-     - 0.373
+     - 0.392
+     - 0.383
+     - 0.392
    * - sink at word 64, least to greatest (nA)
      -
-     - 503 to 527
-     - 499 to 527
-     - 504 to 525
+     - 479 to 502
+     - 475 to 502
+     - 480 to 500
 
-The trim landing misses at every corner, because the sub-binary trim's steps are 0.34 to 0.37% of the sink at
-word 64 (pending rows trim_landing and trim_steps). The sink's spread, 1.2 to 1.5% at one sigma, comes from the
-mirror chain between the iref pin and vbn. That is 3 to 4.3 words at one sigma, so three sigma spans 9 to 13
-words either side of the calibrated word. With 32 fixed units the model's calibration landed at words 73, 116
-and 32 (tt, ss_cold, ff_hot), so three sigma at ss_cold reached past word 127. With 34 units it lands at 54, 100
-and 16 (`make model-cases`, noise off), and three sigma stays inside the range at both ends, at 113 for ss_cold
-and 7 for ff_hot.
+The trim landing misses at every corner, because the sub-binary trim's steps are 0.37 to 0.39% of the slope
+(pending rows trim_landing and trim_steps). The sink's spread, 1.3 to 1.5% at one sigma, comes from the mirror
+chain between the iref pin and vbn. That is 3.5 to 4 words at one sigma, so three sigma spans about 11 to 12
+words either side of the calibrated word, and at ss_cold, where the model's calibration lands at word 116, it
+reaches past word 127 (pending trim_range_over_mismatch). A fixed part of 34 units in place of 32 centred the
+words (54, 100 and 16) but left ff_hot's full-scale code at the edge of its row (doc/design_failures.rst).
 
 Mirror tracking
 ---------------

@@ -231,6 +231,7 @@ and RTL that the CI run named in the README checks.
        supply that term falls from 94 to 3 uV at 100 kHz at tt, so the path is the follower's drain, through the
        held gate's coupling and the follower's output conductance.
      - medium
-     - No fix yet. A drain cascode for the follower is the one to try, if it keeps its headroom at 1.62 V
-       (pending supply_rejection). The datasheet asks for a vdda ripple well under 1 mV.
-     - supply bench (vdda_error_uv_worst, vccd_error_uv_worst) at every corner.
+     - Project rows supply_ripple_vdda and supply_ripple_vccd hold the move for a 1 mV ripple to the noise
+       row's 350 uV, and the datasheet asks for a vdda ripple well under 1 mV. A drain cascode for the
+       follower would cut the coupling further, if it keeps its headroom at 1.62 V. It is not tried yet.
+     - supply bench (rows supply_ripple_vdda and supply_ripple_vccd) at every corner.

@@ -21,15 +21,13 @@ xrr ramp runon sw vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xrd vtop runb sw vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches the ramp side so the cascode drain stays put
 xsc sw vbnc sum vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shared cascode, same as the copy in the bias
 
-* fixed part, 34 units of 12.5 nA
-* Two units above 80% of nominal centre the calibrated words of ss_cold and ff_hot in the range, so that three
-* sigma of the sink's mismatch stays inside it at both ends.
-xsf sum vbn vssa vssa sky130_fd_pr__nfet_01v8 w=34 l=4 nf=34 ad=9.86 as=9.86 pd=87.72 ps=87.72 $ 0.425 uA, 85% of nominal
+* fixed part, 32 units of 12.5 nA
+xsf sum vbn vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=4 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56 $ 0.4 uA, 80% of nominal
 
 * trim bits, each lighter than binary
 * Every bit stays below the sum of the lower bits plus bit 0 by at least three sigma of its mismatch at each
 * corner, so no sample leaves a gap that the MSB-down search can't close; the word is then not monotonic.
-* Weights at tt in LSB of 1.88 nA: 1, 1.82, 3.50, 6.83, 13.1, 25.6, 49.5, and 0.5 uA lands at word 52.
+* Weights at tt in LSB of 1.88 nA: 1, 1.82, 3.50, 6.83, 13.1, 25.6, 49.5, and 0.5 uA lands at word 70.
 * The bits are short strings of long devices, not stacks of l=4 units: such a stack carries up to 20% more than
 * 1/n of a unit, loses 10% against the fixed part at ss_cold, and one of more than ten units is still settling
 * when a calibration step converts, 6 us after the bit switch closes.
