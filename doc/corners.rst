@@ -188,4 +188,4 @@ The coupling ratio itself is flat over the swing. What moves at ff_hot is the co
 50 mV and 143 ns at full scale (model parameters delay1_s and delay2_s). The full-scale crossing at ff_hot is also
 where the first stage's pair has the least Vsd, 0.194 V (headroom bench). At 50 mV/us the extra 19 ns is 0.19% of a 500 mV swing. The sink's current, which
 falls by about 0.08% over the same swing (model parameters sink_scale0 to sink_scale4), adds most of the rest. The model carries both, in its delay and sink tables, so its codes follow the
-transistors' (model_agreement), and the bow shows in its INL of 0.51 LSB at ff_hot.
+transistors' (model_agreement), and the bow shows in its INL of 0.52 LSB at ff_hot.

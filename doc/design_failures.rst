@@ -209,7 +209,7 @@ Larger fixed sink left ff_hot at the edge
 To keep three sigma of the sink's mismatch inside the trim range at ss_cold, the fixed part grew from 32 to 34
 units. The model's calibration then landed at words 54, 100 and 16 (tt, ss_cold, ff_hot), with three sigma
 inside the range at both ends, and the largest landing step over 30 samples fell to 0.364 to 0.373%. But in the
-CI run of that change the column at ff_hot converted 50, 250 and 500 mV to 99, 498 and 998, at the lower edge
+CI run of that change (commit 3ee97de) the column at ff_hot converted 50, 250 and 500 mV to 99, 498 and 998, at the lower edge
 of the code rows, where the model's calibration left the slope 0.2% fast (ramp bench), and noise_total_fs rose
 to 347 uV at ff_hot, because the noise bench takes the sink at word 64, which now carried 5% more. The fixed
 part went back to 32 units, and the range at ss_cold stays open.

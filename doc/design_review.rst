@@ -184,7 +184,7 @@ and RTL that the CI run named in the README checks.
        reads an INL of 0.99 LSB and a DNL of 1.00 LSB, so the sweep's own scatter hides the 0.5 LSB DNL row.
      - high
      - The sweep runs in Verilator with 128 conversions a code, which leaves a scatter of about 0.25 LSB. DNL
-       then reads 0.20, 0.21 and 0.25 LSB at tt, ss_cold and ff_hot, and INL 0.44, 0.27 and 0.51 LSB.
+       then reads 0.20, 0.20 and 0.24 LSB at tt, ss_cold and ff_hot, and INL 0.44, 0.26 and 0.52 LSB.
      - model bench (inl, dnl) at every corner; tests of picramp_linearity.
    * - A drift fitted to the held gates in the last 400 ns of a precharge reads about -490 V/s at tt. Taken as
        leakage it would move a full-scale crossing by 6 mV, while the conversions' own crossings put the
@@ -199,7 +199,7 @@ and RTL that the CI run named in the README checks.
        side of the slope budget.
      - medium
      - No fix yet. Averaging the last steps would cost about 18 us a step against the 150 us row, where
-       calibration now takes 127.6 to 129.9 us (pending calibration_noise).
+       calibration now takes 126.3 to 129.9 us (pending calibration_noise).
      - model bench (gain_error_pct, sweep_trim_word).
    * - An early version of the model left its crossing level stale when a precharge settled inside the
        integration horizon. The ramp jumped back to an old level, and some conversions missed their reset

@@ -1,4 +1,5 @@
-# Generates the datasheet's plots in doc/ from the output of `signoff run signoff/picramp.toml` in build/signoff/picramp
+# Generates the datasheet's plots in doc/ from the output of `signoff run signoff/picramp.toml` (build/signoff/picramp,
+# or the project folder given as the argument)
 import pathlib
 import sys
 
@@ -14,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import picramp_linearity as linearity  # noqa: E402
 import picramp_measure as measure  # noqa: E402
 
-RUN = ROOT / "build" / "signoff" / "picramp" / "spec"
+RUN = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else ROOT) / "build" / "signoff" / "picramp" / "spec"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 NOISE_TERMS = [("cds_uv", "comparator and kT/C"), ("ramp_start_uv", "ramp start level"),
                ("ramp_sink_uv", "sink, 50 mV"), ("ramp_sink_fs_uv", "sink, full scale"),

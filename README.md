@@ -36,13 +36,14 @@ transistors at each corner, and taken through the stock OpenROAD flow. The datas
 
 ## Results
 
-The figures come from the CI check (`.ci/run`) on a clean clone of commit 0f97d1f, which took 19.8 minutes on
+The figures come from the CI check (`.ci/run`) on a clean clone of commit 50bd61c, which took 29.2 minutes on
 this machine. It ended SIGNOFF PASS for the drawn comparator (signoff/picramp_comparator.toml) and SIGNOFF OPEN
-for the column (signoff/picramp.toml), and its figures equal those of the earlier `signoff sim` runs of each
-bench on commit d9a6ee7. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and
-C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Every bench simulates the comparator core extracted from its
-drawing (capacitance only) with the bias and ramp on their schematics. A figure that misses its limit is marked
-with a star and stands in signoff/pending.
+for the column (signoff/picramp.toml), where only trim_landing is open and all three planted faults are caught.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R
+and C). Every transistor bench simulates the comparator core extracted from its drawing (capacitance only) with
+the bias and ramp on their schematics. The model's rows come from the control RTL against the real-number model
+whose parameters the same bench extracted from those transistors at that corner. A figure that misses its limit
+is marked with a star and stands in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -56,15 +57,15 @@ with a star and stands in signoff/pending.
 | precharge_match (uV) | within 50 | -9.1 | -3.1 | -26.0 |
 | attenuation_ratio (%), worse of 50 mV and full scale | within 0.15 | -0.129 | -0.144 | -0.146 |
 | ramp_slope (%) | within 0.5 | -0.245 | -0.310 | -0.058 |
-| trim word by calibration (ramp alone) | | 73 (74) | 116 (117) | 32 (32) |
-| calibration time on transistors (us) | | 127.5 | 129.9 | 126.0 |
+| trim word from the model's calibration (search on the ramp alone) | | 73 (74) | 116 (117) | 32 (32) |
+| calibration on transistors, whole macro: word and time (us) | | 73, 127.5 | | |
 | trim_landing (%), 30 mismatch samples | at most 0.35 | 0.392 * | 0.383 (a) | 0.392 (a) |
 | noise row: comparator and kT/C, column (uV rms) | at most 350 | 192.8 | 167.5 | 224.6 |
 | noise row on the comparator alone, its own configuration (uV rms) | at most 350 | 192.8 | 167.5 | 224.5 |
-| ramp start-level term (uV rms) | | 46.1 | 38.9 | 54.6 |
+| ramp start-level term (uV rms) | | 44.6 | 38.1 | 52.9 |
 | ramp sink term, 50 mV and full scale (uV rms) | | 94, 250 | 92, 251 | 94, 249 |
-| noise_total, 50 mV (uV rms) | at most 350 | 219.3 | 195.1 | 249.6 |
-| noise_total_fs, full scale (uV rms) | at most 350 | 319.3 | 304.6 | 339.5 |
+| noise_total, 50 mV (uV rms) | at most 350 | 219.0 | 195.0 | 249.2 |
+| noise_total_fs, full scale (uV rms) | at most 350 | 319.1 | 304.5 | 339.2 |
 | residual_offset, 30 mismatch samples (mV) | within 4 | -1.57 | -1.66 (a) | -1.57 (a) |
 | az_phase_margin (deg) | at least 55 | 87.1 | 86.8 | 87.1 |
 | first_stage_tail_headroom (V) | at least 0.15 | 0.542 | 0.219 | 0.888 |
@@ -72,10 +73,12 @@ with a star and stands in signoff/pending.
 | comparator_delay (ns) | at most 300 | 116 | 117 | 143 |
 | bias_startup (us) | at most 10 | 3.49 | 4.06 | 1.61 |
 | analog_power (uW) | at most 100 | 38.7 | | |
+| supply_ripple_vdda, full-scale move for 1 mV on vdda (uV) | at most 350 | 151 | 166 | 149 |
+| supply_ripple_vccd, the same for vccd (uV) | at most 350 | 1.7 | 1.7 | 2.1 |
 | calibration_time, model from reset release (us) | at most 150 | 127.6 | 129.9 | 126.3 |
-| inl, model after calibration, noise on (LSB) | at most 1.5 | 0.44 | 0.27 | 0.51 |
-| dnl, model after calibration, noise on (LSB) | at most 0.5 | 0.20 | 0.21 | 0.25 |
-| model_agreement, model code minus transistor code at 50 mV (LSB) | within 2 | 0 | 0 | 0 |
+| inl, model after calibration, noise on (LSB) | at most 1.5 | 0.44 | 0.26 | 0.52 |
+| dnl, model after calibration, noise on (LSB) | at most 0.5 | 0.20 | 0.20 | 0.24 |
+| model_agreement, model code minus transistor code at 50 mV (LSB) | within 2 | 0 | 1 | 0 |
 | logic_bench, failures over 129 cases | 0 | 0 | | |
 | logic_reset, unknown output bits in reset | 0 | 0 | | |
 | flow_violations, routed picramp_ctrl | 0 | 0 | | |
@@ -191,14 +194,18 @@ the first cut's sub-binary trim (signoff/pending, corner_search and trim_steps).
 | bench | what it runs | time at each corner |
 |---|---|---|
 | selfcal | whole macro with picramp_ctrl in d_cosim: calibration, then one conversion (166 us) | 12 min (tt only) |
-| column | calibration of the macro, then five conversions with picramp_conv and the trim as pins | 18 to 19 min |
-| ramp | calibration of the macro, the search on the ramp alone, then the ramp measurements | 11 to 13 min |
-| power | one whole conversion | 2 min (tt only) |
+| column | the model's parameters from the block benches, its calibration, then five conversions with picramp_conv and the trim as pins | 11 to 12 min |
+| model | the model's parameters, then its calibration and a sweep from -1 to 600 mV, 128 conversions an LSB, in Verilator | 7 to 8 min |
+| ramp | the model's parameters and calibration, the search on the ramp alone, then the ramp measurements | 4 to 7 min |
+| flow | picramp_ctrl through the OpenROAD flow, then timing at the slow and fast corners | 2.5 min (once) |
+| power | one whole conversion | 1.5 min (tt only) |
 | offset | one mismatch sample, 30 at tt | 4 s each |
 | trimstep | one mismatch sample of the trim currents, 30 at tt | 4 s each |
-| noise | .noise of the comparator and of the ramp's start level and sink | under 30 s |
+| noise, supply | .noise and .ac of the comparator and of the ramp's start level and sink | under 25 s each |
+| logic | the logic bench and the reset test in Icarus | 5 s (once) |
 | headroom, startup, azloop | one run each | under 5 s each |
 | comparator noise (signoff/picramp_comparator.toml) | .noise of the drawn core alone | under 5 s |
 
-Each is the wall time of one single-threaded run in the CI run of ed8f1d1 (the same benches but for the start-up
-bench's drift check), while the other runs shared the machine's 8 cores. `signoff run` of the column's configuration took 18.8 minutes, most of it the column runs in parallel.
+Each is the wall time of one single-threaded run in the CI run named above (from the first to the last file that
+the run wrote), while the other runs shared the machine's 8 cores. Each planted fault reruns its row at every
+corner, and the model fault's three model runs take about 8 minutes more.

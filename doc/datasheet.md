@@ -72,17 +72,17 @@ that corner. A star marks a figure that misses its limit.
 | code for a 500 mV swing (LSB) | 998 to 1002 | 1000 | 1001 | 1001 | extracted |
 | code for 50 mV from a 1.2 V reset level (LSB) | 98 to 102 | 100 | 100 | 100 | extracted |
 | code for 50 mV down to 0 V (LSB) | 98 to 102 | 100 | 100 | 100 | extracted |
-| model code minus transistor code, 50 mV (LSB) | within 2 | 0 | 0 | 0 | model and extracted |
+| model code minus transistor code, 50 mV (LSB) | within 2 | 0 | 1 | 0 | model and extracted |
 | ramp slope error at the calibrated word (%) | within 0.5 | -0.245 | -0.310 | -0.058 | schematic, word from the model |
 | trim word after calibration | | 73 | 116 | 32 | model, noise off |
 | calibration time from reset release (us) | at most 150 | 127.6 | 129.9 | 126.3 | model |
-| INL, endpoint line (LSB) | at most 1.5 | 0.44 | 0.27 | 0.51 | model, noise on |
-| DNL (LSB) | at most 0.5 | 0.20 | 0.21 | 0.25 | model, noise on |
-| INL against the ideal 0.5 mV per LSB (LSB) | | 1.04 | 0.92 | 1.26 | model, noise on |
+| INL, endpoint line (LSB) | at most 1.5 | 0.44 | 0.26 | 0.52 | model, noise on |
+| DNL (LSB) | at most 0.5 | 0.20 | 0.20 | 0.24 | model, noise on |
+| INL against the ideal 0.5 mV per LSB (LSB) | | 1.04 | 0.92 | 1.27 | model, noise on |
 | gain error (%) | | -0.165 | -0.165 | 0.224 | model, noise on |
 | input-referred noise, comparator and kT/C (uV rms) | at most 350 | 192.8 | 167.5 | 224.6 | extracted, .noise estimate |
-| total noise of the CDS result, 50 mV (uV rms) | at most 350 | 219.3 | 195.1 | 249.6 | extracted, .noise estimate |
-| total noise of the CDS result, full scale (uV rms) | at most 350 | 319.3 | 304.6 | 339.5 | extracted, .noise estimate |
+| total noise of the CDS result, 50 mV (uV rms) | at most 350 | 219.0 | 195.0 | 249.2 | extracted, .noise estimate |
+| total noise of the CDS result, full scale (uV rms) | at most 350 | 319.1 | 304.5 | 339.2 | extracted, .noise estimate |
 | residual offset after auto-zero, 3 sigma of 30 samples (mV) | within 4 | -1.57 | -1.66 | -1.57 | extracted |
 | auto-zero loop phase margin (deg) | at least 55 | 87.1 | 86.8 | 87.1 | extracted |
 | comparator delay at 50 mV/us, full scale (ns) | at most 300 | 116 | 117 | 143 | extracted |
@@ -92,18 +92,20 @@ that corner. A star marks a figure that misses its limit.
 | attenuation ratio error (%) | within 0.15 | -0.129 | -0.144 | -0.146 | extracted |
 | trim landing, largest over 30 samples (%) | at most 0.35 | 0.392 * | 0.383 * | 0.392 * | schematic |
 | analog power, one conversion (uW) | at most 100 | 38.7 | | | extracted |
+| move of a full-scale result for a 1 mV ripple on vdda (uV) | at most 350 | 151 | 166 | 149 | extracted, .ac estimate |
+| the same for vccd (uV) | at most 350 | 1.7 | 1.7 | 2.1 | extracted, .ac estimate |
 
 The mismatch figures at ss_cold and ff_hot come from `--samples 30` runs (doc/corners.rst), since CI runs the
 samples at tt. The trim's sub-binary steps are 0.37 to 0.39% of the slope, not the 0.31% specified, so the
 landing row misses at every corner (doc/design_failures.rst). The model's gain error is that of its own
-noisy calibration, which lands one word high at tt and ss_cold. With the noise off the words are 73, 116 and 32
-and the transfer's INL is 0.22, 0.10 and 0.38 LSB. The codes at 250 mV and 500 mV show the small bow that the
-gain error and the INL describe.
+noisy calibration, which lands one word high at tt and ss_cold, while with the noise off the words are 73, 116
+and 32. The codes at 250 mV and 500 mV show the small bow that the gain error and the INL describe.
 
 ![INL and DNL from the model](picramp_model_linearity.png)
 
-The ramp's slope against the trim word is nearly straight, 0.37 to 0.39% a step, and the range covers about
--19% to +20% of the nominal slope at every corner. ss_cold needs word 116 of 127.
+The ramp's slope against the trim word is nearly straight, 0.37 to 0.39% a step, and the 128 words span about
+39% of the slope at every corner. Calibration finds the word where the line crosses 50 mV/us, near 73 at tt, 116
+at ss_cold and 32 at ff_hot, so ss_cold comes within 11 words of the top of the range.
 
 ![ramp slope against trim word](picramp_trim_slope.png)
 
@@ -117,11 +119,11 @@ sink's current noise integrated over both conversions. Only the sink term grows 
 | term (uV rms, referred to vpix) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | comparator and kT/C | 192.8 | 167.5 | 224.6 |
-| ramp start level | 46.1 | 38.9 | 54.6 |
+| ramp start level | 44.6 | 38.1 | 52.9 |
 | sink, 50 mV swing | 94 | 92 | 94 |
 | sink, full scale | 250 | 251 | 249 |
-| total, 50 mV swing | 219.3 | 195.1 | 249.6 |
-| total, full scale | 319.3 | 304.6 | 339.5 |
+| total, 50 mV swing | 219.0 | 195.0 | 249.2 |
+| total, full scale | 319.1 | 304.5 | 339.2 |
 
 ![noise by term and corner](picramp_noise_terms.png)
 
@@ -165,6 +167,7 @@ at the slow and fast corners with no routing violation.
 ## How the plots were made
 
 `make plots` runs doc/plot_datasheet.py on the output of the last `signoff run signoff/picramp.toml` (in
-build/signoff/picramp) and writes the three PNG files. The linearity plot reads the model bench's code record
+build/signoff/picramp) and writes the three PNG files. The ones here were made from the CI run of commit 50bd61c
+that the README names. The linearity plot reads the model bench's code record
 at each corner, the trim plot the sink currents and ramp capacitance that the ramp bench extracted, and the
 noise plot the noise bench's logs. The layout image comes from layout/plot_layout.py.
