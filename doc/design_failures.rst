@@ -213,3 +213,11 @@ CI run of that change (commit 3ee97de) the column at ff_hot converted 50, 250 an
 of the code rows, where the model's calibration left the slope 0.2% fast (ramp bench), and noise_total_fs rose
 to 347 uV at ff_hot, because the noise bench takes the sink at word 64, which now carried 5% more. The fixed
 part went back to 32 units, and the range at ss_cold stays open.
+
+Model sweep stopped short of the top code
+-----------------------------------------
+In the CI run of commit 3ee97de the planted sink fault was not caught. At ff_hot the faulty sink ran about 10%
+fast, its calibration ran out of trim range, and the model bench's sweep, which ended at 514 mV, never reached
+code 1023, so the bench failed to measure and the inl row had no value there. The sweep now runs to 600 mV, 20%
+past full scale, and the fault moves the INL to 6.2 LSB at ff_hot (model bench on a patched copy) and is caught
+in the CI run of commit 50bd61c.

@@ -51,7 +51,7 @@ When reset is released, the control waits 1000 periods (10 us) for the bias and 
 searches the trim word from the MSB down. Each step converts the exact 0.5 V swing between vcal and vssa,
 reads the code in half counts, and clears the trial bit when the code is below 999 counts. The search ends
 after seven steps, about 127 us after reset is released, and done rises. A step whose reset conversion does not
-flip is repeated up to four times, and if every try fails the search ends with the nominal word 64 and code 1023.
+flip is tried up to four times, and if every try fails the search ends with the nominal word 64 and code 1023.
 
 The whole chain is calibrated, so the slope also takes up the ratio of the two coupling attenuations. The ramp
 then runs slightly off 50 mV/us, by the ramp_slope figure below, while the codes are right.
@@ -142,8 +142,9 @@ At tt the macro draws 16.5 uA from vdda over a whole conversion, plus the 5 uA r
 
 The drawn comparator core (input mux, Cin, Cramp, both auto-zero switches, first and second stage) is 2462 um2
 and passes DRC and LVS. The bias, the ramp and the control are not drawn yet. The control alone, through the
-stock OpenROAD flow on sky130hd, places 782 instances on an 18,400 um2 die and meets 100 MHz with a 5% derate
-at the slow and fast corners with no routing violation.
+stock OpenROAD flow on sky130hd (flow bench of the same CI run), places 782 instances, tap cells included and
+fill cells not, on an 18,400 um2 die and meets 100 MHz with a 5% derate at the slow and fast corners with no routing
+violation.
 
 ![comparator core](picramp_comparator_layout.png)
 
