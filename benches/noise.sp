@@ -56,13 +56,18 @@ Rpre_start vccd pre_start 1k
 Rrun_start run_start vssd 1k
 Xramp_start vbn_start vbnc_start vtop_start pre_start run_start vssd vssd vssd vssd vssd vssd vccd
 + ramp_start vdda vssa vccd vssd picramp_ramp
-Cload_start ramp_start vssa 300f $ one column's Cramp and the 50 fF ramp wire
+* One column on the ramp, as in the model's fall bench: Cramp into its gate node, and the ramp wire.
+XCramp_start ramp_start gate_start sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ copy of Cramp
+Cgate_start gate_start vssa 30f
+Rgate_start gate_start vssa 1g noisy=0
+Cwire_start ramp_start vssa 50f
 * A DC path for the held follower gate. Without it the operating point leaves the gate at its leakage level,
 * about 1.7 V, and vtop 0.3 V high. At 10 Gohm on 0.3 pF it passes nothing above 100 Hz.
 Rhold_start xbias_start.vgh xbias_start.vg 10g noisy=0
 
-* Ramp sink while running, at word 64
+* Ramp sink while running, at this corner's calibrated word
 * The ramp node is held at 1.0 V through a silent 10 ohm sense resistor, which carries the sink's noise current.
+* The trim word is set below to the one that the calibration reaches at this corner.
 Iref_sink 0 iref_sink dc 5u ac 1
 Rref_sink iref_sink 0 10meg
 Rtrack_sink track_sink vssd 1k
@@ -70,10 +75,21 @@ Xbias_sink iref_sink track_sink vbn_sink vbnc_sink vbp_sink vbpc_sink vtop_sink 
 + picramp_bias
 Rpre_sink pre_sink vssd 1k
 Rrun_sink vccd run_sink 1k
-Xramp_sink vbn_sink vbnc_sink vtop_sink pre_sink run_sink vssd vssd vssd vssd vssd vssd vccd
+Vtsink0 tsink0 0 0
+Vtsink1 tsink1 0 0
+Vtsink2 tsink2 0 0
+Vtsink3 tsink3 0 0
+Vtsink4 tsink4 0 0
+Vtsink5 tsink5 0 0
+Vtsink6 tsink6 0 0
+Xramp_sink vbn_sink vbnc_sink vtop_sink pre_sink run_sink tsink0 tsink1 tsink2 tsink3 tsink4 tsink5 tsink6
 + ramp_sink vdda vssa vccd vssd picramp_ramp
+XCramp_sink ramp_sink gate_sink sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ copy of Cramp
+Cgate_sink gate_sink vssa 30f
+Rgate_sink gate_sink vssa 1g noisy=0
+Cwire_sink ramp_sink vssa 50f
 Rsense ramp_sink sense 10 noisy=0
-Vsense sense 0 1.0
+Vsense sense 0 dc 1.0 ac 0
 
 * Capacitor replica and temperature, for kT/C at this corner
 Vreplica_in replica_in 0 dc 0 ac 1
@@ -83,6 +99,53 @@ XCreplica_ramp replica_ramp vssa sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ co
 Btemperature temperature 0 v = temper
 
 .control
+* Sink at this corner's calibrated word
+* The calibration sets the sink to the ramp node's capacitance times 50 mV/us; the capacitance moves with the
+* corner's MIM capacitance by about 12%. An .ac run with only vsense driving gives the node's capacitance, and the
+* MSB-down search on op runs gives the word, as in the trimstep bench.
+alter @vpix[acmag] = 0
+alter @iref_start[acmag] = 0
+alter @iref_sink[acmag] = 0
+alter @vreplica_in[acmag] = 0
+alter @vreplica_ramp[acmag] = 0
+alter @vsense[acmag] = 1
+ac lin 1 100k 100k
+let ramp_cap = abs(imag(i(vsense))) / (2 * pi * 100e3)
+set ramp_cap = "$&ramp_cap"
+alter @vsense[acmag] = 0
+alter @vpix[acmag] = 1
+alter @iref_start[acmag] = 1
+alter @iref_sink[acmag] = 1
+alter @vreplica_in[acmag] = 1
+alter @vreplica_ramp[acmag] = 1
+let sink_target = $ramp_cap * 50e3
+set sink_target = "$&sink_target"
+op
+let high_level = v(vccd)
+set high = "$&high_level"
+foreach name vtsink6 vtsink5 vtsink4 vtsink3 vtsink2 vtsink1 vtsink0
+  alter $name dc = $high
+  op
+  let sink_now = -i(vsense)
+  if sink_now > $sink_target
+    alter $name dc = 0
+  end
+end
+op
+let sink_word = 0
+let bit_weight = 1
+foreach node tsink0 tsink1 tsink2 tsink3 tsink4 tsink5 tsink6
+  if v($node) > v(vccd) / 2
+    let sink_word = sink_word + bit_weight
+  end
+  let bit_weight = 2 * bit_weight
+end
+let sink_na = -i(vsense) * 1e9
+let ramp_cap_pf = $ramp_cap * 1e12
+echo "sink_word = $&sink_word"
+echo "sink_na = $&sink_na"
+echo "ramp_cap_pf = $&ramp_cap_pf"
+
 * Crossing point by bisection on the side B gate
 set low = 0.2
 set high = 1.0
@@ -170,7 +233,8 @@ let ramp_start_uv = sqrt(start_variance[start_points - 1]) * 1e6
 set ramp_start_value = "$&ramp_start_uv"
 
 * Ramp sink over both conversions
-* The ramp's error at a crossing is the sink's noise current integrated from the ramp's start, over 10.3 pF.
+* The ramp's error at a crossing is the sink's noise current integrated from the ramp's start, over the ramp
+* node's capacitance.
 * The reset conversion flips 0.76 us after its ramp starts, and the signal conversion starts 2.28 us after the
 * reset one and runs longer by the swing over the 50 mV/us slope. The integral starts at 10 Hz, so slower
 * flicker noise, which moves the slope of many frames together, counts as gain drift and not here.
@@ -184,7 +248,7 @@ foreach swing 0.05 0.5
   let signal_end = signal_start + reset_end + $swing / 50e3
   let real_part = cos(omega * signal_end) - cos(omega * signal_start) - cos(omega * reset_end) + 1
   let imaginary_part = sin(omega * signal_end) - sin(omega * signal_start) - sin(omega * reset_end)
-  let window = (real_part^2 + imaginary_part^2) / (omega * 10.3e-12)^2
+  let window = (real_part^2 + imaginary_part^2) / (omega * $ramp_cap)^2
   let sink_variance = integ(current_density * window)
   let sink_points = length(frequency)
   let sink_uv = sqrt(sink_variance[sink_points - 1]) * 1e6

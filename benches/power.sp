@@ -29,7 +29,7 @@ Rreset reset_drive reset 1k
 Vstart start_drive 0 pwl(0 0 3u 0 3.0002u {vccd} 3.2u {vccd} 3.2002u 0)
 Rstart start_drive start 1k
 
-* trim word 64, 1.4% below the nominal slope
+* trim word 64, 1% above the calibrated sink at tt (trimstep bench: 509 nA against 504 nA)
 Vtrim_high trim_high 0 {vccd}
 Rtrim6 trim_high trim6 1k
 Rtrim0 trim0 0 1k

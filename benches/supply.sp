@@ -52,12 +52,17 @@ Rpre_start vccd pre_start 1k
 Rrun_start run_start vssd 1k
 Xramp_start vbn_start vbnc_start vtop_start pre_start run_start vssd vssd vssd vssd vssd vssd vccd
 + ramp_start vdda vssa vccd vssd picramp_ramp
-Cload_start ramp_start vssa 300f $ one column's Cramp and the 50 fF ramp wire
+* One column on the ramp, as in the model's fall bench: Cramp into its gate node, and the ramp wire.
+XCramp_start ramp_start gate_start sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ copy of Cramp
+Cgate_start gate_start vssa 30f
+Rgate_start gate_start vssa 1g
+Cwire_start ramp_start vssa 50f
 * A DC path for the held follower gate. Without it the operating point leaves the gate at its leakage level,
 * about 1.7 V, and vtop 0.3 V high. At 10 Gohm on 0.3 pF it passes nothing above 100 Hz.
 Rhold_start xbias_start.vgh xbias_start.vg 10g
 
-* Ramp sink while running, at word 64, the ramp held at 1.0 V through a 10 ohm sense resistor
+* Ramp sink while running, the ramp held at 1.0 V through a 10 ohm sense resistor, at the word that the
+* calibration reaches at this corner (found below, as in the noise bench)
 Iref_sink 0 iref_sink 5u
 Rref_sink iref_sink 0 10meg
 Rtrack_sink track_sink vssd 1k
@@ -65,12 +70,47 @@ Xbias_sink iref_sink track_sink vbn_sink vbnc_sink vbp_sink vbpc_sink vtop_sink 
 + picramp_bias
 Rpre_sink pre_sink vssd 1k
 Rrun_sink vccd run_sink 1k
-Xramp_sink vbn_sink vbnc_sink vtop_sink pre_sink run_sink vssd vssd vssd vssd vssd vssd vccd
+Vtsink0 tsink0 0 0
+Vtsink1 tsink1 0 0
+Vtsink2 tsink2 0 0
+Vtsink3 tsink3 0 0
+Vtsink4 tsink4 0 0
+Vtsink5 tsink5 0 0
+Vtsink6 tsink6 0 0
+Xramp_sink vbn_sink vbnc_sink vtop_sink pre_sink run_sink tsink0 tsink1 tsink2 tsink3 tsink4 tsink5 tsink6
 + ramp_sink vdda vssa vccd vssd picramp_ramp
+XCramp_sink ramp_sink gate_sink sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ copy of Cramp
+Cgate_sink gate_sink vssa 30f
+Rgate_sink gate_sink vssa 1g
+Cwire_sink ramp_sink vssa 50f
 Rsense ramp_sink sense 10
-Vsense sense 0 1.0
+Vsense sense 0 dc 1.0 ac 0
 
 .control
+* Sink at this corner's calibrated word, as in the noise bench: the ramp node's capacitance from an .ac run
+* with only vsense driving, and the word from the MSB-down search on op runs against that capacitance times
+* 50 mV/us.
+alter @vdda[acmag] = 0
+alter @vsense[acmag] = 1
+ac lin 1 100k 100k
+let ramp_cap = abs(imag(i(vsense))) / (2 * pi * 100e3)
+set ramp_cap = "$&ramp_cap"
+alter @vsense[acmag] = 0
+alter @vdda[acmag] = 1
+let sink_target = $ramp_cap * 50e3
+set sink_target = "$&sink_target"
+op
+let high_level = v(vccd)
+set high = "$&high_level"
+foreach name vtsink6 vtsink5 vtsink4 vtsink3 vtsink2 vtsink1 vtsink0
+  alter $name dc = $high
+  op
+  let sink_now = -i(vsense)
+  if sink_now > $sink_target
+    alter $name dc = 0
+  end
+end
+
 * Crossing point by bisection on the side B gate
 set low = 0.2
 set high = 1.0
@@ -99,8 +139,8 @@ set gain_plot = "$curplot"
 * A ripple of 1 mV amplitude, on vdda and then on vccd
 * The comparator's part is the ripple that it refers to vpix, taken at the reset flip and at the full-scale signal
 * flip 12.28 us later. The start level's part is the held ramp start sampled at precharges 1 and 2, 2.28 us apart.
-* The sink's part is its current ripple integrated over both conversions on 10.3 pF, with the window of the noise
-* bench. The three are added in magnitude, a bound on their sum whatever their phases.
+* The sink's part is its current ripple integrated over both conversions on the ramp node's capacitance, with
+* the window of the noise bench. The three are added in magnitude, a bound on their sum whatever their phases.
 alter @vpix[acmag] = 0
 alter @vdda[acmag] = 1e-3
 ac dec 10 1k 10meg
@@ -111,7 +151,7 @@ let current = mag((v(ramp_sink) - v(sense)) / 10)
 let signal_end = 2.28e-6 + 0.76e-6 + 0.5 / 50e3
 let real_part = cos(omega * signal_end) - cos(omega * 2.28e-6) - cos(omega * 0.76e-6) + 1
 let imaginary_part = sin(omega * signal_end) - sin(omega * 2.28e-6) - sin(omega * 0.76e-6)
-let sink = current * sqrt(real_part^2 + imaginary_part^2) / (omega * 10.3e-12)
+let sink = current * sqrt(real_part^2 + imaginary_part^2) / (omega * $ramp_cap)
 let error_uv = (comparator + start + sink) * 1e6
 meas ac vdda_at_10k find error_uv at = 10k
 meas ac vdda_at_100k find error_uv at = 100k
@@ -134,7 +174,7 @@ let current = mag((v(ramp_sink) - v(sense)) / 10)
 let signal_end = 2.28e-6 + 0.76e-6 + 0.5 / 50e3
 let real_part = cos(omega * signal_end) - cos(omega * 2.28e-6) - cos(omega * 0.76e-6) + 1
 let imaginary_part = sin(omega * signal_end) - sin(omega * 2.28e-6) - sin(omega * 0.76e-6)
-let sink = current * sqrt(real_part^2 + imaginary_part^2) / (omega * 10.3e-12)
+let sink = current * sqrt(real_part^2 + imaginary_part^2) / (omega * $ramp_cap)
 let error_uv = (comparator + start + sink) * 1e6
 meas ac vccd_at_10k find error_uv at = 10k
 meas ac vccd_at_100k find error_uv at = 100k

@@ -28,21 +28,27 @@ corners.
      - -1.57
    * - trim_landing, largest over the samples (%)
      - at most 0.35
-     - 0.392
-     - 0.383
-     - 0.392
+     - 0.372
+     - 0.364
+     - 0.373
+   * - trim_word_range, mean less and plus 3 sigma (word)
+     - 0 to 127
+     - 47.8 to 66.6
+     - 93.7 to 114.2
+     - 9.1 to 24.0
    * - sink at word 64, least to greatest (nA)
      -
-     - 479 to 502
-     - 475 to 502
-     - 480 to 500
+     - 500 to 520
+     - 496 to 518
+     - 503 to 519
 
-The trim landing misses at every corner, because the sub-binary trim's steps are 0.37 to 0.39% of the slope
-(pending rows trim_landing and trim_steps). The sink's spread, 1.3 to 1.5% at one sigma, comes from the mirror
-chain between the iref pin and vbn. That is 3.5 to 4 words at one sigma, so three sigma spans about 11 to 12
-words either side of the calibrated word, and at ss_cold, where the model's calibration lands at word 116, it
-reaches past word 127 (pending trim_range_over_mismatch). A fixed part of 34 units in place of 32 centred the
-words (54, 100 and 16) but left ff_hot's full-scale code at the edge of its row (doc/design_failures.rst).
+The trim landing and trim_word_range rows come from the trimstep bench with `--samples 30` at each corner on the
+working tree of the commit that brought the row trim_word_range; CI runs both rows at every corner. The trim
+landing misses at every corner, because the sub-binary trim's steps are 0.35 to 0.37% of the slope (pending rows
+trim_landing and trim_steps). The sink's spread, about 0.8 to 0.9% at one sigma, comes from the mirror chain
+between the iref pin and vbn and from the fixed part. With the chain at 0.5 uA it was 1.3 to 1.8%, and three
+sigma of the calibrated word reached past word 127 at ss_cold; the chain at four times the sink's current and a
+fixed part that centres the words closed it (doc/design_failures.rst, "Trim range at ss_cold closed").
 
 Mirror tracking
 ---------------
@@ -65,18 +71,20 @@ gain device with equal fingers. The start-up bench reads the settled currents af
      - 6.096
      - 6.196
    * - ramp sink at word 64 (uA)
-     - 0.5
-     - 0.4887
-     - 0.4869
-     - 0.4889
+     - 0.51
+     - 0.5091
+     - 0.5059
+     - 0.5103
    * - bias supply (uA)
      -
-     - 8.489
-     - 8.438
-     - 8.514
+     - 11.47
+     - 11.41
+     - 11.51
 
-Over the corners the tail moves by 1.6% and the sink by 0.4%. The sink sits 2.3% low at every corner, of which
-1.4% is the 10 Mohm source resistance of the bench's reference current.
+Over the corners the tail moves by 1.6% and the sink by 0.9%. The fixed part of 33 units and a finger puts
+word 64 at about 0.51 uA (509 nA at tt in the trimstep bench, on the same reference fixture). The bias supply grew by 3 uA, the two 2 uA branches of the sink's chain in place
+of 0.5 uA ones. These figures come from the start-up bench at the three corners on the working tree of the same
+commit.
 
 Crossings
 ---------

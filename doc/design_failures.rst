@@ -221,3 +221,54 @@ fast, its calibration ran out of trim range, and the model bench's sweep, which 
 code 1023, so the bench failed to measure and the inl row had no value there. The sweep now runs to 600 mV, 20%
 past full scale, and the fault moves the INL to 6.2 LSB at ff_hot (model bench on a patched copy) and is caught
 in the CI run of commit 50bd61c.
+
+Noise bench took the sink at word 64 on 10.3 pF
+-----------------------------------------------
+The noise bench set the sink to word 64 at every corner and integrated its current noise over a fixed 10.3 pF,
+with 300 fF for one column's load. The calibration instead sets the sink to the ramp node's capacitance times
+50 mV/us, and that capacitance follows the corner's MIM capacitance: 10.08 pF at tt, 11.32 pF at ss_cold and
+8.92 pF at ff_hot once one column is loaded as in the model's fall bench (Cramp into its gate node, about 80 fF in
+all). The noise and supply benches now measure the node's capacitance with an .ac run, find the word by the same
+MSB-down search on op runs, and integrate over that capacitance. With the fixed part at 33 units and a finger, and
+the chain still at 0.5 uA, noise_total_fs then read 324.8, 308.0 and 348.2 uV (tt, ss_cold, ff_hot), and the same
+deck run by ngspice outside signoff read 350.2 uV at ff_hot, because its search landed on word 21 rather than 17,
+with the same current within 0.05%: the sub-binary word is not monotonic, so neighbouring words with equal current
+put different bits, and different noise, in the sink. A breakdown of the sink's noise at ff_hot and full scale
+gave the fixed part 21,900 uV^2, the vbn diode 20,400 and the chain's 0.5 uA NMOS copy 17,300, of 69,300 in all,
+mostly white noise. Each step of the mirror chain adds its white noise scaled by the sink's share of its current,
+so the chain now runs at 2 uA, four times the sink's current, on four times the units at the same densities.
+noise_total_fs is now 270.3, 248.0 and 299.4 uV, and the analog power 44.1 uW at tt (was 38.7). These figures come
+from `signoff sim signoff/picramp.toml noise --corner tt,ss_cold,ff_hot` on the working tree before its commit.
+
+Trim range at ss_cold closed
+----------------------------
+The sink's current at word 64 spread by 1.5 to 1.8% at one sigma over 30 samples, about six words at ss_cold, where
+the calibration lands near word 116; three sigma reached past word 127. The trimstep bench now prints the word, as
+a fraction, at which the sink meets the ramp node's capacitance times 50 mV/us (73.5, 116.7 and 30.4 on the old
+sink, against 73, 116 and 32 from the model's calibration), and the project row trim_word_range holds its
+three-sigma spread over 30 samples inside 0 to 127 at every corner. Two changes close it: the fixed part grew from 32
+units to 33 and one finger at l=8, which moves the words to 57, 104 and 17 and centres them, and the chain at four
+times the units (above) cut the word's sigma from 5.5 to 3.1 words at tt and from 5.6 to 3.4 at ss_cold. Three
+sigma now spans words 93.7 to 114.2 at ss_cold and 9.1 to 24.0 at ff_hot (trimstep bench, --samples 30 at each
+corner, on the working tree before its commit). The 34-unit attempt above left more range at ss_cold but only
+about one word past three sigma at ff_hot.
+
+Attenuation ratio at 50 mV moved with the sink's chain
+------------------------------------------------------
+With the chain at four times the sink's current, the column bench's attenuation figure at ss_cold read -0.1625%
+at 50 mV (-0.133% at full scale), against -0.1443% before, and -0.1500% at ff_hot, so the row misses by 0.0125%
+there. The figure is not numerical scatter: the same runs with reltol 1e-5 in place of 1e-4 read -0.1624% and
+-0.1439% (column bench at ss_cold on both designs). The flip times show its parts at ss_cold and 50 mV: the
+signal conversion's comparator delay is 0.93 ns shorter than the reset conversion's (-0.09%), on both designs;
+the rest is the coupling ratio (about -0.05%) and the ramp's own run from the reset flip level, which differs
+between the two conversions by a few uV (+3 uV on the old chain, -7 uV on the new). That last part follows the
+sink's response to the comparator's flips between the two conversions. Column runs at ss_cold, each one change on
+the four-fold chain: vbn with 2 pF (-0.1596%) or 10 pF (-0.1590%) to ground; pf with 10 pF to vdda (-0.1622%);
+vbnc with 2 pF (-0.2213%); vbp with 2 pF (-0.1957%); vbpc with 2 pF (-0.1622%); the chain's PMOS cascodes at
+their old width (-0.1503%); the vbn diode's cascode at its old width (-0.1637%); the chain at twice the current
+(-0.1549%); vbnc fed from the chain's own mirror instead of vbp (-0.2363%, and -0.2074% at tt, -0.1995% at
+ff_hot). The old ramp on the new chain read -0.1522%, the new ramp on the old chain -0.1377%. Centring the coupling
+ratio with Cramp cannot help, because at ff_hot the comparator's delay spreads the figure from -0.150% at 50 mV to
++0.140% at full scale, 0.29% of the 0.30% window. The four-fold chain stays, since the old one leaves
+noise_total_fs at 348.2 to 350.2 uV at ff_hot, and the row stands open in signoff/pending with its figure. Its
+fix lies in the comparator: a delay that depends less on the input level.

@@ -235,3 +235,54 @@ and RTL that the CI run named in the README checks.
        row's 350 uV, and the datasheet asks for a vdda ripple well under 1 mV. A drain cascode for the
        follower would cut the coupling further, if it keeps its headroom at 1.62 V. It is not tried yet.
      - supply bench (rows supply_ripple_vdda and supply_ripple_vccd) at every corner.
+
+Review of the sink, its range and the noise bench
+-------------------------------------------------
+
+The ramp sink, its trim range and the benches that judge its noise were read again against the specification,
+and each case below was shown on a run. The figures come from `signoff sim signoff/picramp.toml BENCH --corner C`
+runs on the working tree of the commit that fixed them (doc/design_failures.rst names each), and the CI run named
+in the README repeats them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 40 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The noise and supply benches took the sink at word 64 and integrated its current over a fixed 10.3 pF,
+       while the calibration sets the sink to the ramp node's capacitance times 50 mV/us, which follows the MIM
+       corner by about 12%. Taken at the calibrated word and the node's own capacitance, noise_total_fs read
+       348.2 uV at ff_hot, and 350.2 uV when the search landed on another word of equal current.
+     - high
+     - Both benches measure the ramp node's capacitance with one column loaded as in the model's fall bench,
+       find the calibrated word by the MSB-down search on op runs, and print it (sink_word).
+     - noise bench (noise_total, noise_total_fs) and supply bench at every corner.
+   * - The sink's noise at full scale came as much from the mirror chain as from the sink itself: at ff_hot the
+       vbn diode and the 0.5 uA copy gave 20,400 and 17,300 uV^2 against the fixed part's 21,900, of 69,300, most
+       of it white noise.
+     - high
+     - The chain runs at 2 uA, four times the sink's current, on four times the units at the same densities, so
+       each step's white noise reaches the sink at a quarter. noise_total_fs is now 270.3, 248.0 and 299.4 uV; the
+       analog power rose from 38.7 to 44.1 uW at tt.
+     - noise bench (noise_total_fs); power bench (analog_power).
+   * - Three sigma of the calibrated word over mismatch reached past word 127 at ss_cold, and no row showed it.
+     - medium
+     - The trimstep bench prints the word, as a fraction, at which the sink meets the node's capacitance times
+       50 mV/us, and the project row trim_word_range holds its three-sigma spread inside 0 to 127 over 30 samples
+       at every corner. The fixed part (33 units and a finger) centres the words (57, 104, 17), and the chain's
+       four-fold units cut the word's sigma to about 3 words: three sigma spans 93.7 to 114.2 at ss_cold and 9.1 to
+       24.0 at ff_hot.
+     - trimstep bench (trim_word_range, 30 samples at each corner).
+   * - With the four-fold chain the attenuation figure at 50 mV reads -0.1625% at ss_cold and -0.1500% at
+       ff_hot, past the 0.15% row; the old chain read -0.1443%. The comparator's delay, 0.93 ns shorter in the
+       signal conversion at ss_cold, is most of it, and the ramp's response to the comparator's flips moves the
+       rest with the chain.
+     - medium
+     - Not fixed. Ten recorded variants of the chain's bias nodes read -0.150 to -0.236%, and centring the
+       coupling ratio is blocked by ff_hot, where the figure spans -0.150% to +0.140% over the swing. The row
+       stands open (pending attenuation_ratio); the fix lies in a comparator delay that depends less on the
+       input level.
+     - column bench (attenuation_ratio) at every corner.

@@ -34,36 +34,92 @@ xpc vbpc vbpc vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 xp1 pp1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the 1 uA reference unit that every vbp device copies
 xp1c vbp vbpc pp1 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide cascode in weak inversion needs little headroom
 
-* sink feed, 0.5 uA
+* sink feed, 2 uA
 * The sink's chain has its own mirror rather than a vbp copy, so its devices can be long without moving
 * the comparator's vbp units. Their area keeps flicker noise under the sink's white noise.
 * Every step of the chain is cascoded to its diode's drain level. Uncascoded, the copies' Vds moved by a few
 * tenths of a volt over corners and left the sink 3% low at ss_cold, past the trim's reach.
-xns nsd iref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 0.5 uA into the sink's own PMOS mirror
-xnsk pf iref nsd vssa sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ native cascode, wide for a small Vgs, holds xns within 0.1 V of the diode's Vds
-* PMOS pair, two in series by four in parallel
-xpda0 pd00 pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
-xpda1 pds pf pd00 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
-xpdb0 pd10 pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
-xpdb1 pds pf pd10 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
-xpdc0 pd20 pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
-xpdc1 pds pf pd20 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
-xpdd0 pd30 pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
-xpdd1 pds pf pd30 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
-xpoa0 po00 pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
-xpoa1 pos pf po00 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
-xpob0 po10 pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
-xpob1 pos pf po10 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
-xpoc0 po20 pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
-xpoc1 pos pf po20 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
-xpod0 po30 pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
-xpod1 pos pf po30 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
-xpdk pf vbpc pds vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same cascode as the vbp diode
-xpok vbn vbpc pos vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xpdk, holds the copy at the diode's Vsd
+* The chain runs at four times the sink's current. Each step's white noise reaches the sink scaled by the
+* sink's share of the step's current, so at 0.5 uA the vbn diode and the 0.5 uA copy each added about as much
+* as the sink's own fixed part (a breakdown of the noise bench's sink run at ff_hot, full scale: 20,400 and
+* 17,300 uV^2 against the fixed part's 21,900, of 69,300 uV^2 in all).
+* Four times the units also cut their share of the sink's mismatch by four.
+xnsa nsd iref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of four whole iref units, 2 uA into the sink's own PMOS mirror
+xnsb nsd iref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of four whole iref units, 2 uA into the sink's own PMOS mirror
+xnsc nsd iref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of four whole iref units, 2 uA into the sink's own PMOS mirror
+xnsd nsd iref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of four whole iref units, 2 uA into the sink's own PMOS mirror
+xnsk pf iref nsd vssa sky130_fd_pr__nfet_03v3_nvt w=80 l=0.9 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ native cascode at the 0.5 uA design's density, holds xns within 0.1 V of the diode's Vds
+* PMOS pair, two in series by sixteen in parallel, each string at 125 nA as in the 0.5 uA design
+xpd0a pd0m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
+xpd0b pds pf pd0m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+xpd1a pd1m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
+xpd1b pds pf pd1m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+xpd2a pd2m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
+xpd2b pds pf pd2m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+xpd3a pd3m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
+xpd3b pds pf pd3m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+xpd4a pd4m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
+xpd4b pds pf pd4m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+xpd5a pd5m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
+xpd5b pds pf pd5m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+xpd6a pd6m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
+xpd6b pds pf pd6m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+xpd7a pd7m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
+xpd7b pds pf pd7m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+xpd8a pd8m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
+xpd8b pds pf pd8m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+xpd9a pd9m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
+xpd9b pds pf pd9m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+xpd10a pd10m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
+xpd10b pds pf pd10m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+xpd11a pd11m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
+xpd11b pds pf pd11m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+xpd12a pd12m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
+xpd12b pds pf pd12m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+xpd13a pd13m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
+xpd13b pds pf pd13m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+xpd14a pd14m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
+xpd14b pds pf pd14m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+xpd15a pd15m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
+xpd15b pds pf pd15m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
+xpo0a po0m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo0b pos pf po0m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo1a po1m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo1b pos pf po1m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo2a po2m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo2b pos pf po2m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo3a po3m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo3b pos pf po3m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo4a po4m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo4b pos pf po4m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo5a po5m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo5b pos pf po5m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo6a po6m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo6b pos pf po6m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo7a po7m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo7b pos pf po7m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo8a po8m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo8b pos pf po8m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo9a po9m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo9b pos pf po9m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo10a po10m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo10b pos pf po10m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo11a po11m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo11b pos pf po11m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo12a po12m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo12b pos pf po12m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo13a po13m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo13b pos pf po13m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo14a po14m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo14b pos pf po14m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo15a po15m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpo15b pos pf po15m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy unit
+xpdk pf vbpc pds vdda sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ the vbp diode's cascode at four times its width and current
+xpok vbn vbpc pos vdda sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ copy of xpdk, holds the copy at the diode's Vsd
 
 * vbn reference diode, cascoded like the sink
-xnrc vbn vbnc nr vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the ramp's sink cascode at the same 0.5 uA
-xnr nr vbn vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=4 nf=40 ad=11.6 as=11.6 pd=103.2 ps=103.2 $ forty ramp units of 12.5 nA
+xnrc vbn vbnc nr vssa sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ the ramp's sink cascode at four times its width and current, so nr sits at the sink's level
+xnr nr vbn vssa vssa sky130_fd_pr__nfet_01v8 w=160 l=4 nf=160 ad=46.4 as=46.4 pd=412.8 ps=412.8 $ 160 ramp units of 12.5 nA
 
 * vbnc diode, 0.5 uA
 xp3a pp3a vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units in series give 0.5 uA

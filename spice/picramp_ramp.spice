@@ -21,8 +21,11 @@ xrr ramp runon sw vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xrd vtop runb sw vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches the ramp side so the cascode drain stays put
 xsc sw vbnc sum vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shared cascode, same as the copy in the bias
 
-* fixed part, 32 units of 12.5 nA
-xsf sum vbn vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=4 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56 $ 0.4 uA, 80% of nominal
+* fixed part, 33 units of 12.5 nA and one finger at l=8
+* The part above 80% of nominal centres the calibrated words of ss_cold and ff_hot in the range, so that three
+* sigma of the sink's mismatch stays inside it at both ends (trimstep bench, target_word).
+xsf sum vbn vssa vssa sky130_fd_pr__nfet_01v8 w=33 l=4 nf=33 ad=9.57 as=9.57 pd=85.14 ps=85.14 $ 0.4125 uA, 82.5% of nominal
+xsfl sum vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ adds 8.2 nA, a finger of bit 4's kind, to set the words' centre
 
 * trim bits, each lighter than binary
 * Every bit stays below the sum of the lower bits plus bit 0 by at least three sigma of its mismatch at each
