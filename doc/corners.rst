@@ -1,11 +1,13 @@
 Corners, mismatch and crossings
 ===============================
 
-Every figure here comes from `signoff sim signoff/picramp.toml BENCH --corner C` runs on the circuits of commit
-d9a6ee7, with the comparator core extracted from its drawing and the bias and ramp on their schematics. Those
-circuits are the ones the final CI run simulates. CI repeats the three corners and
-the 30 mismatch samples at tt (README). The runs below add the mismatch samples at ss_cold and ff_hot, the
-mirrors' tracking, and the crossings outside the three corners.
+The figures here come from `signoff sim signoff/picramp.toml BENCH --corner C` runs, with the comparator core
+extracted from its drawing and the bias and ramp on their schematics. The mismatch, tracking and crossing tables
+were run on the circuits of commit 93765f6, the ones that the CI run named in the README simulates; the section on
+the conversion ratio against the swing comes from the model bench on the circuits of commit 50bd61c, before the
+sink's chain changed. CI repeats the three corners, the 30 samples of residual_offset and trim_landing at tt
+and those of trim_word_range at every corner (README). The runs below add the other rows' samples at ss_cold and
+ff_hot, the mirrors' tracking, and the crossings outside the three corners.
 
 Mismatch at every corner
 ------------------------
@@ -21,11 +23,11 @@ corners.
      - tt
      - ss_cold
      - ff_hot
-   * - residual_offset, 3 sigma about the mean (mV)
+   * - residual_offset, mean less and plus 3 sigma (mV)
      - within 4
-     - -1.57
-     - -1.66
-     - -1.57
+     - -1.16 to +0.06
+     - -1.27 to -0.09
+     - -1.15 to +0.27
    * - trim_landing, largest over the samples (%)
      - at most 0.35
      - 0.372
@@ -42,8 +44,8 @@ corners.
      - 496 to 518
      - 503 to 519
 
-The trim landing and trim_word_range rows come from the trimstep bench with `--samples 30` at each corner on the
-working tree of the commit that brought the row trim_word_range; CI runs both rows at every corner. The trim
+The trim landing and trim_word_range rows come from the trimstep bench with `--samples 30` at each corner, and
+the residual offset's at ss_cold and ff_hot from the offset bench, on the circuits of commit 93765f6. The trim
 landing misses at every corner, because the sub-binary trim's steps are 0.35 to 0.37% of the slope (pending rows
 trim_landing and trim_steps). The sink's spread, about 0.8 to 0.9% at one sigma, comes from the mirror chain
 between the iref pin and vbn and from the fixed part. With the chain at 0.5 uA it was 1.3 to 1.8%, and three
@@ -104,10 +106,10 @@ low resistors and capacitors, and ff at 1.98 V and 85 C with high ones. Every ro
      - ff, high RC
    * - start-up settle (us)
      - at most 10
-     - 3.72
-     - 2.13
-     - 2.52
-     - 4.36
+     - 4.65
+     - 4.06
+     - 4.57
+     - 4.85
    * - az loop phase margin (deg)
      - at least 55
      - 86.3
@@ -134,16 +136,22 @@ low resistors and capacitors, and ff at 1.98 V and 85 C with high ones. Every ro
      - 163
    * - noise, total at 50 mV (uV rms)
      - at most 350
-     - 204
-     - 252
-     - 215
-     - 225
+     - 195
+     - 245
+     - 207
+     - 216
    * - noise, total at full scale (uV rms)
      - at most 350
-     - 311
-     - 341
-     - 318
-     - 322
+     - 260
+     - 301
+     - 275
+     - 270
+   * - sink's calibrated word in the noise bench
+     -
+     - 60
+     - 17
+     - 21
+     - 101
    * - residual offset, nominal (mV)
      - within 4
      - -0.71
@@ -152,20 +160,23 @@ low resistors and capacitors, and ff at 1.98 V and 85 C with high ones. Every ro
      - -0.59
    * - trim landing, nominal (%)
      - at most 0.35
-     - 0.367
-     - 0.378
-     - 0.367
-     - 0.378
+     - 0.352
+     - 0.363
+     - 0.352
+     - 0.363
    * - analog power (uW)
      - at most 100
-     - 34.5
-     - 35.4
-     - 34.5
-     - 43.6
+     - 39.3
+     - 40.2
+     - 39.3
+     - 49.5
 
 The trim landing misses here as at the three corners. The tightest crossing is ff at 1.62 V, where the pair keeps
-0.158 V at the full-scale crossing and the total noise at full scale is 341 uV. The column, selfcal and ramp
-benches were not run at the crossings.
+0.158 V at the full-scale crossing and the total noise at full scale is 301 uV. With the passives against the
+transistors the calibrated word moves to 21 (ss, low RC) and 101 (ff, high RC), inside the range with the
+three-sigma spread of about 10 words that the trimstep bench gives at the three corners. The column, selfcal and
+ramp benches were not run at the crossings. This table comes from `make crossings` (2 min 47 s) on commit
+93765f6, the circuits of the CI run that the README names.
 
 Conversion ratio against the swing
 ----------------------------------

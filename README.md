@@ -36,9 +36,9 @@ transistors at each corner, and taken through the stock OpenROAD flow. The datas
 
 ## Results
 
-The figures come from the CI check (`.ci/run`) on a clean clone of commit 50bd61c, which took 29.2 minutes on
+The figures come from the CI check (`.ci/run`) on a clean clone of commit 93765f6, which took 36.4 minutes on
 this machine. It ended SIGNOFF PASS for the drawn comparator (signoff/picramp_comparator.toml) and SIGNOFF OPEN
-for the column (signoff/picramp.toml), where only trim_landing is open and all three planted faults are caught.
+for the column (signoff/picramp.toml), where trim_landing and attenuation_ratio are open and all three planted faults are caught.
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R
 and C). Every transistor bench simulates the comparator core extracted from its drawing (capacitance only) with
 the bias and ramp on their schematics. The model's rows come from the control RTL against the real-number model
@@ -47,38 +47,40 @@ is marked with a star and stands in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| selfcal_code_50mv (whole macro, calibrated from reset) | 98 to 102 | 101 | | |
-| code_50mv | 98 to 102 | 100 | 100 | 100 |
-| code_250mv | 498 to 502 | 500 | 500 | 499 |
-| code_500mv | 998 to 1002 | 1000 | 1001 | 1001 |
+| selfcal_code_50mv (whole macro, calibrated from reset) | 98 to 102 | 99 | | |
+| code_50mv | 98 to 102 | 100 | 100 | 99 |
+| code_250mv | 498 to 502 | 500 | 499 | 498 |
+| code_500mv | 998 to 1002 | 1000 | 1000 | 998 |
 | code_50mv_top (reset level 1.2 V) | 98 to 102 | 100 | 100 | 100 |
 | code_50mv_bottom (signal level 0 V) | 98 to 102 | 100 | 100 | 100 |
 | reset_window, reset count after a full-scale conversion | at most 106 | 76 | 77 | 76 |
-| precharge_match (uV) | within 50 | -9.1 | -3.1 | -26.0 |
-| attenuation_ratio (%), worse of 50 mV and full scale | within 0.15 | -0.129 | -0.144 | -0.146 |
-| ramp_slope (%) | within 0.5 | -0.245 | -0.310 | -0.058 |
-| trim word from the model's calibration (search on the ramp alone) | | 73 (74) | 116 (117) | 32 (32) |
-| calibration on transistors, whole macro: word and time (us) | | 73, 127.5 | | |
-| trim_landing (%), 30 mismatch samples | at most 0.35 | 0.392 * | 0.383 (a) | 0.392 (a) |
+| precharge_match (uV) | within 50 | -9.0 | -3.1 | -25.9 |
+| attenuation_ratio (%), worse of 50 mV and full scale | within 0.15 | -0.142 | -0.163 * | -0.150 * |
+| ramp_slope (%) | within 0.5 | -0.224 | -0.176 | +0.193 |
+| trim word from the model's calibration (search on the ramp alone) | | 57 (58) | 104 (105) | 18 (18) |
+| calibration on transistors, whole macro: word and time (us) | | 57, 129.0 | | |
+| trim_landing (%), 30 mismatch samples | at most 0.35 | 0.372 * | 0.364 * | 0.373 * |
+| trim_word_range, mean less and plus 3 sigma over 30 samples (word) | 0 to 127 | 47.8 to 66.6 | 93.7 to 114.2 | 9.1 to 24.0 |
 | noise row: comparator and kT/C, column (uV rms) | at most 350 | 192.8 | 167.5 | 224.6 |
 | noise row on the comparator alone, its own configuration (uV rms) | at most 350 | 192.8 | 167.5 | 224.5 |
-| ramp start-level term (uV rms) | | 44.6 | 38.1 | 52.9 |
-| ramp sink term, 50 mV and full scale (uV rms) | | 94, 250 | 92, 251 | 94, 249 |
-| noise_total, 50 mV (uV rms) | at most 350 | 219.0 | 195.0 | 249.2 |
-| noise_total_fs, full scale (uV rms) | at most 350 | 319.1 | 304.5 | 339.2 |
-| residual_offset, 30 mismatch samples (mV) | within 4 | -1.57 | -1.66 (a) | -1.57 (a) |
+| ramp start-level term (uV rms) | | 44.4 | 37.9 | 52.8 |
+| ramp sink term, 50 mV and full scale (uV rms) | | 72, 184 | 68, 179 | 76, 191 |
+| sink's calibrated word in the noise bench | | 57 | 104 | 17 |
+| noise_total, 50 mV (uV rms) | at most 350 | 210.6 | 184.9 | 242.9 |
+| noise_total_fs, full scale (uV rms) | at most 350 | 270.3 | 248.0 | 299.4 |
+| residual_offset, mean less and plus 3 sigma over 30 samples (mV) | within 4 | -1.16 to +0.06 | | |
 | az_phase_margin (deg) | at least 55 | 87.1 | 86.8 | 87.1 |
 | first_stage_tail_headroom (V) | at least 0.15 | 0.542 | 0.219 | 0.888 |
 | first_stage_pair_headroom (V) | at least 0.1 | 0.303 | 0.405 | 0.194 |
 | comparator_delay (ns) | at most 300 | 116 | 117 | 143 |
-| bias_startup (us) | at most 10 | 3.49 | 4.06 | 1.61 |
-| analog_power (uW) | at most 100 | 38.7 | | |
-| supply_ripple_vdda, full-scale move for 1 mV on vdda (uV) | at most 350 | 151 | 166 | 149 |
-| supply_ripple_vccd, the same for vccd (uV) | at most 350 | 1.7 | 1.7 | 2.1 |
-| calibration_time, model from reset release (us) | at most 150 | 127.6 | 129.9 | 126.3 |
-| inl, model after calibration, noise on (LSB) | at most 1.5 | 0.44 | 0.26 | 0.52 |
-| dnl, model after calibration, noise on (LSB) | at most 0.5 | 0.20 | 0.20 | 0.24 |
-| model_agreement, model code minus transistor code at 50 mV (LSB) | within 2 | 0 | 1 | 0 |
+| bias_startup (us) | at most 10 | 4.43 | 4.83 | 4.02 |
+| analog_power (uW) | at most 100 | 44.1 | | |
+| supply_ripple_vdda, full-scale move for 1 mV on vdda (uV) | at most 350 | 152 | 166 | 149 |
+| supply_ripple_vccd, the same for vccd (uV) | at most 350 | 2.3 | 1.7 | 2.6 |
+| calibration_time, model from reset release (us) | at most 150 | 129.1 | 129.1 | 126.1 |
+| inl, model after calibration, noise on (LSB) | at most 1.5 | 0.46 | 0.20 | 0.55 |
+| dnl, model after calibration, noise on (LSB) | at most 0.5 | 0.21 | 0.23 | 0.24 |
+| model_agreement, model code minus transistor code at 50 mV (LSB) | within 2 | 0 | 0 | 1 |
 | logic_bench, failures over 129 cases | 0 | 0 | | |
 | logic_reset, unknown output bits in reset | 0 | 0 | | |
 | flow_violations, routed picramp_ctrl | 0 | 0 | | |
@@ -87,26 +89,21 @@ is marked with a star and stands in signoff/pending.
 
 The noise rows add up in quadrature: the row's own figure (comparator over both conversions and kT/C of both
 coupling capacitors), the difference of the ramp's start levels at precharges 1 and 2, and the sink's current
-noise integrated over both conversions. The ramp sink term grows with the swing, so the total is larger at full
-scale. CI runs the mismatch samples at tt only, so the figures marked (a) come from `--samples 30` runs at that
-corner (doc/corners.rst). The drawn core is 2462 um2 and passes DRC (KLayout and Magic) and LVS.
+noise integrated over both conversions. The noise bench takes the sink at the word that the calibration reaches
+at its corner, and integrates over the ramp node's own capacitance (10.08, 11.32 and 8.92 pF). The ramp sink term
+grows with the swing, so the total is larger at full scale. CI runs the samples of residual_offset and
+trim_landing at tt and those of trim_word_range at every corner; doc/corners.rst has the other two corners from
+`--samples 30` runs on the same circuits. The drawn
+core is 2462 um2 and passes DRC (KLayout and Magic) and LVS.
 
-The attenuation ratio holds with little room: at ff_hot it is -0.146% at 50 mV and +0.140% at full scale, so its
-dependence on the swing there nearly fills the window. The coupling ratio itself is flat within 0.02%, and the
-spread is the comparator's delay, which grows by 19 ns at full scale there (doc/corners.rst). Calibration takes
-the full-scale value. The trim's
-sub-binary steps (0.37 to 0.39%) miss the landing row and the specification's 0.31% step, and the attempts to
-meet them are in doc/design_failures.rst.
-
-The model's figures come from the model bench, which extracts the model's parameters from the block benches at
-its corner (benches/picramp_model_params.py), calibrates with the model's noise off and sweeps the whole code
-range at 128 conversions a code with the noise on, in Verilator. The column and ramp benches take their trim word
-from the same calibration at their corner, and the words (73, 116, 32) equal those of the macro's own start-up
-calibration on transistors. The logic's rows stand at one corner, since the control is judged by its own
-simulators (logic bench, Icarus) and by the flow's own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
-corners with a 5% derate (flow bench).
-
-![comparator core layout](doc/picramp_comparator_layout.png)
+The attenuation ratio misses at 50 mV at ss_cold (-0.163%) and at ff_hot (-0.150%, by 0.00004%). Most of the
+figure is the comparator's delay, which is 0.9 to 1.1 ns shorter in the signal conversion than in the reset one
+at 50 mV, and at ff_hot 18 ns longer at full scale, so there the figure spans -0.150% to +0.140% of the 0.30%
+window. It moved by -0.018% at ss_cold when the sink's mirror chain went to four times its current for the
+noise; ten recorded variants of the chain's bias nodes did not bring it back (doc/design_failures.rst), and the
+old chain leaves noise_total_fs at 348 to 350 uV at ff_hot, so the row stands open. Calibration takes the
+full-scale value. The trim's sub-binary steps (0.35 to 0.37%) miss the landing row and the specification's 0.31%
+step, and the attempts to meet them are in doc/design_failures.rst.
 
 ## Pins
 
@@ -122,7 +119,7 @@ corners with a 5% derate (flow bench).
 | iref | analog input | 5 uA reference current, sunk by the macro |
 | code[9:0] | output | signal count minus reset count, clamped to 0 and 1023 |
 | done | output | high when code (or, after calibration, trim) is valid |
-| trim[6:0] | output | calibration word; the bit weights are sub-binary, so the SAR can close any mismatch gap, and word 73 calibrates at tt |
+| trim[6:0] | output | calibration word; the bit weights are sub-binary, so the SAR can close any mismatch gap, and word 57 calibrates at tt |
 
 The reset level must be steady on vpix from start until the reset conversion ends, 509 clock periods after
 the rising clock edge that samples start, and the signal level must have settled when the signal conversion
@@ -134,8 +131,9 @@ and signal conversion (1200).
 
 Two commands set up everything on a fresh machine. The first builds the comparator's layout and the Verilator
 models, calibrates the whole macro from reset at typical on transistors, converts one 50 mV swing and prints the
-trim word, the calibration time and the code. It took 11 minutes 22 seconds here. The second runs every test and the
-sign-off of both configurations.
+trim word, the calibration time and the code. It took 11 minutes 22 seconds here on an idle machine at commit
+0f97d1f; in the CI run named below, which shared the machine with the other benches, the same selfcal bench took
+about 16 minutes. The second runs every test and the sign-off of both configurations.
 
     make convert
     make test
@@ -193,19 +191,21 @@ the first cut's sub-binary trim (signoff/pending, corner_search and trim_steps).
 
 | bench | what it runs | time at each corner |
 |---|---|---|
-| selfcal | whole macro with picramp_ctrl in d_cosim: calibration, then one conversion (166 us) | 12 min (tt only) |
-| column | the model's parameters from the block benches, its calibration, then five conversions with picramp_conv and the trim as pins | 11 to 12 min |
-| model | the model's parameters, then its calibration and a sweep from -1 to 600 mV, 128 conversions an LSB, in Verilator | 7 to 8 min |
-| ramp | the model's parameters and calibration, the search on the ramp alone, then the ramp measurements | 4 to 7 min |
+| selfcal | whole macro with picramp_ctrl in d_cosim: calibration, then one conversion (166 us) | 16 min (tt only) |
+| column | the model's parameters from the block benches, its calibration, then five conversions with picramp_conv and the trim as pins | 15 to 17 min |
+| model | the model's parameters, then its calibration and a sweep from -1 to 600 mV, 128 conversions an LSB, in Verilator | 9 to 10 min |
+| ramp | the model's parameters and calibration, the search on the ramp alone, then the ramp measurements | 6 to 11 min |
 | flow | picramp_ctrl through the OpenROAD flow, then timing at the slow and fast corners | 2.5 min (once) |
-| power | one whole conversion | 1.5 min (tt only) |
+| power | one whole conversion | 2 min (tt only) |
 | offset | one mismatch sample, 30 at tt | 4 s each |
-| trimstep | one mismatch sample of the trim currents, 30 at tt | 4 s each |
-| noise, supply | .noise and .ac of the comparator and of the ramp's start level and sink | under 25 s each |
+| trimstep | one mismatch sample of the trim currents and the target word, 30 at each corner | 4 s each |
+| noise, supply | the sink's calibrated word, then .noise and .ac of the comparator and of the ramp's start level and sink | under 50 s each |
 | logic | the logic bench and the reset test in Icarus | 5 s (once) |
 | headroom, startup, azloop | one run each | under 5 s each |
 | comparator noise (signoff/picramp_comparator.toml) | .noise of the drawn core alone | under 5 s |
 
 Each is the wall time of one single-threaded run in the CI run named above (from the first to the last file that
 the run wrote), while the other runs shared the machine's 8 cores. Each planted fault reruns its row at every
-corner, and the model fault's three model runs take about 8 minutes more.
+corner, and the model fault's three model runs take about 8 minutes more. The whole CI run took 36.4 minutes,
+past the 30 minutes that it aims at: the column's rows took 19 minutes and the planted faults 16.6 minutes, and
+the column bench grew from 11 to 12 minutes to 15 to 17 minutes with the sink's larger mirror chain.

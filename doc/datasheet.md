@@ -66,46 +66,50 @@ that corner. A star marks a figure that misses its limit.
 
 | parameter | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| code for a 50 mV swing (LSB) | 98 to 102 | 100 | 100 | 100 | extracted, trim from the model |
-| code for 50 mV after calibration on transistors (LSB) | 98 to 102 | 101 | | | extracted, whole macro |
-| code for a 250 mV swing (LSB) | 498 to 502 | 500 | 500 | 499 | extracted |
-| code for a 500 mV swing (LSB) | 998 to 1002 | 1000 | 1001 | 1001 | extracted |
+| code for a 50 mV swing (LSB) | 98 to 102 | 100 | 100 | 99 | extracted, trim from the model |
+| code for 50 mV after calibration on transistors (LSB) | 98 to 102 | 99 | | | extracted, whole macro |
+| code for a 250 mV swing (LSB) | 498 to 502 | 500 | 499 | 498 | extracted |
+| code for a 500 mV swing (LSB) | 998 to 1002 | 1000 | 1000 | 998 | extracted |
 | code for 50 mV from a 1.2 V reset level (LSB) | 98 to 102 | 100 | 100 | 100 | extracted |
 | code for 50 mV down to 0 V (LSB) | 98 to 102 | 100 | 100 | 100 | extracted |
-| model code minus transistor code, 50 mV (LSB) | within 2 | 0 | 1 | 0 | model and extracted |
-| ramp slope error at the calibrated word (%) | within 0.5 | -0.245 | -0.310 | -0.058 | schematic, word from the model |
-| trim word after calibration | | 73 | 116 | 32 | model, noise off |
-| calibration time from reset release (us) | at most 150 | 127.6 | 129.9 | 126.3 | model |
-| INL, endpoint line (LSB) | at most 1.5 | 0.44 | 0.26 | 0.52 | model, noise on |
-| DNL (LSB) | at most 0.5 | 0.20 | 0.20 | 0.24 | model, noise on |
-| INL against the ideal 0.5 mV per LSB (LSB) | | 1.04 | 0.92 | 1.27 | model, noise on |
-| gain error (%) | | -0.165 | -0.165 | 0.224 | model, noise on |
+| model code minus transistor code, 50 mV (LSB) | within 2 | 0 | 0 | 1 | model and extracted |
+| ramp slope error at the calibrated word (%) | within 0.5 | -0.224 | -0.176 | +0.193 | schematic, word from the model |
+| trim word after calibration | | 57 | 104 | 18 | model, noise off |
+| trim word range over 30 samples, mean less and plus 3 sigma | 0 to 127 | 47.8 to 66.6 | 93.7 to 114.2 | 9.1 to 24.0 | schematic |
+| calibration time from reset release (us) | at most 150 | 129.1 | 129.1 | 126.1 | model |
+| INL, endpoint line (LSB) | at most 1.5 | 0.46 | 0.20 | 0.55 | model, noise on |
+| DNL (LSB) | at most 0.5 | 0.21 | 0.23 | 0.24 | model, noise on |
+| INL against the ideal 0.5 mV per LSB (LSB) | | 1.17 | 0.33 | 0.55 | model, noise on |
+| gain error (%) | | -0.191 | +0.030 | -0.030 | model, noise on |
 | input-referred noise, comparator and kT/C (uV rms) | at most 350 | 192.8 | 167.5 | 224.6 | extracted, .noise estimate |
-| total noise of the CDS result, 50 mV (uV rms) | at most 350 | 219.0 | 195.0 | 249.2 | extracted, .noise estimate |
-| total noise of the CDS result, full scale (uV rms) | at most 350 | 319.1 | 304.5 | 339.2 | extracted, .noise estimate |
-| residual offset after auto-zero, 3 sigma of 30 samples (mV) | within 4 | -1.57 | -1.66 | -1.57 | extracted |
+| total noise of the CDS result, 50 mV (uV rms) | at most 350 | 210.6 | 184.9 | 242.9 | extracted, .noise estimate |
+| total noise of the CDS result, full scale (uV rms) | at most 350 | 270.3 | 248.0 | 299.4 | extracted, .noise estimate |
+| residual offset after auto-zero, mean less and plus 3 sigma of 30 samples (mV) | within 4 | -1.16 to +0.06 | | | extracted |
 | auto-zero loop phase margin (deg) | at least 55 | 87.1 | 86.8 | 87.1 | extracted |
 | comparator delay at 50 mV/us, full scale (ns) | at most 300 | 116 | 117 | 143 | extracted |
-| bias start-up after the supply ramp (us) | at most 10 | 3.49 | 4.06 | 1.61 | extracted |
+| bias start-up after the supply ramp (us) | at most 10 | 4.43 | 4.83 | 4.02 | extracted |
 | reset flip count after a full-scale conversion (periods) | at most 106 | 76 | 77 | 76 | extracted |
-| ramp start-level difference of the two conversions (uV) | within 50 | -9.1 | -3.1 | -26.0 | extracted |
-| attenuation ratio error (%) | within 0.15 | -0.129 | -0.144 | -0.146 | extracted |
-| trim landing, largest over 30 samples (%) | at most 0.35 | 0.392 * | 0.383 * | 0.392 * | schematic |
-| analog power, one conversion (uW) | at most 100 | 38.7 | | | extracted |
-| move of a full-scale result for a 1 mV ripple on vdda (uV) | at most 350 | 151 | 166 | 149 | extracted, .ac estimate |
-| the same for vccd (uV) | at most 350 | 1.7 | 1.7 | 2.1 | extracted, .ac estimate |
+| ramp start-level difference of the two conversions (uV) | within 50 | -9.0 | -3.1 | -25.9 | extracted |
+| attenuation ratio error (%) | within 0.15 | -0.142 | -0.163 * | -0.150 * | extracted |
+| trim landing, largest over 30 samples (%) | at most 0.35 | 0.372 * | 0.364 * | 0.373 * | schematic |
+| analog power, one conversion (uW) | at most 100 | 44.1 | | | extracted |
+| move of a full-scale result for a 1 mV ripple on vdda (uV) | at most 350 | 152 | 166 | 149 | extracted, .ac estimate |
+| the same for vccd (uV) | at most 350 | 2.3 | 1.7 | 2.6 | extracted, .ac estimate |
 
-The mismatch figures at ss_cold and ff_hot come from `--samples 30` runs (doc/corners.rst), since CI runs the
-samples at tt. The trim's sub-binary steps are 0.37 to 0.39% of the slope, not the 0.31% specified, so the
-landing row misses at every corner (doc/design_failures.rst). The model's gain error is that of its own
-noisy calibration, which lands one word high at tt and ss_cold, while with the noise off the words are 73, 116
-and 32. The codes at 250 mV and 500 mV show the small bow that the gain error and the INL describe.
+CI runs the samples of the residual offset and the trim landing at tt, and those of the trim word range at every corner (doc/corners.rst has the rest). The trim's sub-binary
+steps are 0.35 to 0.37% of the slope, not the 0.31% specified, so the landing row misses at every corner
+(doc/design_failures.rst). The model's gain error is that of its own noisy calibration, which lands one word high
+at tt (58 against 57 with the noise off) and on the noise-off words at ss_cold and ff_hot. The attenuation ratio
+misses at 50 mV at ss_cold and ff_hot, mostly through the comparator's delay, which differs between the reset
+and signal conversions (README, doc/design_failures.rst). The codes at 250 mV and 500 mV at ff_hot sit at the
+low edge of their rows, where the calibration left the ramp 0.19% fast.
 
 ![INL and DNL from the model](picramp_model_linearity.png)
 
-The ramp's slope against the trim word is nearly straight, 0.37 to 0.39% a step, and the 128 words span about
-39% of the slope at every corner. Calibration finds the word where the line crosses 50 mV/us, near 73 at tt, 116
-at ss_cold and 32 at ff_hot, so ss_cold comes within 11 words of the top of the range.
+The ramp's slope against the trim word is nearly straight, 0.35 to 0.37% a step, and the 128 words span about
+37.5% of the slope at every corner, against the specified plus or minus 20%. Calibration finds the word where the
+line crosses 50 mV/us, near 57 at tt, 104 at ss_cold and 18 at ff_hot, and three sigma of the sink's mismatch
+keeps the word between 9 and 115 at every corner (trim word range above).
 
 ![ramp slope against trim word](picramp_trim_slope.png)
 
@@ -114,27 +118,29 @@ at ss_cold and 32 at ff_hot, so ss_cold comes within 11 words of the top of the 
 Noise is an estimate from .noise, because ngspice's devices are silent in a transient run. The CDS result
 carries three terms, which add in quadrature: the comparator and the kT/C of both coupling capacitors over
 both conversions (the noise row), the difference of the ramp's start levels at precharges 1 and 2, and the
-sink's current noise integrated over both conversions. Only the sink term grows with the swing.
+sink's current noise integrated over both conversions, with the sink at the word that the calibration reaches at
+each corner (57, 104 and 17 in the noise bench) and over the ramp node's own capacitance. Only the sink term grows
+with the swing.
 
 | term (uV rms, referred to vpix) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | comparator and kT/C | 192.8 | 167.5 | 224.6 |
-| ramp start level | 44.6 | 38.1 | 52.9 |
-| sink, 50 mV swing | 94 | 92 | 94 |
-| sink, full scale | 250 | 251 | 249 |
-| total, 50 mV swing | 219.0 | 195.0 | 249.2 |
-| total, full scale | 319.1 | 304.5 | 339.2 |
+| ramp start level | 44.4 | 37.9 | 52.8 |
+| sink, 50 mV swing | 72 | 68 | 76 |
+| sink, full scale | 184 | 179 | 191 |
+| total, 50 mV swing | 210.6 | 184.9 | 242.9 |
+| total, full scale | 270.3 | 248.0 | 299.4 |
 
 ![noise by term and corner](picramp_noise_terms.png)
 
 ## Power and area
 
-At tt the macro draws 16.5 uA from vdda over a whole conversion, plus the 5 uA reference, 38.7 uW in all
+At tt the macro draws 19.5 uA from vdda over a whole conversion, plus the 5 uA reference, 44.1 uW in all
 (power bench, each block on its own ammeter):
 
 | block | power at tt (uW) |
 |---|---|
-| bias, with vtop's follower, which also charges the ramp at each precharge | 14.7 |
+| bias, with vtop's follower, which also charges the ramp at each precharge, and the sink's 2 uA chain | 20.0 |
 | comparator | 15.0 |
 | ramp (its vdda pin carries only well and bulk current) | 0.0 |
 | 5 uA reference at vdda | 9.0 |
@@ -168,7 +174,7 @@ violation.
 ## How the plots were made
 
 `make plots` runs doc/plot_datasheet.py on the output of the last `signoff run signoff/picramp.toml` (in
-build/signoff/picramp) and writes the three PNG files. The ones here were made from the CI run of commit 50bd61c
+build/signoff/picramp) and writes the three PNG files. The ones here were made from the CI run of commit 93765f6
 that the README names. The linearity plot reads the model bench's code record
 at each corner, the trim plot the sink currents and ramp capacitance that the ramp bench extracted, and the
 noise plot the noise bench's logs. The layout image comes from layout/plot_layout.py.
