@@ -43,12 +43,12 @@ xp1c vbp vbpc pp1 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 * sink's share of the step's current, so at 0.5 uA the vbn diode and the 0.5 uA copy each added about as much
 * as the sink's own fixed part (a breakdown of the noise bench's sink run at ff_hot, full scale: 20,400 and
 * 17,300 uV^2 against the fixed part's 21,900, of 69,300 uV^2 in all).
-* Four times the units also cut their share of the sink's mismatch by four.
+* Four times the units also cut their share of the sink's mismatch variance by four.
 xnsa nsd iref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of four whole iref units, 2 uA into the sink's own PMOS mirror
 xnsb nsd iref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of four whole iref units, 2 uA into the sink's own PMOS mirror
 xnsc nsd iref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of four whole iref units, 2 uA into the sink's own PMOS mirror
 xnsd nsd iref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of four whole iref units, 2 uA into the sink's own PMOS mirror
-xnsk pf iref nsd vssa sky130_fd_pr__nfet_03v3_nvt w=80 l=0.9 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ native cascode at the 0.5 uA design's density, holds xns within 0.1 V of the diode's Vds
+xnsk pf iref nsd vssa sky130_fd_pr__nfet_03v3_nvt w=80 l=0.9 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ native cascode at the 0.5 uA design's density, holds the four copies within 0.1 V of the diode's Vds
 * PMOS pair, two in series by sixteen in parallel, each string at 125 nA as in the 0.5 uA design
 xpd0a pd0m pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit, low Vt leaves pf room for the native cascode at ss_cold
 xpd0b pds pf pd0m vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode unit
