@@ -47,6 +47,8 @@ Vcross cross 0 0.6
 
 * Ramp at the end of a precharge, vtop held
 * A second bias and ramp, with the precharge gate on and the follower gate held (track low).
+* Its sink, steered into vtop while run is low, stays at word 64: at the calibrated word the start-level term
+* moved by under 0.2 uV at every corner (a run of this bench with these trim pins on tsink0 to tsink6).
 Iref_start 0 iref_start dc 5u ac 1
 Rref_start iref_start 0 10meg
 Rtrack_start track_start vssd 1k

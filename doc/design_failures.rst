@@ -247,7 +247,8 @@ the calibration lands near word 116; three sigma reached past word 127. The trim
 a fraction, at which the sink meets the ramp node's capacitance times 50 mV/us (73.5, 116.7 and 30.4 on the old
 sink, against 73, 116 and 32 from the model's calibration), and the project row trim_word_range holds its
 three-sigma spread over 30 samples inside 0 to 127 at every corner. Two changes close it: the fixed part grew from 32
-units to 33 and one finger at l=8, which moves the words to 57, 104 and 17 and centres them, and the chain at four
+units to 33 and one finger at l=8, which moves the target words to 57.5, 104.4 and 17.2 and centres them (the
+model's calibration gives 57, 104 and 18), and the chain at four
 times the units (above) cut the word's sigma from 5.5 to 3.1 words at tt and from 5.6 to 3.4 at ss_cold. Three
 sigma now spans words 93.7 to 114.2 at ss_cold and 9.1 to 24.0 at ff_hot (trimstep bench, --samples 30 at each
 corner, on the working tree before its commit). The 34-unit attempt above left more range at ss_cold but only

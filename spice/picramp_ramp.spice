@@ -30,7 +30,7 @@ xsfl sum vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 p
 * trim bits, each lighter than binary
 * Every bit stays below the sum of the lower bits plus bit 0 by at least three sigma of its mismatch at each
 * corner, so no sample leaves a gap that the MSB-down search can't close; the word is then not monotonic.
-* Weights at tt in LSB of 1.88 nA: 1, 1.82, 3.50, 6.83, 13.1, 25.6, 49.5, and 0.5 uA lands at word 70.
+* Weights at tt in LSB of 1.86 nA: 1, 1.82, 3.50, 6.83, 13.1, 25.6, 49.5, and 0.5 uA lands at word 54 (trimstep bench).
 * The bits are short strings of long devices, not stacks of l=4 units: such a stack carries up to 20% more than
 * 1/n of a unit, loses 10% against the fixed part at ss_cold, and one of more than ten units is still settling
 * when a calibration step converts, 6 us after the bit switch closes.

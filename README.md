@@ -59,8 +59,8 @@ is marked with a star and stands in signoff/pending.
 | ramp_slope (%) | within 0.5 | -0.224 | -0.176 | +0.193 |
 | trim word from the model's calibration (search on the ramp alone) | | 57 (58) | 104 (105) | 18 (18) |
 | calibration on transistors, whole macro: word and time (us) | | 57, 129.0 | | |
-| trim_landing (%), 30 mismatch samples | at most 0.35 | 0.372 * | 0.364 * | 0.373 * |
-| trim_word_range, mean less and plus 3 sigma over 30 samples (word) | 0 to 127 | 47.8 to 66.6 | 93.7 to 114.2 | 9.1 to 24.0 |
+| trim_landing (%), 30 mismatch samples, bias and ramp on schematic | at most 0.35 | 0.372 * | 0.364 * | 0.373 * |
+| trim_word_range, mean less and plus 3 sigma over 30 samples, bias and ramp on schematic (word) | 0 to 127 | 47.8 to 66.6 | 93.7 to 114.2 | 9.1 to 24.0 |
 | noise row: comparator and kT/C, column (uV rms) | at most 350 | 192.8 | 167.5 | 224.6 |
 | noise row on the comparator alone, its own configuration (uV rms) | at most 350 | 192.8 | 167.5 | 224.5 |
 | ramp start-level term (uV rms) | | 44.4 | 37.9 | 52.8 |
@@ -104,6 +104,16 @@ noise; ten recorded variants of the chain's bias nodes did not bring it back (do
 old chain leaves noise_total_fs at 348 to 350 uV at ff_hot, so the row stands open. Calibration takes the
 full-scale value. The trim's sub-binary steps (0.35 to 0.37%) miss the landing row and the specification's 0.31%
 step, and the attempts to meet them are in doc/design_failures.rst.
+
+The model's figures come from the model bench, which extracts the model's parameters from the block benches at
+its corner (benches/picramp_model_params.py), calibrates with the model's noise off and sweeps the whole code
+range at 128 conversions a code with the noise on, in Verilator. The column and ramp benches take their trim word
+from the same calibration at their corner (words 57, 104 and 18), and at tt the macro's own start-up calibration
+on transistors (selfcal bench) lands on the same word. The logic's rows stand at one corner, since the control is
+judged by its own simulators (logic bench, Icarus) and by the flow's own slow (ss, 100 C, 1.60 V) and fast (ff,
+-40 C, 1.95 V) corners with a 5% derate (flow bench).
+
+![comparator core layout](doc/picramp_comparator_layout.png)
 
 ## Pins
 
