@@ -170,7 +170,8 @@ Review of the model, the control's benches and the flow
 The model, its parameter extraction and the control's benches were read against the specification and run,
 and each case below was shown on a run. Model figures come from `make model-cases` (the model bench at the
 three corners), logic figures from the logic bench, and flow figures from the flow bench, all on the circuits
-and RTL that the CI run named in the README checks.
+and RTL of commit 50bd61c. The sink and its chain changed after it (next section); the README has the figures of
+the later CI run, where the noisy calibration lands one word high at tt only (58 against 57, gain error -0.191%).
 
 .. list-table::
    :header-rows: 1
