@@ -37,9 +37,8 @@ XNaz_a xcomparator.gate_a vccd xcomparator.drain_a vssa sky130_fd_pr__nfet_01v8 
 XNaz_b switch_b vccd xcomparator.drain_b vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the side B switch
 Vinject xcomparator.gate_b switch_b dc 0 ac 1
 Iinject 0 switch_b dc 0 ac 0
-* pre, run and trim have no block here, so their estimates are tied off
-Xcolumn_wires ramp vtop vbn vbnc vbp vbpc comp vssa vssa az track sel_pix sel_cal sel_gnd
-+ vssa vssa vssa vssa vssa vssa vssa vssa picramp_column_wires
+* pre and run have no block here, so their estimates are tied off
+Xcolumn_wires ramp vtop vbn vbnc vbp vbpc comp vssa vssa az track sel_pix sel_cal sel_gnd vssa picramp_column_wires
 
 * Synchroniser input
 XPsync sync comp vccd vccd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ flip-flop input stand-in

@@ -73,23 +73,23 @@ def start_wave(edge, count):
 
 def write_deck(root, workdir, header, netlist, trim, conversions=CONVERSIONS, name="column", vectors=VECTORS):
     stop = FIRST_START + len(conversions) * SPACING
-    trim_sources = "\n".join(
-        f"Vtrim{bit} trim{bit}_drive 0 {{{'vccd' if trim >> bit & 1 else '0'}}}\n"
-        f"Rtrim{bit} trim{bit}_drive trim{bit} 1k" for bit in range(7))
+    if not (isinstance(trim, int) and 0 <= trim <= 127):
+        raise ValueError(f"trim word {trim!r} is out of range")
     start_lines = f"Vstart start_drive 0 pwl({start_wave(200e-12, len(conversions))})\nRstart start_drive start 1k"
     deck = f"""picramp column conversions
 .include {header}
 .include {netlist}
 .include {root}/spice/picramp_column.spice
 .include {root}/benches/lib/picramp_conv_dig.spice
+.include {root}/benches/lib/picramp_unit_lines.spice
 .model picramp_conv_cosim d_cosim simulation="{root}/build/cosim/picramp_conv_cosim.so" delay=300p
 
 {picramp_fixture.sources(f'pwl({pixel_wave(conversions)})', RESET_RELEASE_S, start_lines)}
-* trim pins
-{trim_sources}
+* unit lines from the trim word
+Vword word 0 {trim}
+Xlines word vccd picramp_unit_lines
 
-Xcolumn iref vpix vcal pre run az track sel_pix sel_cal sel_gnd trim0 trim1 trim2 trim3 trim4 trim5 trim6 comp
-+ vdda vssa vccd vssd picramp_column
+Xcolumn iref vpix vcal pre run az track sel_pix sel_cal sel_gnd comp vdda vssa vccd vssd picramp_column
 Xcontrol clk reset start comp az pre run track sel_pix sel_cal sel_gnd
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done vccd vssd picramp_conv_dig
 

@@ -11,7 +11,7 @@ import column
 import picramp_measure as measure
 import picramp_trim as trim_bench
 
-TRIM_BITS = 7
+UNITS = 127
 NOMINAL_WORD = 64
 REFERENCE_DROP_V = 0.25
 LEVEL_DROPS_V = (0.0, 0.15, 0.3, 0.45, 0.6)
@@ -30,7 +30,7 @@ CONVERSION_VECTORS = ["v(start)", "v(run)", "v(az)", "v(comp)", "v(xcolumn.ramp)
 NOISE_FIGURES = ["cds_uv", "ramp_start_uv", "ramp_sink_uv", "ramp_sink_fs_uv"]
 
 PARAMETERS = (["vcal_v", "ramp_start_v", "precharge_tau_s", "ramp_cap_f", "sink_zero_a"]
-              + [f"sink_bit{bit}_a" for bit in range(TRIM_BITS)]
+              + ["sink_unit_a"]
               + ["sink_reference_v"]
               + [f"sink_level{index}_v" for index in range(len(LEVEL_DROPS_V))]
               + [f"sink_scale{index}" for index in range(len(LEVEL_DROPS_V))]
@@ -98,28 +98,27 @@ def format_parameters(values, sources, corner):
 def sink_deck(header, netlist, reference_level, data_file):
     body = trim_bench.bias_and_ramp(None, [(0, 0)], [(0, 1)], ramp_pin="ramp_forced")
     body += f"vforce ramp_forced 0 {reference_level:.4f}\n"
-    bit_ops = ""
-    for bit in range(TRIM_BITS):
-        bit_ops += (f"alter vtrim{bit} dc = $high\nop\nlet sink = -i(vforce)\necho \"sink_bit{bit} = $&sink\"\n"
-                    f"alter vtrim{bit} dc = 0\n")
-    control = ("op\nlet high_level = v(vccd)\nset high = \"$&high_level\"\n"
-               "let sink = -i(vforce)\necho \"sink_zero = $&sink\"\n"
-               f"{bit_ops}"
-               f"alter vtrim{NOMINAL_WORD.bit_length() - 1} dc = $high\n"
+    control = ("op\nlet sink = -i(vforce)\necho \"sink_zero = $&sink\"\n"
+               f"alter vword dc = {UNITS}\nop\nlet sink = -i(vforce)\necho \"sink_full = $&sink\"\n"
+               f"alter vword dc = {NOMINAL_WORD}\n"
                "dc vforce 1.4 0.3 -0.005\n"
                f"wrdata {data_file} i(vforce) v(vtop)\n"
                "echo simulation_done = 1\n")
-    return trim_bench._deck("sink currents by trim bit and against the ramp level", header, netlist, body, control)
+    return trim_bench._deck("sink currents at words 0 and 127 and against the ramp level", header, netlist, body,
+                            control)
 
 
 def sink_currents(header, netlist, workdir, reference_level):
+    """Sink at word 0 and the mean unit current, both at the reference level, and the sweep at the nominal word."""
     data_file = os.path.join(workdir, "model_sink.txt")
     log = trim_bench.run_ngspice(sink_deck(header, netlist, reference_level, data_file), workdir, "model_sink")
-    figures = measure.read_figures(open(log).read(), ["sink_zero"] + [f"sink_bit{bit}" for bit in range(TRIM_BITS)])
+    figures = measure.read_figures(open(log).read(), ["sink_zero", "sink_full"])
     zero = figures["sink_zero"]
-    bits = [figures[f"sink_bit{bit}"] - zero for bit in range(TRIM_BITS)]
+    unit = (figures["sink_full"] - zero) / UNITS
+    if unit <= 0:
+        raise ParameterError(f"the units add no current ({unit:.3g} A each)")
     levels, (current, _) = trim_bench.read_columns(data_file, 2)
-    return zero, bits, np.asarray(levels), -np.asarray(current)
+    return zero, unit, np.asarray(levels), -np.asarray(current)
 
 
 # comparator and conversion ratio
@@ -197,6 +196,7 @@ def comparator_parameters(results):
 def noise_figures(root, workdir, header, netlist):
     lines = (root / "benches" / "noise.sp").read_text().splitlines()
     text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+    text = text.replace("$ROOT", str(root))
     # The extracted core is flat, so a net of its stages is named with underscores (xstage2_stage), as
     # signoff names it when it runs the deck itself.
     if "xstage2_stage" in pathlib.Path(netlist).read_text():
@@ -219,10 +219,9 @@ def noise_figures(root, workdir, header, netlist):
 
 # all of it
 
-def nominal_word(zero, bits, reference_current):
+def nominal_word(zero, unit, reference_current):
     """Word whose sink current at the reference level is nearest reference_current."""
-    currents = [zero + sum(bits[bit] for bit in range(TRIM_BITS) if word >> bit & 1) for word in range(128)]
-    return int(np.argmin([abs(current - reference_current) for current in currents]))
+    return int(np.clip(round((reference_current - zero) / unit), 0, UNITS))
 
 
 def extract(root, workdir, header, netlist, vccd, corner):
@@ -244,11 +243,10 @@ def extract(root, workdir, header, netlist, vccd, corner):
     record("precharge_tau_s", tau, "model_residual: first time constant of the precharge")
 
     reference = settled - REFERENCE_DROP_V
-    zero, bits, levels, currents = sink_currents(header, netlist, workdir, reference)
+    zero, unit, levels, currents = sink_currents(header, netlist, workdir, reference)
     record("sink_reference_v", reference, "ramp start less 0.25 V")
     record("sink_zero_a", zero, "model_sink: op at word 0")
-    for bit, current in enumerate(bits):
-        record(f"sink_bit{bit}_a", current, f"model_sink: op with bit {bit} alone, less word 0")
+    record("sink_unit_a", unit, f"model_sink: op at word {UNITS} less word 0, over {UNITS} units")
     order = np.argsort(levels)
     nominal_at_reference = float(np.interp(reference, levels[order], currents[order]))
     for index, drop in enumerate(LEVEL_DROPS_V):
@@ -261,7 +259,7 @@ def extract(root, workdir, header, netlist, vccd, corner):
                                    start - trim_bench.LOWER_DROP_V)
     record("ramp_cap_f", capacitance, f"fall_trim{NOMINAL_WORD:03d}: 0.5 V fall time against the model_sink sweep")
 
-    word = nominal_word(zero, bits, SLOPE_TARGET_V_PER_S * capacitance)
+    word = nominal_word(zero, unit, SLOPE_TARGET_V_PER_S * capacitance)
     comparator = comparator_parameters(comparator_conversions(root, workdir, header, netlist, word, vccd))
     for name, value in comparator.items():
         source = ("no leakage term, the gates' drift is inside the ratios" if name.startswith("leak")

@@ -14,6 +14,7 @@ TRIM_BITS = 7
 PRECHARGE_S = 1e-6
 COUNT_S = 10e-9
 RAMP_WIRE_F = 50e-15
+UNIT_LINES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib", "picramp_unit_lines.spice")
 
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -114,10 +115,10 @@ def compliance_level(levels, currents, reference_level, drop=0.01):
 
 # decks
 
-def trim_bits(trim):
+def _checked_word(trim):
     if not (isinstance(trim, int) and 0 <= trim < 2 ** TRIM_BITS):
         raise ValueError(f"trim word {trim!r} is out of range")
-    return [(trim >> k) & 1 for k in range(TRIM_BITS)]
+    return trim
 
 
 def _logic_source(name, events, high):
@@ -159,20 +160,15 @@ def bias_and_ramp(trim, pre_events, run_events, ramp_pin="ramp"):
                  "w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n")
     text += _logic_source("pre", pre_events, "{vccd}")
     text += _logic_source("run", run_events, "{vccd}")
-    if trim is None:
-        # trim bits as sources, for a control block that alters them
-        for k in range(TRIM_BITS):
-            text += f"vtrim{k} trim{k} 0 0\n"
-    else:
-        for k, bit in enumerate(trim_bits(trim)):
-            text += f"rtrim{k} trim{k} {'vccd' if bit else 'vssd'} 1k\n"
-    pins = " ".join(f"trim{k}" for k in range(TRIM_BITS))
-    text += f"xramp vbn vbnc vtop pre run {pins} {ramp_pin} vdda vssa vccd vssd picramp_ramp\n"
+    # unit lines from the word on vword, which a control block may alter
+    text += f"vword word 0 {0 if trim is None else _checked_word(trim)}\n"
+    text += "xlines word vccd picramp_unit_lines\n"
+    text += f"xramp vbn vbnc vtop pre run {ramp_pin} vdda vssa vccd vssd picramp_ramp\n"
     return text
 
 
 def _deck(title, header, netlist, body, control):
-    return (f"* {title}\n.include {header}\n.include {netlist}\n\n{body}\n"
+    return (f"* {title}\n.include {header}\n.include {netlist}\n.include {UNIT_LINES}\n\n{body}\n"
             ".option method=gear\n\n.control\nset num_threads=1\n"
             f"{control}\n.endc\n.end\n")
 

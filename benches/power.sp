@@ -1,5 +1,6 @@
 picramp power: one whole conversion on transistors
 .include $ROOT/benches/lib/picramp_conv_dig.spice
+.include $ROOT/benches/lib/picramp_unit_lines.spice
 .model picramp_conv_cosim d_cosim simulation="$ROOT/build/cosim/picramp_conv_cosim.so" delay=300p
 
 * supplies
@@ -29,25 +30,18 @@ Rreset reset_drive reset 1k
 Vstart start_drive 0 pwl(0 0 3u 0 3.0002u {vccd} 3.2u {vccd} 3.2002u 0)
 Rstart start_drive start 1k
 
-* trim word 64, 1% above the calibrated sink at tt (trimstep bench: 509 nA against 504 nA)
-Vtrim_high trim_high 0 {vccd}
-Rtrim6 trim_high trim6 1k
-Rtrim0 trim0 0 1k
-Rtrim1 trim1 0 1k
-Rtrim2 trim2 0 1k
-Rtrim3 trim3 0 1k
-Rtrim4 trim4 0 1k
-Rtrim5 trim5 0 1k
+* trim word 64, 0.2% above the calibrated sink at tt (trimstep bench: 505 nA against 504 nA)
+Vword word 0 64
+Xlines word vccd picramp_unit_lines
 
 * the column's blocks, as picramp_column joins them, each on its own vdda ammeter
 Vsense_bias vdda vdda_bias 0
 Vsense_ramp vdda vdda_ramp 0
 Vsense_comparator vdda vdda_comparator 0
 Xbias iref track vbn vbnc vbp vbpc vtop vdda_bias vssa vccd vssd picramp_bias
-Xramp vbn vbnc vtop pre run trim0 trim1 trim2 trim3 trim4 trim5 trim6 ramp vdda_ramp vssa vccd vssd picramp_ramp
+Xramp vbn vbnc vtop pre run ramp vdda_ramp vssa vccd vssd picramp_ramp
 Xcomparator vpix vcal ramp sel_pix sel_cal sel_gnd az vbp comp vdda_comparator vssa vccd vssd picramp_comparator
-Xwires ramp vtop vbn vbnc vbp vbpc comp pre run az track sel_pix sel_cal sel_gnd
-+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 vssa picramp_column_wires
+Xwires ramp vtop vbn vbnc vbp vbpc comp pre run az track sel_pix sel_cal sel_gnd vssa picramp_column_wires
 Xcontrol clk reset start comp az pre run track sel_pix sel_cal sel_gnd
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done vccd vssd picramp_conv_dig
 

@@ -1,4 +1,5 @@
 * picramp bias, ramp and comparator start-up from a supply ramp
+.include $ROOT/benches/lib/picramp_unit_lines.spice
 
 * supplies ramp together in 1 us
 vdda vdda 0 pwl(0 0 1u {vdd})
@@ -18,17 +19,12 @@ cref iref 0 1p
 rtrack vccd track 1k
 xbias iref track vbn vbnc vbp vbpc vtop vdda_bias vssa vccd vssd picramp_bias
 
-* ramp held in precharge at trim 64
+* ramp held in precharge at word 127, every unit on
 rpre vccd pre 1k
 rrun run vssd 1k
-rtrim6 vccd trim6 1k
-rtrim5 trim5 vssd 1k
-rtrim4 trim4 vssd 1k
-rtrim3 trim3 vssd 1k
-rtrim2 trim2 vssd 1k
-rtrim1 trim1 vssd 1k
-rtrim0 trim0 vssd 1k
-xramp vbn vbnc vtop pre run trim0 trim1 trim2 trim3 trim4 trim5 trim6 ramp vdda vsink vccd vssd picramp_ramp
+vword word 0 127
+xlines word vccd picramp_unit_lines
+xramp vbn vbnc vtop pre run ramp vdda vsink vccd vssd picramp_ramp
 
 * comparator on the pixel, as in reset
 vpix pix_source 0 1.0
@@ -44,8 +40,7 @@ xcomparator vpix vcal ramp sel_pix sel_cal sel_gnd az vbp comp vdda_comparator v
 + picramp_comparator
 
 * estimated wire loads
-xwires ramp vtop vbn vbnc vbp vbpc comp pre run az track sel_pix sel_cal sel_gnd
-+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 vssa picramp_column_wires
+xwires ramp vtop vbn vbnc vbp vbpc comp pre run az track sel_pix sel_cal sel_gnd vssa picramp_column_wires
 
 .option method=gear
 

@@ -1,4 +1,5 @@
 picramp supply: error of the CDS result from a ripple on vdda or vccd, through the comparator, the ramp's start level and the sink
+.include $ROOT/benches/lib/picramp_unit_lines.spice
 
 * Supplies
 Vdda vdda 0 dc {vdd} ac 1
@@ -30,9 +31,8 @@ Rsel_gnd sel_gnd vssd 1k
 
 * Comparator
 Xcomparator vpix vcal ramp sel_pix sel_cal sel_gnd az vbp comp vdda vssa vccd vssd picramp_comparator
-* pre, run and trim have no block here, so their estimates are tied off
-Xcolumn_wires ramp vtop vbn vbnc vbp vbpc comp vssa vssa az track sel_pix sel_cal sel_gnd
-+ vssa vssa vssa vssa vssa vssa vssa vssa picramp_column_wires
+* pre and run have no block here, so their estimates are tied off
+Xcolumn_wires ramp vtop vbn vbnc vbp vbpc comp vssa vssa az track sel_pix sel_cal sel_gnd vssa picramp_column_wires
 XPsync sync comp vccd vccd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ flip-flop input stand-in
 XNsync sync comp vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ flip-flop input stand-in
 
@@ -50,8 +50,7 @@ Xbias_start iref_start track_start vbn_start vbnc_start vbp_start vbpc_start vto
 + picramp_bias
 Rpre_start vccd pre_start 1k
 Rrun_start run_start vssd 1k
-Xramp_start vbn_start vbnc_start vtop_start pre_start run_start vssd vssd vssd vssd vssd vssd vccd
-+ ramp_start vdda vssa vccd vssd picramp_ramp
+Xramp_start vbn_start vbnc_start vtop_start pre_start run_start ramp_start vdda vssa vccd vssd picramp_ramp
 * One column on the ramp, as in the model's fall bench: Cramp into its gate node, and the ramp wire.
 XCramp_start ramp_start gate_start sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ copy of Cramp
 Cgate_start gate_start vssa 30f
@@ -70,15 +69,10 @@ Xbias_sink iref_sink track_sink vbn_sink vbnc_sink vbp_sink vbpc_sink vtop_sink 
 + picramp_bias
 Rpre_sink pre_sink vssd 1k
 Rrun_sink vccd run_sink 1k
-Vtsink0 tsink0 0 0
-Vtsink1 tsink1 0 0
-Vtsink2 tsink2 0 0
-Vtsink3 tsink3 0 0
-Vtsink4 tsink4 0 0
-Vtsink5 tsink5 0 0
-Vtsink6 tsink6 0 0
-Xramp_sink vbn_sink vbnc_sink vtop_sink pre_sink run_sink tsink0 tsink1 tsink2 tsink3 tsink4 tsink5 tsink6
-+ ramp_sink vdda vssa vccd vssd picramp_ramp
+Xramp_sink vbn_sink vbnc_sink vtop_sink pre_sink run_sink ramp_sink vdda vssa vccd vssd picramp_ramp
+* Unit lines of both ramp copies, which share them as global nets
+Vword word 0 0
+Xlines word vccd picramp_unit_lines
 XCramp_sink ramp_sink gate_sink sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ copy of Cramp
 Cgate_sink gate_sink vssa 30f
 Rgate_sink gate_sink vssa 1g
@@ -99,17 +93,18 @@ alter @vsense[acmag] = 0
 alter @vdda[acmag] = 1
 let sink_target = $ramp_cap * 50e3
 set sink_target = "$&sink_target"
-op
-let high_level = v(vccd)
-set high = "$&high_level"
-foreach name vtsink6 vtsink5 vtsink4 vtsink3 vtsink2 vtsink1 vtsink0
-  alter $name dc = $high
+set sink_word = 0
+foreach weight 64 32 16 8 4 2 1
+  let trial = $sink_word + $weight
+  set trial = "$&trial"
+  alter vword dc = $trial
   op
   let sink_now = -i(vsense)
-  if sink_now > $sink_target
-    alter $name dc = 0
+  if sink_now <= $sink_target
+    set sink_word = $trial
   end
 end
+alter vword dc = $sink_word
 
 * Crossing point by bisection on the side B gate
 set low = 0.2

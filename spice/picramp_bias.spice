@@ -119,7 +119,7 @@ xpok vbn vbpc pos vdda sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 p
 
 * vbn reference diode, cascoded like the sink
 xnrc vbn vbnc nr vssa sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ the ramp's sink cascode at four times its width and current, so nr sits at the sink's level
-xnr nr vbn vssa vssa sky130_fd_pr__nfet_01v8 w=160 l=4 nf=160 ad=46.4 as=46.4 pd=412.8 ps=412.8 $ 160 ramp units of 12.5 nA
+xnr nr vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=352 mult=352 $ 352 fingers of 5.7 nA, the fixed part's size and density; vbn then puts 1.56 nA on a w=1 l=20 unit
 
 * vbnc diode, 0.5 uA
 xp3a pp3a vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units in series give 0.5 uA

@@ -3,9 +3,8 @@
 * Column nets
 * Block-to-block distances of the column floorplan at 0.15 fF/um on met1 and met2, plus pin loads. The ramp
 * line runs from the ramp block to one column's Cramp. Control lines run about 120 um from the logic to the
-* driver inverters, trim lines about 150 um to the ramp's trim switches.
-.subckt picramp_column_wires ramp vtop vbn vbnc vbp vbpc comp pre run az track sel_pix sel_cal sel_gnd
-+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 vssa
+* driver inverters. The unit lines carry their own estimates in the ramp.
+.subckt picramp_column_wires ramp vtop vbn vbnc vbp vbpc comp pre run az track sel_pix sel_cal sel_gnd vssa
 Cramp ramp vssa 50f
 Cvtop vtop vssa 15f
 Cvbn vbn vssa 10f
@@ -20,11 +19,4 @@ Ctrack track vssa 20f
 Csel_pix sel_pix vssa 20f
 Csel_cal sel_cal vssa 20f
 Csel_gnd sel_gnd vssa 20f
-Ctrim0 trim0 vssa 25f
-Ctrim1 trim1 vssa 25f
-Ctrim2 trim2 vssa 25f
-Ctrim3 trim3 vssa 25f
-Ctrim4 trim4 vssa 25f
-Ctrim5 trim5 vssa 25f
-Ctrim6 trim6 vssa 25f
 .ends picramp_column_wires

@@ -111,7 +111,8 @@ def test_parameter_that_is_not_a_number_fails():
 # nominal word
 
 def test_nominal_word_is_the_nearest_current():
-    bits = [2e-9 * 2 ** bit for bit in range(7)]
-    assert params.nominal_word(400e-9, bits, 400e-9 + 2e-9 * 70) == 70
-    assert params.nominal_word(400e-9, bits, 300e-9) == 0
-    assert params.nominal_word(400e-9, bits, 1e-6) == 127
+    assert params.nominal_word(400e-9, 2e-9, 400e-9 + 2e-9 * 70) == 70
+    assert params.nominal_word(400e-9, 2e-9, 400e-9 + 2e-9 * 70.4) == 70
+    assert params.nominal_word(400e-9, 2e-9, 400e-9 + 2e-9 * 70.6) == 71
+    assert params.nominal_word(400e-9, 2e-9, 300e-9) == 0
+    assert params.nominal_word(400e-9, 2e-9, 1e-6) == 127

@@ -103,12 +103,14 @@ def test_slope_error_sign_and_size():
     assert trim.slope_error_pct(10.1e-6) < 0
 
 
-def test_trim_word_bits_and_range():
-    assert trim.trim_bits(64) == [0, 0, 0, 0, 0, 0, 1]
-    assert trim.trim_bits(5) == [1, 0, 1, 0, 0, 0, 0]
+def test_trim_word_sets_the_unit_lines():
+    deck = trim.bias_and_ramp(57, [(0, 0)], [(0, 1)])
+    assert "vword word 0 57\n" in deck
+    assert "xlines word vccd picramp_unit_lines" in deck
+    assert "vword word 0 0\n" in trim.bias_and_ramp(None, [(0, 0)], [(0, 1)])
     for bad in (-1, 128, 3.0):
         with pytest.raises(ValueError):
-            trim.trim_bits(bad)
+            trim.bias_and_ramp(bad, [(0, 0)], [(0, 1)])
 
 
 # sink headroom
