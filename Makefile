@@ -6,7 +6,7 @@ comma := ,
 RTL_TEST_DIR := build/tests/rtl
 VERILATOR_FLAGS := --build-jobs 1 -Wall -Wno-DECLFILENAME
 
-.PHONY: all setup test pytest convert crossings search flow model-cases plots cosim test-rtl test-rtl-slow test-cosim lint-rtl synth-rtl layout
+.PHONY: all setup test pytest convert crossings search flow model-cases plots cosim test-rtl test-rtl-slow test-cosim lint-rtl synth-rtl layout netlists
 
 all: cosim
 
@@ -101,6 +101,11 @@ layout:
 flow:
 	mkdir -p build/flow
 	SIGNOFF_DIR=build/flow python3 benches/flow.py
+
+# The ramp's 127 trim units and the benches' unit-line drivers are typed by a script; the test suite checks that the
+# committed files match it.
+netlists:
+	python3 spice/picramp_ramp.py
 
 # The model's parameter files at the three corners, which the logic bench reads from tests/cases. Each is the
 # model bench's own file, with a first line that names this target.

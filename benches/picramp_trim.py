@@ -1,4 +1,4 @@
-"""Ramp trim search and ramp measurements on the bias and ramp transistors."""
+"""Ramp measurements on the bias and ramp transistors."""
 
 import math
 import os
@@ -7,7 +7,6 @@ import subprocess
 import numpy as np
 
 FULL_SCALE_S = 10e-6
-SAR_THRESHOLD_S = 9.98e-6
 UPPER_DROP_V = 0.032
 LOWER_DROP_V = 0.532
 TRIM_BITS = 7
@@ -70,13 +69,6 @@ def fall_time(time, values, start_level, after=None):
     upper = falling_crossing(time, values, start_level - UPPER_DROP_V, after)
     lower = falling_crossing(time, values, start_level - LOWER_DROP_V, upper)
     return lower - upper
-
-
-def keep_bit(t_fall, threshold=SAR_THRESHOLD_S):
-    """SAR decision: a ramp that takes less than the threshold is too fast, so its bit is cleared."""
-    if not (isinstance(t_fall, (int, float)) and math.isfinite(t_fall) and t_fall > 0):
-        raise ValueError(f"fall time {t_fall!r} is not a positive number")
-    return t_fall >= threshold
 
 
 def slope_error_pct(t_fall):
@@ -254,18 +246,6 @@ def simulate_fall(header, netlist, workdir, trim):
     time, (ramp, vtop) = read_columns(data_file, 2)
     start = value_at(time, ramp, run_start)
     return fall_time(time, ramp, start, after=run_start), start
-
-
-def search_trim(header, netlist, workdir):
-    """SAR from the MSB down; returns (trim word, fall time in s of that word)."""
-    trim = 0
-    for bit in reversed(range(TRIM_BITS)):
-        trial = trim | (1 << bit)
-        t_fall, _ = simulate_fall(header, netlist, workdir, trial)
-        if keep_bit(t_fall):
-            trim = trial
-    t_fall, _ = simulate_fall(header, netlist, workdir, trim)
-    return trim, t_fall
 
 
 def precharge_residual(header, netlist, workdir, trim, slope_v_per_s):

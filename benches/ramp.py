@@ -28,13 +28,10 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     root = pathlib.Path.cwd()
 
-    # The search on the ramp alone is printed beside the calibrated word. They differ by the column's
-    # level-dependent gain, which calibration absorbs into the slope.
     try:
         params = picramp_model_params.extract(root, workdir, header, netlist, vccd, corner)
         trim, _ = model.run_calibration(root, workdir, params, noise=False)
         t_fall, _ = trim_search.simulate_fall(header, netlist, workdir, trim)
-        trim_alone, _ = trim_search.search_trim(header, netlist, workdir)
         slope = (trim_search.LOWER_DROP_V - trim_search.UPPER_DROP_V) / t_fall
         residual, vtop, tau = trim_search.precharge_residual(header, netlist, workdir, trim, slope)
         margin, knee = trim_search.sink_headroom(header, netlist, workdir, trim,
@@ -47,7 +44,6 @@ def main():
 
     print(f"slope_error_pct = {trim_search.slope_error_pct(t_fall):.4f}")
     print(f"trim_word = {trim}")
-    print(f"trim_word_ramp_alone = {trim_alone}")
     print(f"fall_time_us = {t_fall * 1e6:.5f}")
     print(f"sink_margin_v = {margin:.4f}")
     print(f"sink_knee_v = {knee:.4f}")

@@ -77,25 +77,6 @@ def test_garbled_waveform_fails(time, values):
 
 # SAR decision and slope error
 
-def test_fast_ramp_clears_the_bit():
-    assert trim.keep_bit(9.97e-6) is False
-
-
-def test_slow_ramp_keeps_the_bit():
-    assert trim.keep_bit(9.99e-6) is True
-
-
-def test_threshold_is_code_998():
-    assert trim.SAR_THRESHOLD_S == pytest.approx(9.98e-6)
-    assert trim.keep_bit(9.98e-6) is True
-
-
-@pytest.mark.parametrize("bad", [float("nan"), -1e-6, 0.0, None, "10u"])
-def test_bad_fall_time_fails(bad):
-    with pytest.raises(ValueError):
-        trim.keep_bit(bad)
-
-
 def test_slope_error_sign_and_size():
     assert trim.slope_error_pct(10e-6) == pytest.approx(0.0)
     assert trim.slope_error_pct(9.9e-6) == pytest.approx(1.0101, abs=1e-4)
