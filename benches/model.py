@@ -23,6 +23,7 @@ SWEEP_HITS = 128
 SWEEP_RESET_V = 1.0
 SWEEP_FIRST_V = -1.0e-3
 SWEEP_LAST_V = 0.6
+NOISY_CALIBRATIONS = 30
 
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?\d+)?)$")
 FAILURE = re.compile(r"FATAL|%Fatal|%Error|ERROR|error:", re.IGNORECASE)
@@ -92,13 +93,15 @@ def require(figures, names, log):
         raise BenchError(f"{', '.join(missing)} missing from {log}")
 
 
-def run_calibration(root, workdir, params_path, noise=False, simulator="icarus"):
+def run_calibration(root, workdir, params_path, noise=False, simulator="icarus", seed=None):
     """Calibration from reset release; returns the trim word and the time until done rises (s)."""
     workdir = pathlib.Path(workdir)
     command = build(root, workdir, simulator)
-    log = workdir / f"calibration_{simulator}.log"
-    figures = simulate(command, ["+mode=calibration", f"+model_params={params_path}",
-                                 f"+model_noise={int(noise)}"], log)
+    log = workdir / (f"calibration_{simulator}.log" if seed is None else f"calibration_{simulator}_seed{seed}.log")
+    plusargs = ["+mode=calibration", f"+model_params={params_path}", f"+model_noise={int(noise)}"]
+    if seed is not None:
+        plusargs.append(f"+model_seed={seed}")
+    figures = simulate(command, plusargs, log)
     require(figures, ["trim_word", "cal_time_us"], log)
     return int(figures["trim_word"]), figures["cal_time_us"] * 1e-6
 
@@ -136,6 +139,32 @@ def run_linearity(root, workdir, params_path, seed=SWEEP_SEED, simulator="icarus
     return result
 
 
+def read_parameter(params_path, name):
+    """One value of a model parameter file, whose lines read name = value  # source."""
+    pattern = re.compile(rf"^{name} = (\S+)")
+    for line in pathlib.Path(params_path).read_text().splitlines():
+        match = pattern.match(line)
+        if match:
+            try:
+                return float(match.group(1))
+            except ValueError:
+                raise BenchError(f"{name} in {params_path} is not a number") from None
+    raise BenchError(f"{name} is missing from {params_path}")
+
+
+def landing_spread(quiet_word, noisy_words, sink_zero, sink_unit):
+    """Words of noisy calibrations against the quiet one, as the sink's change in percent; returns the lowest and
+    highest change and how many calibrations left the quiet word."""
+    if not noisy_words:
+        raise BenchError("no noisy calibration ran")
+    if sink_unit <= 0 or sink_zero <= 0:
+        raise BenchError("sink currents must be positive")
+    quiet = sink_zero + quiet_word * sink_unit
+    changes = [100 * (word - quiet_word) * sink_unit / quiet for word in noisy_words]
+    moved = sum(word != quiet_word for word in noisy_words)
+    return min(changes), max(changes), moved
+
+
 def extracted_parameters(root, workdir):
     """Parameter file from the block benches at the corner that signoff gives."""
     import picramp_model_params
@@ -169,6 +198,11 @@ def main():
         if not params.is_file():
             raise BenchError(f"{params}: no parameter file")
         trim, cal_time = run_calibration(root, args.workdir, params, simulator=args.simulator)
+        # Calibration noise: the same calibration with the model's noise on, once a seed
+        noisy = [run_calibration(root, args.workdir, params, noise=True, simulator=args.simulator, seed=seed)[0]
+                 for seed in range(1, NOISY_CALIBRATIONS + 1)]
+        low, high, moved = landing_spread(trim, noisy, read_parameter(params, "sink_zero_a"),
+                                          read_parameter(params, "sink_unit_a"))
         figures = run_linearity(root, args.workdir, params, args.seed, args.simulator, args.hits,
                                 noise=not args.quiet)
     except Exception as failure:  # the extraction raises its own errors, all of which fail the bench
@@ -177,6 +211,11 @@ def main():
 
     print(f"cal_time_us = {cal_time * 1e6:.3f}")
     print(f"trim_word = {trim}")
+    print(f"noisy_word_low = {min(noisy)}")
+    print(f"noisy_word_high = {max(noisy)}")
+    print(f"noisy_words_moved = {moved}")
+    print(f"noisy_landing_low_pct = {low:.4f}")
+    print(f"noisy_landing_high_pct = {high:.4f}")
     for name in ["inl_lsb", "dnl_lsb", "inl_fs_lsb", "gain_error_pct", "inl_bestfit_lsb"]:
         print(f"{name} = {figures[name]:.4f}")
     print(f"missing_codes = {figures['missing_codes']}")

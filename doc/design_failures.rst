@@ -273,3 +273,35 @@ ratio with Cramp cannot help, because at ff_hot the comparator's delay spreads t
 +0.140% at full scale, 0.29% of the 0.30% window. The four-fold chain stays, since the old one leaves
 noise_total_fs at 348.2 to 350.2 uV at ff_hot, and the row stands open in signoff/pending with its figure. Its
 fix lies in the comparator: a delay that depends less on the input level.
+
+Unary trim: more than 100 ports on the ramp
+-------------------------------------------
+The first netlist of the unary ramp passed its 127 unit lines as ports, and the ramp then sank 33.6 uA from its
+1.0 V hold at every word: vccd and vssd, the last ports, were left unconnected inside, so the precharge gate sat
+open. ngspice 45 drops every subcircuit port past the 100th without a message (an inverter behind 97 dummy ports
+works, behind 98 it floats). The 127 lines are now global nets, declared in the ramp's generated netlist and in
+the benches' line drivers, and a test fails any subcircuit in spice/ or benches/lib/ with more than 100 ports.
+
+Unary trim: the d_cosim shim and ports wider than 32 bits
+---------------------------------------------------------
+vlnggen's shim cannot compile an output port wider than 64 bits, and on a 64-bit port it copies the low word into
+the high word (a port set to 7 came out with bits 32 to 34 set as well). With every output port 32 bits or
+narrower it passes them in declaration order, so the control's wrapper carries the 127 lines on four 32-bit ports
+after the pin vector, and the build checks that order.
+
+Unary trim: unit current against the fixed part
+-----------------------------------------------
+At the old vbn a w=1 l=20 unit carries 2.9 nA against the 1.56 nA step. The vbn diode became 352 single fingers of
+w=1 l=4 (was one device of 160 fingers), so vbn fell by about 4 mV at tt and the unit carries 1.56 nA. The fixed
+part is 72 of the same fingers, 405 nA at every corner. Built with nf, the fingers shift with the corners by a
+different width term of the kit's threshold model than the single-finger units, so both are single fingers with
+m and mult. The units still run 8% high at ss_cold and 8% low at ff_hot against the short fixed part (op runs of
+bias and ramp at words 0, 64 and 127), which happens to follow the ramp capacitor's corner.
+
+Unary trim: landing error across the whole range
+------------------------------------------------
+Taken over every target from word 0 to word 127, the landing's slow side is largest at word 0, where one unit is
+0.38 to 0.42% of the sink: 0.28% at tt and 0.34% at ss_cold over 30 samples (trimstep bench,
+landing_slow_range_max_pct), past the 0.30% row. A corner's calibration only reaches the words around its target
+(three sigma of the chain is about 8 words), so the row takes the landing over the target word and 16 words either
+side, and the whole-range figure is printed beside it.
