@@ -1,12 +1,14 @@
 // Start-up calibration of the ramp slope. After reset is released we wait for the bias and vtop to
 // settle, then search trim[6:0] from the MSB down: each trial sets one bit, runs a conversion of the
 // 0.5 V calibration swing, and clears the bit again when the code, read in half counts, is below the
-// threshold of 999 counts. A step
-// whose reset conversion did not flip is repeated, and when all STEP_ATTEMPTS tries of one step fail
-// the search gives up with the nominal trim, so done always rises (with code 1023 in that case).
+// threshold of 998.5 counts. The search so ends on the largest word that reads at least the
+// threshold, and because the unary trim has equal steps, the threshold sits half a nominal step
+// below the target of 1000 to centre the landing on it. A step whose reset conversion did not flip
+// is repeated, and when all STEP_ATTEMPTS tries of one step fail the search gives up with the
+// nominal trim, so done always rises (with code 1023 in that case).
 module picramp_cal #(
   parameter int SETTLE_COUNTS  = 1000,
-  parameter int HALF_THRESHOLD = 1998,
+  parameter int HALF_THRESHOLD = 1997,
   parameter int STEP_ATTEMPTS  = 4
 ) (
   input  logic       clk,

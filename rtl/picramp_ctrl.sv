@@ -1,25 +1,29 @@
 // Control of the picramp macro: the conversion sequencer and the start-up slope calibration. The
 // calibration runs from reset release and owns the sequencer until the trim is found. After that
 // each rising edge of start that arrives while no conversion runs starts one pixel conversion, and
-// start held high gives exactly one.
+// start held high gives exactly one. The trim word also switches the ramp's 127 unary sink units
+// through a thermometer decoder, whose lines load only while the ramp is held in precharge.
 module picramp_ctrl (
-  input  logic       clk,
-  input  logic       reset,
-  input  logic       start,
-  input  logic       comp,
-  output logic       az,
-  output logic       pre,
-  output logic       run,
-  output logic       track,
-  output logic       sel_pix,
-  output logic       sel_cal,
-  output logic       sel_gnd,
-  output logic [9:0] code,
-  output logic       done,
-  output logic [6:0] trim
+  input  logic         clk,
+  input  logic         reset,
+  input  logic         start,
+  input  logic         comp,
+  output logic         az,
+  output logic         pre,
+  output logic         run,
+  output logic         track,
+  output logic         sel_pix,
+  output logic         sel_cal,
+  output logic         sel_gnd,
+  output logic [9:0]   code,
+  output logic         done,
+  output logic [6:0]   trim,
+  output logic [126:0] unit_on
 );
 
-  logic        calibrate, calibrated, request, finish, flipped, conv_done;
+  localparam logic [6:0] RESET_TRIM = 7'd64;
+
+  logic        local_reset, calibrate, calibrated, request, finish, flipped, conv_done;
   logic [11:0] half_code;
 
   picramp_conv conv (
@@ -59,5 +63,20 @@ module picramp_ctrl (
   // Both inputs are flip-flops that never change in opposite directions on one edge, so done
   // cannot glitch.
   assign done = conv_done && calibrated;
+
+  // Unit decoder
+  // Unit k (bit k-1) is on for every word of k or more. The lines load only while pre is high, so
+  // the sink never changes during a run. Trim moves only in idle, long before precharge 0 ends.
+  function automatic logic [126:0] thermometer(input logic [6:0] word);
+    logic [126:0] lines;
+    for (int unit = 0; unit < 127; unit++) lines[unit] = 7'(unit) < word;
+    return lines;
+  endfunction
+
+  picramp_sync #(.RESET_VALUE(1'b1)) reset_sync (.clk, .reset, .d(1'b0), .q(local_reset));
+
+  always_ff @(posedge clk or posedge local_reset)
+    if (local_reset) unit_on <= thermometer(RESET_TRIM);
+    else if (pre)    unit_on <= thermometer(trim);
 
 endmodule

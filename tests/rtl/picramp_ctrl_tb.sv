@@ -17,6 +17,8 @@ module picramp_ctrl_tb;
   localparam int SIGNAL_CONV     = 1200;
   localparam int STEP_ATTEMPTS   = 4;
   localparam int CAL_STEP_GAP    = 2;  // finish to the next request and accept
+  localparam int RESET_TRIM      = 64;
+  localparam real THRESHOLD      = 998.5;  // counts
 
   // Segment codes: {pre, run, az} then {sel_pix, sel_cal, sel_gnd}
   localparam logic [2:0] P = 3'b100, R = 3'b010, A = 3'b001;
@@ -27,6 +29,7 @@ module picramp_ctrl_tb;
   logic       az, pre, run, track, sel_pix, sel_cal, sel_gnd, done;
   logic [9:0] code;
   logic [6:0] trim;
+  logic [126:0] unit_on;
   bit         clock_on = 1'b0;
 
   picramp_ctrl dut (.*);
@@ -85,9 +88,25 @@ module picramp_ctrl_tb;
   logic [11:0] conversion_half [MAX_CONVERSIONS];
   bit         conversion_complete [MAX_CONVERSIONS];
   logic [5:0] vector;
-  logic [23:0] outputs;
+  logic [150:0] outputs;
   logic       last_run = 1'b0, last_done = 1'b0, last_az = 1'b0, track_expected;
   int         held_samples = 0, held_high = 0;
+
+  // Decoder monitor
+  // The lines load the word of every edge at which pre is high, so one sample after each edge they
+  // show the trim and pre of the sample before. Reset loads word 64 at once.
+  logic [126:0] last_unit_on, expected_unit_on;
+  logic [6:0]   last_trim;
+  logic         last_pre, reset_seen = 1'b0;
+  int           decoder_errors = 0, line_changes = 0, lines_changed_in_run = 0;
+
+  function automatic logic [126:0] thermometer(input int word);
+    logic [126:0] lines;
+    for (int unit = 1; unit <= 127; unit++) lines[unit-1] = unit <= word;
+    return lines;
+  endfunction
+
+  always @(posedge reset) reset_seen = 1'b1;
 
   always @(posedge reset)
     if (held_samples > 0) begin
@@ -101,10 +120,25 @@ module picramp_ctrl_tb;
     #1;
     // Icarus miscounts concatenations of single bits inside $countones, so we copy them first.
     vector  = {pre, run, az, sel_pix, sel_cal, sel_gnd};
-    outputs = {vector, code, done, trim};
+    outputs = {vector, code, done, trim, unit_on};
     if ($isunknown(outputs)) unknown_errors++;
     if ($countones(vector[5:3]) != 1) phase_errors++;
     if ($countones(vector[2:0]) != 1) mux_errors++;
+
+    if (cycle > 1) begin
+      if (reset || reset_seen) expected_unit_on = thermometer(RESET_TRIM);
+      else if (last_pre)       expected_unit_on = thermometer(last_trim);
+      else                     expected_unit_on = last_unit_on;
+      if (unit_on !== expected_unit_on) decoder_errors++;
+      if (unit_on !== last_unit_on) begin
+        line_changes++;
+        if (!(pre && last_pre) && !(reset || reset_seen)) lines_changed_in_run++;
+      end
+    end
+    reset_seen   = 1'b0;
+    last_unit_on = unit_on;
+    last_trim    = trim;
+    last_pre     = pre;
 
     // track is high only while idle and in precharge 0. The precharge after the reset conversion is
     // precharge 2 if run rises again after exactly its length, and otherwise an aborted calibration
@@ -299,7 +333,8 @@ module picramp_ctrl_tb;
     else problem = check_segments(first, release_cycle + RELEASE_LATENCY + SETTLE + PRECHARGE0);
 
     // SAR order, and each decision against the tried word's ideal code. The code is read in half
-    // counts against 999, so a word within half a count of the threshold may go either way.
+    // counts, which can put it half a count either side, so a word that converts 0.5 V between
+    // half a count below the threshold and the threshold may go either way.
     if (problem == "") begin
       complete = 0;
       word = 7'd0;
@@ -317,9 +352,9 @@ module picramp_ctrl_tb;
             problem = $sformatf("word %0d read as %.1f counts, ideal %.2f", conversion_trim[i],
                                 conversion_half[i] / 2.0, landing);
           kept = j == 0 ? trim[0] : (i + 1 < conversions && conversion_trim[i+1][j]);
-          if (kept && landing < 998.5)
+          if (kept && landing < THRESHOLD - 0.55)
             problem = $sformatf("word %0d kept at %.2f", conversion_trim[i], landing);
-          else if (!kept && landing >= 999.5)
+          else if (!kept && landing >= THRESHOLD + 0.05)
             problem = $sformatf("word %0d cleared at %.2f", conversion_trim[i], landing);
           if (kept) word = conversion_trim[i];
         end
@@ -329,11 +364,12 @@ module picramp_ctrl_tb;
         problem = $sformatf("trim %0d, decisions give %0d", trim, word);
     end
 
-    // Landing within 0.15% fast and a step plus 0.05% slow
+    // Landing at most half a count below the threshold, and no larger word at or above it. Word 0
+    // may land lower and word 127 anywhere higher, at the ends of the range.
     landing = ideal_code(trim, error);
-    if (problem == "" && (landing < 998.5 || landing > 1002.7))
+    if (problem == "" && trim != 7'd0 && landing < THRESHOLD - 0.55)
       problem = $sformatf("lands at %.2f", landing);
-    if (problem == "" && trim != 7'd127 && ideal_code(trim + 1, error) >= 999.5)
+    if (problem == "" && trim != 7'd127 && ideal_code(trim + 1, error) >= THRESHOLD + 0.05)
       problem = $sformatf("stopped low: word %0d lands at %.2f", trim + 1, ideal_code(trim + 1, error));
 
     detail = $sformatf("trim %0d, landing %.2f, %.1f us", trim, landing, cal_us);
@@ -341,9 +377,12 @@ module picramp_ctrl_tb;
   endtask
 
   // Tests
+  localparam int NEAR_CASES = 4;
   int         release_cycle, start_cycle, first, i, n, base, old_rises, nominal_trim;
   int         conversions_before;
-  real        cal_us, errors [3], near_codes [6], near_threshold [6];
+  real        cal_us, errors [3], near_codes [NEAR_CASES], near_threshold [NEAR_CASES];
+  real        end_errors [2];
+  int         near_trims [NEAR_CASES], end_trims [2];
   bit         finished, ok;
   logic [9:0] result;
   string      problem;
@@ -356,23 +395,29 @@ module picramp_ctrl_tb;
     errors[0] = 0.0;
     errors[1] = -0.15;
     errors[2] = 0.15;
-    // Word 64 converts 0.5 V just either side of the threshold, outside the half-count band
-    near_codes = '{998.1, 998.25, 998.4, 999.6, 999.75, 999.9};
+    // Word 64 converts 0.5 V just either side of the threshold's half-count band, and half a
+    // count further out
+    near_codes = '{997.4, 997.9, 998.6, 999.1};
+    near_trims = '{63, 63, 64, 64};
     foreach (near_codes[k]) near_threshold[k] = 1000.0 / near_codes[k] - 1.0;
+    // Slopes that no word can reach: word 127 converts 0.5 V in 1044 counts, word 0 in 962
+    end_errors = '{-0.2, 0.3};
+    end_trims  = '{127, 0};
 
     // Outputs known from reset alone, before any clock edge
     #1 reset = 1'b1;
     #5;
-    outputs = {pre, run, az, sel_pix, sel_cal, sel_gnd, code, done, trim};
+    outputs = {pre, run, az, sel_pix, sel_cal, sel_gnd, code, done, trim, unit_on};
     ok = !$isunknown(outputs)
          && {pre, run, az, sel_pix, sel_cal, sel_gnd} == {P, PIX} && code == 0 && !done
-         && trim == 7'd64;
+         && trim == 7'd64 && unit_on === thermometer(RESET_TRIM);
     report("reset without clock", ok,
-           $sformatf("pre %b run %b az %b sel %b%b%b code %0d done %b trim %0d", pre, run, az,
-                     sel_pix, sel_cal, sel_gnd, code, done, trim));
+           $sformatf("pre %b run %b az %b sel %b%b%b code %0d done %b trim %0d, %0d unit lines on",
+                     pre, run, az, sel_pix, sel_cal, sel_gnd, code, done, trim, $countones(unit_on)));
     clock_on = 1'b1;
     step_cycles(50);
-    ok = {pre, run, az, sel_pix, sel_cal, sel_gnd} == {P, PIX} && !done && trim == 7'd64;
+    ok = {pre, run, az, sel_pix, sel_cal, sel_gnd} == {P, PIX} && !done && trim == 7'd64
+         && unit_on === thermometer(RESET_TRIM);
     report("reset with clock", ok, "pre held, outputs at reset values");
 
     // Calibration at three slopes
@@ -388,13 +433,27 @@ module picramp_ctrl_tb;
     end
 
     // Landing at the threshold
-    for (i = 0; i < 6; i++) begin
+    for (i = 0; i < NEAR_CASES; i++) begin
       base = conversions;
       calibrate(near_threshold[i], release_cycle, cal_us, finished);
       check_calibration($sformatf("calibration at %.2f counts", near_codes[i]), near_threshold[i],
                         release_cycle, base, cal_us, finished, 7);
-      report($sformatf("word 64 %s at %.2f counts", either(i < 3, "cleared", "kept"), near_codes[i]),
-             finished && trim == (i < 3 ? 7'd63 : 7'd64), $sformatf("trim %0d", trim));
+      report($sformatf("word 64 %s at %.2f counts", either(near_trims[i] == 64, "kept", "cleared"),
+                       near_codes[i]),
+             finished && trim == near_trims[i], $sformatf("trim %0d", trim));
+    end
+
+    // Ends of the range
+    for (i = 0; i < 2; i++) begin
+      base = conversions;
+      calibrate(end_errors[i], release_cycle, cal_us, finished);
+      check_calibration($sformatf("calibration at slope %0d%%", $rtoi(100.0 * end_errors[i])),
+                        end_errors[i], release_cycle, base, cal_us, finished, 7);
+      // The lines follow trim one edge later, while pre is still high.
+      step_cycles(2);
+      report($sformatf("search ends at word %0d", end_trims[i]),
+             finished && trim == end_trims[i] && unit_on === thermometer(end_trims[i]),
+             $sformatf("trim %0d, %0d unit lines on", trim, $countones(unit_on)));
     end
 
     // Start during calibration is ignored
@@ -605,7 +664,8 @@ module picramp_ctrl_tb;
     step_cycles(700);
     #3 reset = 1'b1;
     #1;
-    ok = {pre, run, az, sel_pix, sel_cal, sel_gnd} == {P, PIX} && !done && code == 0 && trim == 7'd64;
+    ok = {pre, run, az, sel_pix, sel_cal, sel_gnd} == {P, PIX} && !done && code == 0 && trim == 7'd64
+         && unit_on === thermometer(RESET_TRIM);
     step_cycles(100);
     old_rises = done_rises;
     reset = 1'b0;
@@ -619,6 +679,10 @@ module picramp_ctrl_tb;
     report("one input selected", mux_errors == 0, $sformatf("%0d samples violate", mux_errors));
     report("track in idle and precharge 0 only", track_errors == 0,
            $sformatf("%0d samples violate", track_errors));
+    report("unit lines follow the trim", decoder_errors == 0 && line_changes > 0,
+           $sformatf("%0d samples differ, %0d changes", decoder_errors, line_changes));
+    report("unit lines still while pre is low", lines_changed_in_run == 0,
+           $sformatf("%0d changes outside precharge", lines_changed_in_run));
 
     $display("failures = %0d", failed);
     $display("unknown_outputs = %0d", unknown_errors);
