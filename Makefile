@@ -42,13 +42,22 @@ crossings: cosim layout
 
 cosim: $(COSIM_DIR)/picramp_ctrl_cosim.so $(COSIM_DIR)/picramp_conv_cosim.so
 
+# Output ports of each wrapper as vlnggen must list them (name,msb,lsb). Its shim strings the
+# outputs together in the order of outputs.h, which the d_cosim node lists in benches/lib follow.
+COSIM_OUTPUTS_picramp_ctrl_cosim := out,24,0 units3,31,0 units2,31,0 units1,31,0 units0,31,0
+COSIM_OUTPUTS_picramp_conv_cosim := out,17,0
+
 # vlnggen names its output after the first source ending in .v. Ours end in .sv, so it writes
 # .so into the working directory, which we rename.
 $(COSIM_DIR)/%.so: rtl/cosim/%.sv $(RTL)
-	rm -rf $(COSIM_DIR)/$*
+	rm -rf $@ $(COSIM_DIR)/$*
 	mkdir -p $(COSIM_DIR)/$*
 	cd $(COSIM_DIR)/$* && ngspice vlnggen -- $(VERILATOR_FLAGS) --top-module $* \
 		$(addprefix ../../../,$< $(RTL)) > vlnggen.log 2>&1
+	test -n "$(COSIM_OUTPUTS_$*)"
+	listed="$$(sed -n 's/^VL_DATA([0-9]*,\(.*\))$$/\1/p' $(COSIM_DIR)/$*/_obj_dir/outputs.h | xargs)"; \
+	test "$$listed" = "$(COSIM_OUTPUTS_$*)" \
+		|| { echo "$*: vlnggen lists outputs '$$listed', expected '$(COSIM_OUTPUTS_$*)'"; exit 1; }
 	mv $(COSIM_DIR)/$*/.so $@
 
 test-rtl: lint-rtl synth-rtl $(RTL_TEST_DIR)/picramp_ctrl_tb.vvp

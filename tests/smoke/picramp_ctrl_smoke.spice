@@ -1,4 +1,4 @@
-picramp_ctrl d_cosim smoke test: calibration and one 50 mV conversion against a behavioural ramp 10% slow
+picramp_ctrl d_cosim smoke test: calibration, the unit lines and one 50 mV conversion against a behavioural ramp 10% slow
 * Run from the project's root: ngspice -b tests/smoke/picramp_ctrl_smoke.spice
 
 .param vccd=1.8
@@ -28,6 +28,16 @@ vcal vcal 0 {vcal}
 xlogic clk reset start comp az pre run track sel_pix sel_cal sel_gnd
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 vccd vssd picramp_ctrl_dig
+
+* unit line loads at both ends of each 32-bit port, one switch gate each
+cunit_on1 unit_on1 0 1f
+cunit_on32 unit_on32 0 1f
+cunit_on33 unit_on33 0 1f
+cunit_on64 unit_on64 0 1f
+cunit_on65 unit_on65 0 1f
+cunit_on96 unit_on96 0 1f
+cunit_on97 unit_on97 0 1f
+cunit_on127 unit_on127 0 1f
 
 * behavioural input mux
 binput input 0 v=(v(vpix)*v(sel_pix) + v(vcal)*v(sel_cal))/{vccd}
@@ -111,6 +121,33 @@ if abs(code - 100) gt 1
 end
 if done_level lt half
   echo "FAIL done not raised"
+  quit 1
+end
+
+* Unit k must be on exactly for words of k or more, here and in reset.
+let wrong_lines = 0
+let reset_wrong = 0
+let unit = 1
+repeat 127
+  let line_level = -1
+  let reset_level = -1
+  meas tran line_level find v(unit_on$&unit) at=139u
+  meas tran reset_level find v(unit_on$&unit) at=0.9u
+  if (line_level lt 0) | (reset_level lt 0)
+    echo "FAIL a measure did not run"
+    quit 1
+  end
+  let wrong_lines = wrong_lines + ((line_level gt half) ne (unit le trim_word))
+  let reset_wrong = reset_wrong + ((reset_level gt half) ne (unit le 64))
+  let unit = unit + 1
+end
+print wrong_lines reset_wrong
+if wrong_lines gt 0
+  echo "FAIL unit lines do not match the trim word"
+  quit 1
+end
+if reset_wrong gt 0
+  echo "FAIL unit lines in reset do not match word 64"
   quit 1
 end
 echo "PASS picramp_ctrl_smoke"
