@@ -29,8 +29,7 @@ CONVERSION_VECTORS = ["v(start)", "v(run)", "v(az)", "v(comp)", "v(xcolumn.ramp)
                       "v(xcolumn.xcomparator.bottom)", "v(done)"]
 NOISE_FIGURES = ["cds_uv", "ramp_start_uv", "ramp_sink_uv", "ramp_sink_fs_uv"]
 
-PARAMETERS = (["vcal_v", "ramp_start_v", "precharge_tau_s", "ramp_cap_f", "sink_zero_a"]
-              + [f"sink_bit{bit}_a" for bit in range(TRIM_BITS)]
+PARAMETERS = (["vcal_v", "ramp_start_v", "precharge_tau_s", "ramp_cap_f", "sink_zero_a", "sink_unit_a"]
               + ["sink_reference_v"]
               + [f"sink_level{index}_v" for index in range(len(LEVEL_DROPS_V))]
               + [f"sink_scale{index}" for index in range(len(LEVEL_DROPS_V))]

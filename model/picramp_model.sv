@@ -1,12 +1,13 @@
-// Real-number model of one picramp column: the ramp with its trimmed sink, the input mux and the
-// auto-zeroed comparator. The ramp is kept as a level at a time and brought forward at every input
-// change, and each comparator crossing is found by integrating ahead and scheduled as one event.
+// Real-number model of one picramp column: the ramp with its unary trimmed sink, the input mux and
+// the auto-zeroed comparator. The ramp is kept as a level at a time and brought forward at every
+// input change, and each comparator crossing is found by integrating ahead and scheduled as one
+// event.
 `timescale 1ns / 1ps
 
 module picramp_model (
-  input  logic       az, pre, run, track, sel_pix, sel_cal, sel_gnd,
-  input  logic [6:0] trim,
-  output logic       comp
+  input  logic         az, pre, run, track, sel_pix, sel_cal, sel_gnd,
+  input  logic [126:0] unit_on,
+  output logic         comp
 );
 
   real vpix = 0.0;
@@ -19,14 +20,13 @@ module picramp_model (
   localparam real HORIZON_S     = 2.0e-6;
 
   // Parameters
-  localparam int COUNT = 46;
+  localparam int COUNT = 40;
 
   string names [COUNT];
   real   values [COUNT];
   int    found [COUNT];
 
-  real vcal_v, ramp_start_v, precharge_tau_s, ramp_cap_f, sink_zero_a, sink_reference_v;
-  real sink_bit_a [7];
+  real vcal_v, ramp_start_v, precharge_tau_s, ramp_cap_f, sink_zero_a, sink_unit_a, sink_reference_v;
   real sink_level_v [5], sink_scale_table [5];
   real ratio_swing_v [3], ratio_table [3];
   real delay_swing_v [3], delay_table_s [3];
@@ -103,7 +103,7 @@ module picramp_model (
     declare("precharge_tau_s");
     declare("ramp_cap_f");
     declare("sink_zero_a");
-    foreach (sink_bit_a[i]) declare($sformatf("sink_bit%0d_a", i));
+    declare("sink_unit_a");
     declare("sink_reference_v");
     foreach (sink_level_v[i]) declare($sformatf("sink_level%0d_v", i));
     foreach (sink_level_v[i]) declare($sformatf("sink_scale%0d", i));
@@ -177,13 +177,13 @@ module picramp_model (
     precharge_tau_s    = value_of("precharge_tau_s");
     ramp_cap_f         = value_of("ramp_cap_f");
     sink_zero_a        = value_of("sink_zero_a");
+    sink_unit_a        = value_of("sink_unit_a");
     sink_reference_v   = value_of("sink_reference_v");
     offset_v           = value_of("offset_v");
     noise_comparator_v = value_of("noise_comparator_v");
     noise_start_v      = value_of("noise_start_v");
     noise_sink_50mv_v  = value_of("noise_sink_50mv_v");
     noise_sink_fs_v    = value_of("noise_sink_fs_v");
-    foreach (sink_bit_a[i]) sink_bit_a[i] = value_of($sformatf("sink_bit%0d_a", i));
     foreach (sink_level_v[i]) begin
       sink_level_v[i]     = value_of($sformatf("sink_level%0d_v", i));
       sink_scale_table[i] = value_of($sformatf("sink_scale%0d", i));
@@ -272,12 +272,9 @@ module picramp_model (
   endfunction
 
   // Ramp
-  function automatic real sink_current(input logic [6:0] word);
-    real current;
-    current = sink_zero_a;
-    for (int bit_index = 0; bit_index < 7; bit_index++)
-      if (word[bit_index]) current += sink_bit_a[bit_index];
-    return current;
+  // Every unit that is on adds the same mean current to the sink's fixed part.
+  function automatic real sink_current(input logic [126:0] lines);
+    return sink_zero_a + $countones(lines) * sink_unit_a;
   endfunction
 
   function automatic real precharged(input real level, input real duration);
@@ -461,7 +458,7 @@ module picramp_model (
   endtask
 
   // Inputs
-  always @(az, pre, run, sel_pix, sel_cal, sel_gnd, trim, vpix, loaded) if (loaded) begin
+  always @(az, pre, run, sel_pix, sel_cal, sel_gnd, unit_on, vpix, loaded) if (loaded) begin
     advance(now());
 
     if (zeroing && !az) begin
@@ -491,7 +488,7 @@ module picramp_model (
 
     precharging = pre;
     running = run;
-    current = sink_current(trim);
+    current = sink_current(unit_on);
     decision = below(ramp, ramp_time);
     replan();
   end

@@ -19,33 +19,35 @@ module picramp_logic_tb;
                                      + PRECHARGE2 + SIGNAL_CONV;
   localparam int CALIBRATION_STEPS = 7;
   localparam real CALIBRATION_US   = 150.0;
-  localparam real THRESHOLD_COUNTS = 999.0;
+  localparam real THRESHOLD_COUNTS = 998.5;
   localparam real LSB_V            = 0.5e-3;
   localparam logic [6:0] RESET_TRIM = 7'd64;
 
   // Code tolerance
   // With model noise off a code can miss the ideal swing / 0.5 mV by: 1 count from counting both
   // flips on whole clock periods, 0.5 count from the calibration's half-count read, and a gain
-  // error. The SAR keeps the fastest slope whose vcal code reads at least 999, so the calibrated
-  // gain lies between -0.15 % (998.5 read as 999) and +0.4 % (one step of trim bit 0, about
-  // 0.0019 uA of 0.5 uA). The model's ratio table may move the gain by 0.3 % between swings, and
-  // the part of its delay table that the calibration does not take out by about 0.5 count. Hence
-  // -0.5 % to +0.7 % of the ideal, plus 2 counts.
+  // error. The SAR keeps the fastest slope whose vcal code reads at least 998.5, so the calibrated
+  // gain lies between -0.2 % (998.0 read as 998.5) and +0.2 % (one unit step above 998.5, at most
+  // 0.35 % at ff_hot). The model's ratio table may move the gain by 0.3 % between swings, and the
+  // part of its delay table that the calibration does not take out by about 0.5 count. Hence
+  // -0.5 % to +0.5 % of the ideal, plus 2 counts.
   localparam real GAIN_LOW   = 0.005;
-  localparam real GAIN_HIGH  = 0.007;
+  localparam real GAIN_HIGH  = 0.005;
   localparam real COUNTS_TOL = 2.0;
   // With noise on, a conversion carries about 0.33 mV rms at full scale (comparator, start level and
   // sink terms), 0.66 count, and the calibration's last decision moves by as much. We allow five
   // sigma of each, 7 counts more.
   localparam real NOISE_TOL  = 7.0;
-  // A calibration decision is read from two flips on a half-count grid, so a code within 0.6 count
-  // of the threshold may go either way.
-  localparam real DECISION_BAND = 0.6;
+  // A calibration decision is read from two flips on a half-count grid, which reads a code up to half
+  // a count either side. A code from half a count below the threshold up to it may so go either
+  // way, and 0.1 count more either side covers the timing of the flips on the comp pin.
+  localparam real DECISION_BELOW = 0.6;
+  localparam real DECISION_ABOVE = 0.1;
 
   localparam int RANDOM_SEQUENCES = 64;
 
   // Cases in each group
-  localparam int MONITOR_CASES  = 6;
+  localparam int MONITOR_CASES  = 8;
   localparam int CORNER_CASES   = 1 + 8 + MONITOR_CASES;
   localparam int SEQUENCE_CASES = 14 + RANDOM_SEQUENCES + MONITOR_CASES;
 
@@ -58,10 +60,11 @@ module picramp_logic_tb;
   logic       comp, az, pre, run, track, sel_pix, sel_cal, sel_gnd, done;
   logic [9:0] code;
   logic [6:0] trim;
+  logic [126:0] unit_on;
 
   picramp_ctrl dut (.*);
 
-  picramp_model model (.az, .pre, .run, .track, .sel_pix, .sel_cal, .sel_gnd, .trim, .comp);
+  picramp_model model (.az, .pre, .run, .track, .sel_pix, .sel_cal, .sel_gnd, .unit_on, .comp);
 
   always #5 clk = !clk;
 
@@ -133,20 +136,31 @@ module picramp_logic_tb;
   int          select_errors = 0, hold_errors = 0;
   int          done_rises = 0, done_rise_cycle = 0, done_fall_cycle = 0;
   logic [5:0]  vector, last_vector = '0;
-  logic [24:0] outputs;
+  logic [151:0] outputs;
   logic        last_done = 1'b0, track_expected, calibrated = 1'b0;
   logic        calibrating = 1'b0;
   logic [9:0]  last_code = '0;
   logic [6:0]  last_trim = '0;
+  logic [126:0] last_unit_on = '0;
+  logic        last_pre = 1'b1, reset_seen = 1'b0;
+  int          line_errors = 0, line_changes_in_run = 0;
+
+  function automatic logic [126:0] thermometer(input int word);
+    logic [126:0] lines;
+    for (int unit = 1; unit <= 127; unit++) lines[unit-1] = unit <= word;
+    return lines;
+  endfunction
 
   always @(posedge reset) calibrated = 1'b0;
+
+  always @(posedge reset) reset_seen = 1'b1;
 
   always @(posedge clk) begin
     cycle++;
     #1;
     // Icarus miscounts concatenations of single bits inside $countones, so they are copied first.
     vector  = {pre, run, az, sel_pix, sel_cal, sel_gnd};
-    outputs = {vector, track, code, done, trim};
+    outputs = {vector, track, code, done, trim, unit_on};
     if ($isunknown(outputs)) unknown_errors++;
     if ($countones(vector[5:3]) != 1) phase_errors++;
     if ($countones(vector[2:0]) != 1) mux_errors++;
@@ -162,6 +176,12 @@ module picramp_logic_tb;
 
     if (done && last_done && (code != last_code || trim != last_trim)) hold_errors++;
     if (calibrated && trim != last_trim && !reset) hold_errors++;
+
+    // The unit lines are the trim's thermometer code whenever the ramp runs or zeroes, and they
+    // change only between two samples with pre high, or in reset.
+    if ((run || az) && unit_on !== thermometer(trim)) line_errors++;
+    if (unit_on !== last_unit_on && !(pre && last_pre) && !reset && !reset_seen) line_changes_in_run++;
+    reset_seen = 1'b0;
 
     if (segments == 0 || vector != segment_value[segments-1]) begin
       if (segments < MAX_SEGMENTS) begin
@@ -182,6 +202,8 @@ module picramp_logic_tb;
     last_done   = done;
     last_code   = code;
     last_trim   = trim;
+    last_unit_on = unit_on;
+    last_pre    = pre;
   end
 
   // Case bookkeeping
@@ -283,10 +305,11 @@ module picramp_logic_tb;
 
   function automatic string outputs_at_reset();
     if ({pre, run, az, track, sel_pix, sel_cal, sel_gnd} !== 7'b1001100 || code !== 10'd0
-        || done !== 1'b0 || trim !== RESET_TRIM)
-      return $sformatf({"expected pre run az track sel 1001100 code 0 done 0 trim 64, ",
-                        "got %b%b%b%b %b%b%b code %0d done %b trim %0d"},
-                       pre, run, az, track, sel_pix, sel_cal, sel_gnd, code, done, trim);
+        || done !== 1'b0 || trim !== RESET_TRIM || unit_on !== thermometer(RESET_TRIM))
+      return $sformatf({"expected pre run az track sel 1001100 code 0 done 0 trim 64 units 1 to 64, ",
+                        "got %b%b%b%b %b%b%b code %0d done %b trim %0d, %0d units on"},
+                       pre, run, az, track, sel_pix, sel_cal, sel_gnd, code, done, trim,
+                       $countones(unit_on));
     return "";
   endfunction
 
@@ -370,9 +393,9 @@ module picramp_logic_tb;
       else measured = ((signal_flip_time[first_step+i] - signal_run_time[first_step+i])
                        - (reset_flip_time[first_step+i] - reset_run_time[first_step+i])) / 10.0;
       kept = i + 1 < steps ? conversion_trim[first_step+i+1][j] : trim[0];
-      if (kept && measured < THRESHOLD_COUNTS - DECISION_BAND)
+      if (kept && measured < THRESHOLD_COUNTS - DECISION_BELOW)
         return $sformatf("step %0d: expected bit %0d cleared, kept at %.2f counts", i, j, measured);
-      if (!kept && measured >= THRESHOLD_COUNTS + DECISION_BAND)
+      if (!kept && measured >= THRESHOLD_COUNTS + DECISION_ABOVE)
         return $sformatf("step %0d: expected bit %0d kept, cleared at %.2f counts", i, j, measured);
       if (kept) word = word | (7'd1 << j);
     end
@@ -456,6 +479,9 @@ module picramp_logic_tb;
     report("track_in_idle_and_precharge0", track_errors == 0, $sformatf("%0d samples violate", track_errors));
     report("select_steady_while_running", select_errors == 0, $sformatf("%0d changes", select_errors));
     report("done_code_trim_held", hold_errors == 0, $sformatf("%0d changes", hold_errors));
+    report("unit_lines_match_trim", line_errors == 0, $sformatf("%0d samples differ", line_errors));
+    report("unit_lines_still_outside_precharge", line_changes_in_run == 0,
+           $sformatf("%0d changes", line_changes_in_run));
   endtask
 
   // Corner group: calibration and the transfer, model noise off

@@ -16,6 +16,7 @@ module picramp_reset_tb;
   logic                 sel_pix [INSTANCES], sel_cal [INSTANCES], sel_gnd [INSTANCES], done [INSTANCES];
   logic [9:0]           code [INSTANCES];
   logic [6:0]           trim [INSTANCES];
+  logic [126:0]         unit_on [INSTANCES];
 
   assign start = {stepping[1], 4'b1100};
   assign comp  = {stepping[0], 4'b1010};
@@ -35,7 +36,8 @@ module picramp_reset_tb;
       .sel_gnd(sel_gnd[i]),
       .code(code[i]),
       .done(done[i]),
-      .trim(trim[i])
+      .trim(trim[i]),
+      .unit_on(unit_on[i])
     );
   end
 
@@ -43,11 +45,11 @@ module picramp_reset_tb;
   int unknown_outputs = 0;
 
   task automatic count_unknown(input string when);
-    logic [26:0] bits;
+    logic [153:0] bits;
     int          i, b, found;
     for (i = 0; i < INSTANCES; i++) begin
       bits  = {az[i], pre[i], run[i], track[i], sel_pix[i], sel_cal[i], sel_gnd[i], code[i], done[i],
-               trim[i]};
+               trim[i], unit_on[i]};
       found = 0;
       for (b = 0; b < $bits(bits); b++) if ($isunknown(bits[b])) found++;
       unknown_outputs += found;

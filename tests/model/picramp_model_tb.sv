@@ -12,6 +12,7 @@ module picramp_model_tb;
   logic       az, pre, run, track, sel_pix, sel_cal, sel_gnd, comp, done;
   logic [9:0] code;
   logic [6:0] trim;
+  logic [126:0] unit_on;
 
   picramp_ctrl dut (.*);
   picramp_model model (.*);
