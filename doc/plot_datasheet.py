@@ -66,8 +66,7 @@ def trim_plot():
     words = np.arange(128)
     for corner in CORNERS:
         values = read_parameters(RUN / "ramp" / corner / "model.params")
-        currents = np.array([values["sink_zero_a"] + sum(values[f"sink_bit{bit}_a"] for bit in range(7)
-                                                         if word >> bit & 1) for word in words])
+        currents = values["sink_zero_a"] + words * values["sink_unit_a"]
         slope = currents / values["ramp_cap_f"]
         axes.plot(words, 100 * (slope / 0.05e6 - 1), lw=0.9, label=corner)
     axes.axhline(0, color="k", lw=0.6)
