@@ -100,7 +100,7 @@ def sink_deck(header, netlist, reference_level, data_file):
     control = ("op\nlet sink = -i(vforce)\necho \"sink_zero = $&sink\"\n"
                f"alter vword dc = {UNITS}\nop\nlet sink = -i(vforce)\necho \"sink_full = $&sink\"\n"
                f"alter vword dc = {NOMINAL_WORD}\n"
-               "dc vforce 1.4 0.3 -0.005\n"
+               "dc vforce 1.4 0.3 -0.01\n"
                f"wrdata {data_file} i(vforce) v(vtop)\n"
                "echo simulation_done = 1\n")
     return trim_bench._deck("sink currents at words 0 and 127 and against the ramp level", header, netlist, body,

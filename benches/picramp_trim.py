@@ -198,7 +198,7 @@ def headroom_deck(header, netlist, trim, data_file):
     """Sink current against a forced ramp level, run high."""
     body = bias_and_ramp(trim, [(0, 0)], [(0, 1)], ramp_pin="ramp_forced")
     body += "vforce ramp_forced 0 1.2\n"
-    control = ("dc vforce 1.4 0.0 -0.002\n"
+    control = ("dc vforce 1.4 0.0 -0.005\n"
                f"wrdata {data_file} i(vforce) v(vtop)\n"
                "echo simulation_done = 1\n")
     return _deck(f"sink headroom at trim {trim}", header, netlist, body, control)

@@ -287,3 +287,75 @@ in the README repeats them.
        stands open (pending attenuation_ratio); the fix lies in a comparator delay that depends less on the
        input level.
      - column bench (attenuation_ratio) at every corner.
+
+Review of the corners and model work, and of the second revision
+----------------------------------------------------------------
+
+The corners-and-model work and the plan's second revision (a unary trim, and sizes from the search) were read
+against the specification and the CI run of 5953360. Findings 15 to 21 are closed by the unary trim. Finding 22 is
+closed with the search's sizes and finding 23 with the two-column bench, both later work, and the pending list
+holds neither until that work starts. The threshold of the earlier rows (999 counts) is now 998.5 counts. The
+figures in the fix column come from `signoff sim` runs on the circuits named in the README, with the comparator
+extracted and the bias and ramp on their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 40 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A binary or segmented trim swaps many units at a carry, so its largest step over 30 samples sits about
+       3.6 sigma out. 3/16 units with 16-unit segments reached 0.35 to 0.38%, and 703 of them with the fixed
+       part and the diode put 100 to 140 pF on vbn.
+     - high
+     - 127 unary units of w=1 l=20 (1.56 nA, 0.31% of the slope at tt), each on its own switch and line, so each
+       step turns one unit on and none off. The largest step over 30 samples is 0.33% of the calibrated slope at
+       tt and 0.34% at ff_hot.
+     - trimstep bench (trim_landing, trim_word_range, step_max_pct) over 30 samples at every corner;
+       tests/test_generated_netlists.py.
+   * - With the threshold at 1001.5 counts the search ends on the word below the target: 0.44% slow at tt, 0.51%
+       with the capture's half count.
+     - high
+     - The threshold sits half a nominal step below the target, 998.5 counts (1997 half counts). A word reading
+       999 or more is always kept, one below 998 always cleared, so the landing lies from 0.20% fast to a step
+       less 0.10% slow. The row trim_landing holds the larger side to 0.30% over the words that a corner's
+       calibration reaches.
+     - control test (make test-rtl): targets at 997.4, 997.9, 998.6 and 999.1 counts, searches that end at
+       words 0 and 127; trimstep bench (trim_landing); model bench (noisy_landing_low_pct and high).
+   * - A diode at the units' density would put 40 to 100 pF on vbn and miss the 10 us start-up row.
+     - high
+     - Only the units are long. The vbn diode (352 fingers) and the fixed part (72 fingers) are single fingers of
+       w=1 l=4, so vbn carries about 4,200 um2 of gate. With every unit on, the bias and ramp start in 4.2 us at
+       tt, 4.7 us at ss_cold and 3.6 us at ff_hot, so no start-up boost is needed.
+     - startup bench (bias_startup) at every corner, at word 127.
+   * - A shared counter captured on one edge loses the calibration's half count.
+     - medium
+     - Later work. The shared count keeps half-count resolution.
+     - the landing test of the control on the shared counter (later work).
+   * - A two-column bench that judges the 50 mV column measures the column that cannot be disturbed.
+     - medium
+     - Later work. Both columns' codes are compared with their codes alone, with the swings swapped.
+     - the two-column bench (later work).
+   * - 254 more devices roughly double the column bench and selfcal, and CI already passed its 30 minutes.
+     - medium
+     - The bias's repeated units are single instances with m and mult, the ramp bench no longer runs a second
+       search on the ramp alone, and the README gives each bench's time from the CI run. The 30-minute aim is
+       missed, and the README says so.
+     - the README's bench table and the CI run's time.
+   * - A 1 mV ripple on vdda moves a full-scale result by 149 to 166 uV through the vtop follower's drain, and on a
+       shared ramp that is row noise.
+     - medium
+     - See the README for the follower's drain and the figure reached; the project row supply_ripple_vdda holds
+       that figure with its margin.
+     - supply bench (supply_ripple_vdda) at every corner.
+   * - Cin and Cramp are 250 fF where the specification builds the noise row on 200 fF.
+     - medium
+     - Later work, with the comparator redrawn at the search's sizes.
+     - noise, noise_total and noise_total_fs, attenuation_ratio (later work).
+   * - The held ramp takes a kick from gate_b at each column's auto-zero: 9.3 mV in the first conversion after
+       reset at ff_hot.
+     - medium
+     - Later work, with the two-column bench, which measures the kick per column.
+     - the two-column bench (later work).
