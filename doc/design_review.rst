@@ -347,8 +347,11 @@ extracted and the bias and ramp on their schematics.
    * - A 1 mV ripple on vdda moves a full-scale result by 149 to 166 uV through the vtop follower's drain, and on a
        shared ramp that is row noise.
      - medium
-     - See the README for the follower's drain and the figure reached; the project row supply_ripple_vdda holds
-       that figure with its margin.
+     - The follower's drain is fed by a native cascode whose gate holds a sample of vdda, taken while the
+       follower's gate tracks. A 1 mV ripple on vdda now moves a full-scale result by 23.3, 42.6 and 24.4 uV,
+       most of the rest through the comparator, and the project row supply_ripple_vdda holds 50 uV. The unit
+       lines are the decoder's outputs on vccd, so a ripple on vccd now reaches the sink's switch gates and
+       moves the result by 26 to 63 uV per mV (row supply_ripple_vccd, 350 uV).
      - supply bench (supply_ripple_vdda) at every corner.
    * - Cin and Cramp are 250 fF where the specification builds the noise row on 200 fF.
      - medium

@@ -7,7 +7,8 @@ ramp slope, so a 0.5 V swing gives code 1000 at any process corner, supply and t
 
 The comparator is auto-zeroed on the pixel's reset level through 250 fF coupling capacitors. The reset and
 signal levels are both converted against the same falling ramp, and the control subtracts the two counts. The
-ramp is a 10 pF MIM capacitor, precharged to vtop and discharged by a cascoded NMOS sink with a 7-bit trim.
+ramp is a 10 pF MIM capacitor, precharged to vtop and discharged by a cascoded NMOS sink with a 7-bit trim,
+which the control decodes into 127 equal units of about 0.31% of the slope.
 
 ## Pins
 
@@ -23,7 +24,7 @@ ramp is a 10 pF MIM capacitor, precharged to vtop and discharged by a cascoded N
 | iref | analog input | 5 uA reference current, sunk by the macro |
 | code[9:0] | output | signal count minus reset count, clamped to 0 and 1023 |
 | done | output | high while code (after calibration, also trim) is valid; falls 3 clock periods after start and rises when the conversion ends |
-| trim[6:0] | output | calibration word; the bit weights are sub-binary, so the word is not a linear measure of the slope |
+| trim[6:0] | output | calibration word; word w turns on w of the sink's 127 equal units, so the slope grows by about 0.31% of its nominal value a word |
 
 ## Conversion sequence
 
@@ -49,7 +50,9 @@ signal that is still above the ramp after 1200 periods, and a signal above the r
 
 When reset is released, the control waits 1000 periods (10 us) for the bias and vtop to settle. It then
 searches the trim word from the MSB down. Each step converts the exact 0.5 V swing between vcal and vssa,
-reads the code in half counts, and clears the trial bit when the code is below 999 counts. The search ends
+reads the code in half counts, and clears the trial bit when the code is below 998.5 counts, half a step below
+the target of 1000. A word reading 999 or more is always kept and one below 998 always cleared, so the search
+lands between 0.20% fast and one step less 0.10% slow. The search ends
 after seven steps, about 127 us after reset is released, and done rises. A step whose reset conversion does not
 flip is tried up to four times, and if every try fails the search ends with the nominal word 64 and code 1023.
 
