@@ -9,6 +9,9 @@ sink's chain changed. CI repeats the three corners, the 30 samples of residual_o
 and those of trim_word_range at every corner (README). The runs below add the other rows' samples at ss_cold and
 ff_hot, the mirrors' tracking, and the crossings outside the three corners.
 
+The ramp's unary trim and the cascoded vtop follower replaced the sink and vtop's drain after these runs. CI runs the
+trim's samples at every corner on them (README); the other tables here were not run again on the new circuits.
+
 Mismatch at every corner
 ------------------------
 

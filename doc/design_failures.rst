@@ -305,3 +305,47 @@ Taken over every target from word 0 to word 127, the landing's slow side is larg
 landing_slow_range_max_pct), past the 0.30% row. A corner's calibration only reaches the words around its target
 (three sigma of the chain is about 8 words), so the row takes the landing over the target word and 16 words either
 side, and the whole-range figure is printed beside it.
+
+vdda ripple through the vtop follower's drain
+---------------------------------------------
+With the follower's drain on vdda, 1 mV on vdda moved a full-scale result by 152, 166 and 149 uV at tt, ss_cold and
+ff_hot (supply bench). The follower passed about 8% of the ripple to vtop, about 60% of it through its output
+conductance and the rest through its gate-drain overlap onto the held gate. A native cascode now feeds the drain,
+its gate holding a sample of vdda on 0.6 pF taken while the follower's gate tracks. On the sub-binary ramp that
+gave 23.6, 35.6 and 24.7 uV per mV; on the unary ramp the supply bench reads 23.3, 42.6 and 24.4 uV. An RC filter on
+the drain would need hundreds of pF to beat the CDS weight, which peaks near 220 kHz, and a cascode gated from vg
+has no headroom at ss_cold. A native cascode cannot be made longer than the follower's l=0.9: the kit's
+nfet_03v3_nvt has bins from l=0.5 to 0.9 only, and l=2 stopped the run with 'could not find a valid modelname'.
+
+The cascoded drain raised the start-level noise
+-----------------------------------------------
+With the cascode, the follower's drain follows vtop, so the follower no longer lowers vtop's impedance through its
+output conductance: 8.39 to 8.90 kohm at 1 kHz in the noise bench's start copy, and ramp_start_uv rose from 44.45 to
+45.45 uV at tt. A 2 to 4 uA bleed from the drain (45.18 and 44.94 uV) and a cascode of twice the width (45.38 uV)
+won too little back. A hold of 0.6 pF in place of 0.3 pF lets less of vtop back onto the gate through Cgs and gave
+44.07 uV.
+
+A larger hold slowed start-up
+-----------------------------
+While tracking, the hold capacitor loads vg through the resistor string. With 0.6 pF on the 1.13 Mohm string,
+bias_startup at ss_cold went from 4.8 to 7.8 us, since the ramp node's 10 pF draws C dvtop/dt until vtop settles.
+The replica now runs at 2 uA into eight 70 kohm segments (565 kohm), which keeps vt0 and the 0.34 us time constant,
+and start-up reads 4.7 us at ss_cold.
+
+The held gate's droop had hidden part of the attenuation figure at tt
+--------------------------------------------------------------------
+Leakage lifted the held vtop about 9 uV between the two precharges at tt, which adds about +0.018% to ramp volts per
+pixel volt at 50 mV. Halving the droop with the 0.6 pF hold moved the column bench's attenuation figure at tt from
+-0.142 to -0.152% on the sub-binary ramp, with the full-scale figure unchanged.
+
+A stale d_cosim model after a failed build
+------------------------------------------
+When the check of vlnggen's port order failed, the previous shared object stayed in place and the next make reported
+it up to date. The cosim rule now deletes its target before it builds.
+
+The calibration code decides either way near the threshold
+----------------------------------------------------------
+The half-count capture reads a code up to half a count either side, so the threshold of 998.5 counts decides either
+way for codes between 998.0 and 999.0, depending on where the flip falls against the clock. A control test with the
+target at 998.40 counts landed differently with the default and the slowest comparator and vtop. The threshold
+cases of the control test now sit outside that band (997.4, 997.9, 998.6 and 999.1 counts).

@@ -340,9 +340,10 @@ extracted and the bias and ramp on their schematics.
      - the two-column bench (later work).
    * - 254 more devices roughly double the column bench and selfcal, and CI already passed its 30 minutes.
      - medium
-     - The bias's repeated units are single instances with m and mult, the ramp bench no longer runs a second
-       search on the ramp alone, and the README gives each bench's time from the CI run. The 30-minute aim is
-       missed, and the README says so.
+     - The bias's repeated units are single instances with m and mult (43 instances for 111 devices), the ramp
+       bench no longer runs a second search on the ramp alone, and the README gives each bench's time from the
+       CI run. CI took 91.7 minutes on a clean clone of 738d98e: selfcal 47 minutes, the column bench 42 to 46,
+       and the planted faults 41.3. The 30-minute aim is missed, and the README says so.
      - the README's bench table and the CI run's time.
    * - A 1 mV ripple on vdda moves a full-scale result by 149 to 166 uV through the vtop follower's drain, and on a
        shared ramp that is row noise.

@@ -56,6 +56,9 @@ lands between 0.20% fast and one step less 0.10% slow. The search ends
 after seven steps, about 127 us after reset is released, and done rises. A step whose reset conversion does not
 flip is tried up to four times, and if every try fails the search ends with the nominal word 64 and code 1023.
 
+The control decodes the trim word into the 127 unit lines of the ramp's sink and loads them only while the ramp
+is held in precharge, so the sink never changes during a run. Word w turns on units 1 to w.
+
 The whole chain is calibrated, so the slope also takes up the ratio of the two coupling attenuations. The ramp
 then runs slightly off 50 mV/us, by the ramp_slope figure below, while the codes are right.
 
@@ -69,50 +72,50 @@ that corner. A star marks a figure that misses its limit.
 
 | parameter | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| code for a 50 mV swing (LSB) | 98 to 102 | 100 | 100 | 99 | extracted, trim from the model |
-| code for 50 mV after calibration on transistors (LSB) | 98 to 102 | 99 | | | extracted, whole macro |
-| code for a 250 mV swing (LSB) | 498 to 502 | 500 | 499 | 498 | extracted |
-| code for a 500 mV swing (LSB) | 998 to 1002 | 1000 | 1000 | 998 | extracted |
+| code for a 50 mV swing (LSB) | 98 to 102 | 99 | 100 | 99 | extracted, trim from the model |
+| code for 50 mV after calibration on transistors (LSB) | 98 to 102 | 100 | | | extracted, whole macro |
+| code for a 250 mV swing (LSB) | 498 to 502 | 500 | 499 | 499 | extracted |
+| code for a 500 mV swing (LSB) | 998 to 1002 | 1000 | 999 | 999 | extracted |
 | code for 50 mV from a 1.2 V reset level (LSB) | 98 to 102 | 100 | 100 | 100 | extracted |
 | code for 50 mV down to 0 V (LSB) | 98 to 102 | 100 | 100 | 100 | extracted |
-| model code minus transistor code, 50 mV (LSB) | within 2 | 0 | 0 | 1 | model and extracted |
-| ramp slope error at the calibrated word (%) | within 0.5 | -0.224 | -0.176 | +0.193 | schematic, word from the model |
-| trim word after calibration | | 57 | 104 | 18 | model, noise off |
-| trim word range over 30 samples, mean less and plus 3 sigma | 0 to 127 | 47.8 to 66.6 | 93.7 to 114.2 | 9.1 to 24.0 | schematic |
-| calibration time from reset release (us) | at most 150 | 129.1 | 129.1 | 126.1 | model |
-| INL, endpoint line (LSB) | at most 1.5 | 0.46 | 0.20 | 0.55 | model, noise on |
-| DNL (LSB) | at most 0.5 | 0.21 | 0.23 | 0.24 | model, noise on |
-| INL against the ideal 0.5 mV per LSB (LSB) | | 1.17 | 0.33 | 0.55 | model, noise on |
-| gain error (%) | | -0.191 | +0.030 | -0.030 | model, noise on |
+| model code minus transistor code, 50 mV (LSB) | within 2 | 1 | 0 | 1 | model and extracted |
+| ramp slope error at the calibrated word (%) | within 0.5 | -0.186 | -0.102 | +0.065 | schematic, word from the model |
+| trim word after calibration | | 63 | 96 | 27 | model, noise off |
+| trim word after calibration, 30 runs with the noise on | | 63 to 64 | 96 | 27 to 28 | model |
+| trim word range over 30 samples, mean less and plus 3 sigma | 0 to 127 | 55.2 to 72.0 | 86.7 to 106.2 | 19.4 to 34.1 | schematic |
+| trim landing, largest error either side over 30 samples (%) | at most 0.30 | 0.241 | 0.228 | 0.252 | schematic |
+| trim step, largest over 30 samples (% of the calibrated slope) | | 0.332 | 0.325 | 0.340 | schematic |
+| calibration time from reset release (us) | at most 150 | 130.0 | 128.2 | 127.4 | model |
+| INL, endpoint line (LSB) | at most 1.5 | 0.34 | 0.27 | 0.56 | model, noise on |
+| DNL (LSB) | at most 0.5 | 0.20 | 0.27 | 0.23 | model, noise on |
+| INL against the ideal 0.5 mV per LSB (LSB) | | 0.71 | 0.19 | 0.82 | model, noise on |
+| gain error (%) | | +0.102 | -0.009 | +0.138 | model, noise on |
 | input-referred noise, comparator and kT/C (uV rms) | at most 350 | 192.8 | 167.5 | 224.6 | extracted, .noise estimate |
-| total noise of the CDS result, 50 mV (uV rms) | at most 350 | 210.6 | 184.9 | 242.9 | extracted, .noise estimate |
-| total noise of the CDS result, full scale (uV rms) | at most 350 | 270.3 | 248.0 | 299.4 | extracted, .noise estimate |
-| residual offset after auto-zero, mean less and plus 3 sigma of 30 samples (mV) | within 4 | -1.16 to +0.06 | | | extracted |
-| auto-zero loop phase margin (deg) | at least 55 | 87.1 | 86.8 | 87.1 | extracted |
+| total noise of the CDS result, 50 mV (uV rms) | at most 350 | 211.8 | 187.3 | 242.6 | extracted, .noise estimate |
+| total noise of the CDS result, full scale (uV rms) | at most 350 | 262.3 | 239.2 | 291.2 | extracted, .noise estimate |
+| residual offset after auto-zero, mean less and plus 3 sigma of 30 samples (mV) | within 4 | -1.32 to +0.05 | | | extracted |
+| auto-zero loop phase margin (deg) | at least 55 | 87.2 | 86.9 | 87.2 | extracted |
 | comparator delay at 50 mV/us, full scale (ns) | at most 300 | 116 | 117 | 143 | extracted |
-| bias start-up after the supply ramp (us) | at most 10 | 4.43 | 4.83 | 4.02 | extracted |
-| reset flip count after a full-scale conversion (periods) | at most 106 | 76 | 77 | 76 | extracted |
-| ramp start-level difference of the two conversions (uV) | within 50 | -9.0 | -3.1 | -25.9 | extracted |
-| attenuation ratio error (%) | within 0.15 | -0.142 | -0.163 * | -0.150 * | extracted |
-| trim landing, largest over 30 samples (%) | at most 0.35 | 0.372 * | 0.364 * | 0.373 * | schematic |
-| analog power, one conversion (uW) | at most 100 | 44.1 | | | extracted |
-| move of a full-scale result for a 1 mV ripple on vdda (uV) | at most 350 | 152 | 166 | 149 | extracted, .ac estimate |
-| the same for vccd (uV) | at most 350 | 2.3 | 1.7 | 2.6 | extracted, .ac estimate |
+| bias start-up after the supply ramp, every trim unit on (us) | at most 10 | 4.24 | 4.72 | 3.65 | extracted |
+| reset flip count after a full-scale conversion (periods) | at most 106 | 77 | 77 | 76 | extracted |
+| ramp start-level difference of the two conversions (uV) | within 50 | -4.6 | -1.8 | -8.6 | extracted |
+| attenuation ratio error (%) | within 0.15 | +0.114 | +0.176 * | +0.143 | extracted |
+| analog power, one conversion (uW) | at most 100 | 45.9 | | | extracted |
+| move of a full-scale result for a 1 mV ripple on vdda (uV) | at most 50 | 23.3 | 42.6 | 24.4 | extracted, .ac estimate |
+| the same for vccd (uV) | at most 350 | 49.7 | 63.4 | 26.5 | extracted, .ac estimate |
 
-CI runs the samples of the residual offset and the trim landing at tt, and those of the trim word range at every corner (doc/corners.rst has the rest). The trim's sub-binary
-steps are 0.35 to 0.37% of the slope, not the 0.31% specified, so the landing row misses at every corner
-(doc/design_failures.rst). The model's gain error is that of its own noisy calibration, which lands one word high
-at tt (58 against 57 with the noise off) and on the noise-off words at ss_cold and ff_hot. The attenuation ratio
-misses at 50 mV at ss_cold and ff_hot, mostly through the comparator's delay, which differs between the reset
-and signal conversions (README, doc/design_failures.rst). The codes at 250 mV and 500 mV at ff_hot sit at the
-low edge of their rows, where the calibration left the ramp 0.19% fast.
+CI runs the samples of the residual offset at tt, and those of the trim landing and the trim word range at every
+corner. The attenuation ratio misses at ss_cold. Its figure at 50 mV moved by about +0.26% when the unary trim
+replaced the earlier sub-binary one, while the full-scale figure stayed where it was, and the cause is not found
+yet (README). The model's gain error is that of its own noisy calibration, which lands one word high at tt and
+ff_hot (0.31% and 0.32% of the slope), as 11 and 8 of 30 noisy calibrations did there.
 
 ![INL and DNL from the model](picramp_model_linearity.png)
 
-The ramp's slope against the trim word is nearly straight, 0.35 to 0.37% a step, and the 128 words span about
-37.5% of the slope at every corner, against the specified plus or minus 20%. Calibration finds the word where the
-line crosses 50 mV/us, near 57 at tt, 104 at ss_cold and 18 at ff_hot, and three sigma of the sink's mismatch
-keeps the word between 9 and 115 at every corner (trim word range above).
+The ramp's slope against the trim word is a straight line of 127 equal steps, each about 0.31% of the slope at
+its corner. The 128 words span about 39% of the slope. Calibration finds the word where the line crosses
+50 mV/us, near 63 at tt, 96 at ss_cold and 27 at ff_hot, and three sigma of the sink's mismatch keeps the word
+between 19 and 107 at every corner (trim word range above).
 
 ![ramp slope against trim word](picramp_trim_slope.png)
 
@@ -122,37 +125,37 @@ Noise is an estimate from .noise, because ngspice's devices are silent in a tran
 carries three terms, which add in quadrature: the comparator and the kT/C of both coupling capacitors over
 both conversions (the noise row), the difference of the ramp's start levels at precharges 1 and 2, and the
 sink's current noise integrated over both conversions, with the sink at the word that the calibration reaches at
-each corner (57, 104 and 17 in the noise bench) and over the ramp node's own capacitance. Only the sink term grows
+each corner (63, 96 and 26 in the noise bench) and over the ramp node's own capacitance. Only the sink term grows
 with the swing.
 
 | term (uV rms, referred to vpix) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | comparator and kT/C | 192.8 | 167.5 | 224.6 |
-| ramp start level | 44.4 | 37.9 | 52.8 |
-| sink, 50 mV swing | 72 | 68 | 76 |
-| sink, full scale | 184 | 179 | 191 |
-| total, 50 mV swing | 210.6 | 184.9 | 242.9 |
-| total, full scale | 270.3 | 248.0 | 299.4 |
+| ramp start level | 45.7 | 40.2 | 52.8 |
+| sink, 50 mV swing | 75 | 74 | 75 |
+| sink, full scale | 172 | 166 | 178 |
+| total, 50 mV swing | 211.8 | 187.3 | 242.6 |
+| total, full scale | 262.3 | 239.2 | 291.2 |
 
 ![noise by term and corner](picramp_noise_terms.png)
 
 ## Power and area
 
-At tt the macro draws 19.5 uA from vdda over a whole conversion, plus the 5 uA reference, 44.1 uW in all
+At tt the macro draws 20.5 uA from vdda over a whole conversion, plus the 5 uA reference, 45.9 uW in all
 (power bench, each block on its own ammeter):
 
 | block | power at tt (uW) |
 |---|---|
-| bias, with vtop's follower, which also charges the ramp at each precharge, and the sink's 2 uA chain | 20.0 |
+| bias, with vtop's follower, which also charges the ramp at each precharge, and the sink's 2 uA chain | 21.9 |
 | comparator | 15.0 |
 | ramp (its vdda pin carries only well and bulk current) | 0.0 |
 | 5 uA reference at vdda | 9.0 |
-| switch drivers, from vccd | 0.035 |
+| switch drivers, from vccd | 0.032 |
 
 The drawn comparator core (input mux, Cin, Cramp, both auto-zero switches, first and second stage) is 2462 um2
 and passes DRC and LVS. The bias, the ramp and the control are not drawn yet. The control alone, through the
-stock OpenROAD flow on sky130hd (flow bench of the same CI run), places 782 instances, tap cells included and
-fill cells not, on an 18,400 um2 die and meets 100 MHz with a 5% derate at the slow and fast corners with no routing
+stock OpenROAD flow on sky130hd (flow bench of the same CI run), places 1,634 instances, tap cells included and
+fill cells not, 239 of them flip-flops (127 hold the unit lines), on a 34,260 um2 die and meets 100 MHz with a 5% derate at the slow and fast corners with no routing
 violation.
 
 ![comparator core](picramp_comparator_layout.png)
@@ -160,12 +163,18 @@ violation.
 ## Integration
 
 - Supplies: vdda and vccd from 1.62 to 1.98 V. The noise figures assume quiet supplies. A 1 mV ripple on vdda
-  moves a full-scale result by up to about 150 uV (worst over 1 kHz to 10 MHz, 100 uV at 100 kHz and 15 uV at
-  10 kHz, supply bench at tt), mostly because the ripple reaches the ramp's start level, which the two
-  precharges copy at different times. Keep vdda's ripple well under 1 mV between the two precharges of a conversion. A 1 mV ripple on
-  vccd moves the result by under 2.1 uV.
+  moves a full-scale result by up to 43 uV (worst over 1 kHz to 10 MHz at ss_cold; 15 to 19 uV at 100 kHz and
+  1 MHz at every corner, supply bench), most of it through the comparator. vtop's follower takes its drain from a
+  native cascode whose gate holds a sample of vdda taken with the follower's gate, so little of the ripple
+  reaches the ramp's start level. A 1 mV ripple on vccd moves the result by up to 63 uV (37 uV at 1 MHz at
+  ss_cold), because the 127 unit lines are the decoder's standard-cell outputs on vccd and the ripple reaches the
+  sink's switch gates. Both are well under the 350 uV noise row, but a ramp is shared by a row of columns, so
+  supply ripple shows as row noise, and a quiet vccd for the control matters as much as a quiet vdda.
 - Reference: a 5 uA current into iref. The benches drive it from an ideal source with 10 Mohm and 1 pF, and
-  its own noise and drift are not in the figures above.
+  its own noise and drift are not in the figures above. The sink and vtop scale with it, and the trim range takes
+  up its error: three sigma of the sink's mismatch leaves 20.8 words of 1.69 nA at the top of the range at
+  ss_cold and 19.4 words of 1.43 nA at the bottom at ff_hot (trimstep bench), so iref may sit about 6% below 5 uA
+  at ss_cold and 6% above it at ff_hot before the calibration runs out of range.
 - Pixel: the benches drive vpix through 5 kohm and a 2 pF column line. vpix may run from 0 V to 1.2 V, with a
   swing of up to 0.5 V below the reset level. The reset level must be steady from start until the reset
   conversion ends.
@@ -177,7 +186,7 @@ violation.
 ## How the plots were made
 
 `make plots` runs doc/plot_datasheet.py on the output of the last `signoff run signoff/picramp.toml` (in
-build/signoff/picramp) and writes the three PNG files. The ones here were made from the CI run of commit 93765f6
+build/signoff/picramp) and writes the three PNG files. The ones here were made from the CI run of commit 738d98e
 that the README names. The linearity plot reads the model bench's code record
 at each corner, the trim plot the sink currents and ramp capacitance that the ramp bench extracted, and the
 noise plot the noise bench's logs. The layout image comes from layout/plot_layout.py.
