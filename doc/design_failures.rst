@@ -349,3 +349,26 @@ The half-count capture reads a code up to half a count either side, so the thres
 way for codes between 998.0 and 999.0, depending on where the flip falls against the clock. A control test with the
 target at 998.40 counts landed differently with the default and the slowest comparator and vtop. The threshold
 cases of the control test now sit outside that band (997.4, 997.9, 998.6 and 999.1 counts).
+
+Benches ran past their time limits
+----------------------------------
+With the 127 units the model bench did not finish within its 25 minutes and selfcal within its 30 minutes at tt
+(`signoff sim` runs of each, stopped by signoff). Each transient of the column runs about 2.1 times slower, so the
+limits are now 80 minutes for selfcal and the column bench, 50 for the model and ramp benches, 20 for power and 15
+for the flow. In the CI run of 738d98e selfcal took 47 minutes and the column bench 42 to 46.
+
+Every point of the sink's dc sweep needs gmin stepping
+------------------------------------------------------
+The sink's dc sweeps of the ramp level (model parameters and the ramp bench's headroom) took 2 minutes and about 5
+minutes a corner, because ngspice starts gmin stepping at every point. The sub-binary ramp did the same (1.2
+minutes for the model's sweep), so it is not new, only slower. The sweeps now step by 10 mV and 5 mV (were 5 mV
+and 2 mV), and the knee and the level scales are interpolated between points as before. Its cause was not looked
+for.
+
+Attenuation figure at 50 mV moved with the unary sink
+-----------------------------------------------------
+On the unary sink the column bench's attenuation figure at 50 mV reads +0.114, +0.176 and +0.143% at tt, ss_cold
+and ff_hot (ramp volts per pixel volt 1.0011, 1.0018 and 0.9997), against -0.142, -0.163 and -0.150% on the
+sub-binary sink, while the full-scale figure stayed at 0.9990, 0.9990 and 1.0014 (validation run and CI run of
+738d98e). A move of +0.26% at 50 mV is about 2.6 ns of flip time or 130 uV of ramp between the two conversions.
+Its cause is not found, and the row stays open in signoff/pending.
