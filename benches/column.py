@@ -41,6 +41,7 @@ SIGNAL_WINDOW = 1200
 CONVERSION = (PRECHARGE_0 + DROP + AUTO_ZERO + LEAD_IN + PRECHARGE_1 + RESET_WINDOW + PRECHARGE_2
               + SIGNAL_WINDOW)
 START_LATENCY = 3
+KICK_GUARD = 300e-9
 PIXEL_TRANSFER = START_LATENCY + PRECHARGE_0 + DROP + AUTO_ZERO + LEAD_IN + PRECHARGE_1 + RESET_WINDOW + 20
 
 VECTORS = ["v(start)", "v(run)", "v(comp)", "v(xcolumn.ramp)", "v(xcolumn.xcomparator.gate_a)",
@@ -128,9 +129,13 @@ def analyse(wave, vccd):
         if suffix in ("50mv", "500mv"):
             reset_interval = flip_reset - reset_start
             signal_interval = flip_signal - signal_start
+            # The slope window stops short of the flip, because the comparator kicks the ramp down through
+            # Cramp as it decides (about 180 uV in the last 120 ns at ss_cold), after the crossing that it
+            # times, so that dip belongs to no conversion.
             extra_start = signal_start + reset_interval
-            slope = (measure.value_at(time, ramp, extra_start) - measure.value_at(time, ramp, flip_signal)) \
-                / (flip_signal - extra_start)
+            slope_end = flip_signal - KICK_GUARD
+            slope = (measure.value_at(time, ramp, extra_start) - measure.value_at(time, ramp, slope_end)) \
+                / (slope_end - extra_start)
             bottom = wave["v(xcolumn.xcomparator.bottom)"]
             pixel_swing = (measure.value_at(time, bottom, reset_start - 20 * PERIOD)
                            - measure.value_at(time, bottom, signal_start - 5 * PERIOD))

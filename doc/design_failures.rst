@@ -371,4 +371,19 @@ On the unary sink the column bench's attenuation figure at 50 mV reads +0.114, +
 and ff_hot (ramp volts per pixel volt 1.0011, 1.0018 and 0.9997), against -0.142, -0.163 and -0.150% on the
 sub-binary sink, while the full-scale figure stayed at 0.9990, 0.9990 and 1.0014 (validation run and CI run of
 738d98e). A move of +0.26% at 50 mV is about 2.6 ns of flip time or 130 uV of ramp between the two conversions.
-Its cause is not found, and the row stays open in signoff/pending.
+
+The cause is in the bench, not the circuit. We read the column waveforms of the CI run of 738d98e at ss_cold and
+compared the ramp in the two conversions at the same time after run. The comparator kicks the ramp down through
+Cramp while it decides: the ramp leaves its straight line at the input crossing and is about 180 uV low at the
+flip, 120 ns later. The bench took the slope between the signal conversion's extra start and its flip, so the kick
+at the flip, which has no counterpart at the extra start, was read as 180 uV more ramp, +0.37% at 50 mV and
++0.04% at full scale. The flip has already been decided when the kick comes, so the counts do not see it. On the
+same waveforms the ramp's drop between the two input crossings gives 0.9994 ramp volts per pixel volt at 50 mV and
+at full scale, and the flip comes 0.92 ns (50 mV) and 8.3 ns (full scale) sooner after the crossing in the signal
+conversion than in the reset one, which is -0.09% and -0.08%.
+
+The bench now ends its slope window 300 ns before the flip. On the same waveforms that reads -0.159, -0.185 and
+-0.171% at 50 mV and -0.113, -0.136 and +0.145% at full scale, so the row still failed at every corner on the old
+sizes. Its fix is the ratio of Cramp to Cin, set again on the extracted core, and the comparator's delay match at
+every corner, which the search now constrains. Why the sub-binary sink read the kick differently was not looked
+into, because its waveforms are gone.

@@ -34,58 +34,90 @@ def read_table(path, columns):
     return data
 
 
-def word_currents(sink, fixed, groups):
-    """Sink current of every word and sample, from the fixed part's and each group's current."""
-    table = np.repeat(fixed[:, None], WORDS, axis=1)
-    for word in range(WORDS):
-        for g in sink.groups_on(word):
-            table[:, word] += groups[:, g]
-    return table
+UNITS = 127
+FAST_LANDING = 1000 / 998 - 1
+WINDOW_WORDS = 16
+# Largest of the 33 window steps over the 30 samples of the trimstep bench, about 1,000 draws
+STEP_TAIL_SIGMA = 3.2
 
 
-def sar_word(currents, target):
-    """MSB-down landing: a bit is kept while its word sinks no more than the target."""
-    word = 0
-    for bit in reversed(range(7)):
-        if currents[word | 1 << bit] <= target:
-            word |= 1 << bit
-    return word
+def word_currents(fixed, units, leaks):
+    """Sink current of every word and sample: word w turns on units 1 to w, and every off unit's switch leaks."""
+    on = np.concatenate([np.zeros((units.shape[0], 1)), np.cumsum(units, axis=1)], axis=1)
+    off = np.concatenate([np.cumsum(leaks[:, ::-1], axis=1)[:, ::-1], np.zeros((leaks.shape[0], 1))], axis=1)
+    return fixed[:, None] + on + off
 
 
-def landing(currents, target):
-    """Landing word with the fraction of a step that the target leaves, extended past either end."""
-    lsb = (currents[-1] - currents[0]) / (WORDS - 1)
+def target_word(currents, target):
+    """The calibration's word for a target, as a fraction, extended by the mean unit past either end."""
+    unit = (currents[-1] - currents[0]) / UNITS
     if target < currents[0]:
-        return (target - currents[0]) / lsb
-    word = sar_word(currents, target)
-    if word == WORDS - 1:
-        return word + (target - currents[-1]) / lsb
-    step = currents[word + 1] - currents[word]
-    fraction = (target - currents[word]) / step if step > 0 else 0.0
-    return word + min(max(fraction, 0.0), 1.0)
+        return (target - currents[0]) / unit
+    if target >= currents[-1]:
+        return UNITS + (target - currents[-1]) / unit
+    word = int(np.searchsorted(currents, target, side="right")) - 1
+    return word + (target - currents[word]) / (currents[word + 1] - currents[word])
 
 
-def trim_figures(sink, fixed, groups):
-    """Largest step in % of the word-64 current, and how far the landing's three-sigma spread stays inside
-    the word range at the low and high capacitor corners."""
-    if np.any(fixed <= 0) or np.any(groups <= 0):
-        raise SimulationFailure("a sink group carries no current")
-    table = word_currents(sink, fixed, groups)
-    steps = 100 * np.diff(table, axis=1) / table[:, 64:65]
-    # Fewer samples than a bench's 30 would hide the tail, so a step's mean plus three sigma counts too.
-    step_max = max(float(steps.max()), float((steps.mean(axis=0) + 3 * steps.std(axis=0, ddof=1)).max()))
+def slow_landing(currents, steps, first, last):
+    """Largest slow landing over words first to last: word k kept while word k + 1 just misses 999 counts."""
+    k = np.arange(first, last)
+    return float(np.max(1 - currents[k] / (0.999 * (currents[k] + steps[k])))) if k.size else 0.0
+
+
+def landing_error(currents, target, tail_step=None):
+    """trimstep's landing error at one target: the fast side is fixed at 1000/998, and the slow side is the worst
+    over the target word and 16 words either side. tail_step, where given, replaces every step by the step
+    that the mismatch reaches over 30 samples."""
+    word = int(np.floor(target_word(currents, target)))
+    first, last = max(word - WINDOW_WORDS, 0), min(word + WINDOW_WORDS + 1, UNITS)
+    steps = np.diff(currents) if tail_step is None else np.full(UNITS, tail_step)
+    return max(FAST_LANDING, slow_landing(currents, steps, first, last))
+
+
+def scaled_fixed(fixed, fingers, simulated=72):
+    """The fixed part's current at another finger count; its relative mismatch is kept at the simulated count's."""
+    return fixed * fingers / simulated
+
+
+def trim_figures(fixed, units, leaks):
+    """Landing error and range margin of one corner's samples, at the nominal and both MIM corners."""
+    if np.any(fixed <= 0) or np.any(units <= 0):
+        raise SimulationFailure("a sink branch carries no current")
+    table = word_currents(fixed, units, leaks)
+    steps = units - leaks
+    tail_step = float(steps.mean() + STEP_TAIL_SIGMA * steps.std(ddof=1))
     target = RAMP_CAPACITANCE_F * SLOPE_V_PER_S
-    low = np.array([landing(row, target * CAP_LOW) for row in table])
-    high = np.array([landing(row, target * CAP_HIGH) for row in table])
-    margin_low = low.mean() - 3 * low.std(ddof=1)
-    margin_high = (WORDS - 1) - (high.mean() + 3 * high.std(ddof=1))
-    typical = np.array([landing(row, target) for row in table])
-    return {"trim_step_max_pct": step_max,
-            "range_margin_words": float(min(margin_low, margin_high)),
+    landing = 0.0
+    for scale in (CAP_LOW, 1.0, CAP_HIGH):
+        for row in table:
+            landing = max(landing, landing_error(row, target * scale), landing_error(row, target * scale, tail_step))
+    low = np.array([target_word(row, target * CAP_LOW) for row in table])
+    high = np.array([target_word(row, target * CAP_HIGH) for row in table])
+    typical = np.array([target_word(row, target) for row in table])
+    return {"landing_max_pct": 100 * landing,
+            "range_margin_words": float(min(low.mean() - 3 * low.std(ddof=1),
+                                            UNITS - (high.mean() + 3 * high.std(ddof=1)))),
             "landing_typical_word": float(typical.mean()),
             "landing_sigma_words": float(typical.std(ddof=1)),
-            "lsb_pct": float((100 * groups[:, 0] / table[:, 64]).mean()),
+            "unit_sigma_pct": float(100 * (units.std(axis=1, ddof=1) / units.mean(axis=1)).mean()),
+            "unit_na": float(1e9 * units.mean()),
+            "leak_pa": float(1e12 * leaks.mean()),
             "sink_word64_na": float(1e9 * table[:, 64].mean())}
+
+
+def choose_fixed(raw_by_corner, simulated=72):
+    """Fixed fingers that give the widest range margin over every corner, from each corner's raw currents."""
+    best = None
+    for fingers in range(simulated // 2, 2 * simulated + 1):
+        margins = []
+        for raw in raw_by_corner.values():
+            figures = trim_figures(scaled_fixed(raw["fixed"], fingers, simulated), raw["units"], raw["leaks"])
+            margins.append(figures["range_margin_words"])
+        worst = min(margins)
+        if best is None or worst > best[0]:
+            best = (worst, fingers)
+    return best[1]
 
 
 def compliance_level(levels, currents, reference_level, drop=COMPLIANCE_DROP):
@@ -112,11 +144,15 @@ def headroom_figures(sweep, vtop):
     return {"sink_margin_v": float(vtop - SWING_V - knee), "sink_knee_v": float(knee)}
 
 
-def sink_figures(sink, reference_path, sweep_path, vtop, copies):
-    groups = len(sink.groups)
-    row = read_table(reference_path, copies * (groups + 1))[0, 1:]
-    fixed = row[:copies]
-    group_currents = row[copies:].reshape(copies, groups)
-    figures = trim_figures(sink, fixed, group_currents)
-    figures.update(headroom_figures(read_table(sweep_path, 2), vtop))
-    return figures
+def sink_raw(on_path, off_path, sweep_path, vtop, settle_us, drift_pct, copies):
+    """Currents of one corner's samples, with the switches on and off, and the nominal sample's compliance and
+    start-up. Branch currents read negative into the sink's zero-volt sources are turned round here."""
+    columns = copies * (UNITS + 1)
+    on = read_table(on_path, columns)[0, 1:].reshape(copies, UNITS + 1)
+    off = read_table(off_path, columns)[0, 1:].reshape(copies, UNITS + 1)
+    raw = {"fixed": np.abs(on[:, 0]), "units": np.abs(on[:, 1:]), "leaks": np.abs(off[:, 1:])}
+    if drift_pct >= 0.1:
+        raise SimulationFailure(f"the sink still moves by {drift_pct:.3f}% at the end of the start-up run")
+    raw.update(headroom_figures(read_table(sweep_path, 2), vtop))
+    raw["settle_us"] = float(settle_us)
+    return raw

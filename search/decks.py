@@ -10,7 +10,7 @@ from search.analysis import REFERENCE_DROP_V
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 OVERDRIVE_V = 0.002
 MISMATCH_SEED = 11
-MISMATCH_COPIES = 16
+MISMATCH_COPIES = 8
 
 
 @dataclass(frozen=True)
@@ -64,7 +64,7 @@ def comparator_deck(template, sizes, corner):
     deck = fill((TEMPLATES / template).read_text(),
                 {"models": models(corner), "vdd": corner.vdd, "overdrive": OVERDRIVE_V})
     return _inline(deck, {"comparator.spice": comparator_netlist(sizes),
-                          "bias.spice": (TEMPLATES / "bias.spice").read_text()})
+                          "bias.spice": bias_text(sizing.HAND_SINK)})
 
 
 def corner_deck(sizes, corner):
@@ -77,13 +77,52 @@ def typical_deck(sizes):
 
 # sink copies
 
-def _stack(prefix, drain, gate, stack):
+UNITS = 127
+FIXED_SIMULATED = 72
+PIN_DROP_V = REFERENCE_DROP_V
+
+
+def _string(prefix, drain, gate, sink):
+    """A trim unit: unit_series devices in series from the switch to ground."""
     lines = []
-    for k, (w, l, nf) in enumerate(stack):
-        source = "vssa" if k == len(stack) - 1 else f"{prefix}s{k}"
-        lines.append(f"x{prefix}d{k} {drain} {gate} {source} vssa sky130_fd_pr__nfet_01v8 {sizing.mosfet(w, l, nf)}")
+    for k in range(sink.unit_series):
+        source = "vssa" if k == sink.unit_series - 1 else f"{prefix}s{k}"
+        lines.append(f"x{prefix}d{k} {drain} {gate} {source} vssa sky130_fd_pr__nfet_01v8 "
+                     f"{sizing.mosfet(sink.unit_w, sink.unit_l)}")
         drain = source
     return lines
+
+
+def sink_copy(sink, index, offset_node=None):
+    """One sample: its own bias from its own 5 uA, the run switch, the cascode, the fixed part and the 127 units
+    with their switches, each branch through a zero-volt source; the ramp pin sits offset_node under vtop."""
+    c = f"c{index}_"
+    fixed = sink.fixed_fingers or FIXED_SIMULATED
+    offset = offset_node or f"{c}offset"
+    lines = [f"* sample {index}",
+             f"I{c}ref 0 {c}iref 5u",
+             f"R{c}ref {c}iref 0 10meg",
+             f"X{c}bias {c}iref track {c}vbn {c}vbnc {c}vbp {c}vbpc {c}vtop vdda vssa vccd vssd picramp_bias",
+             f"E{c}pin {c}ramp {offset} {c}vtop 0 1"]
+    if offset_node is None:
+        lines.append(f"V{c}offset {offset} 0 -{PIN_DROP_V}")
+    lines += [f"v{c}pin {c}ramp {c}drain 0",
+              f"x{c}run {c}drain vccd {c}sw vssa sky130_fd_pr__nfet_01v8 {sizing.mosfet(0.42, 0.15)}",
+              f"x{c}cascode {c}sw {c}vbnc {c}sum vssa sky130_fd_pr__nfet_01v8 "
+              f"{sizing.mosfet(sink.cascode_w, sink.cascode_l)}",
+              f"v{c}fixed {c}sum {c}fixed 0",
+              f"x{c}fixed {c}fixed {c}vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 "
+              f"m={fixed} mult={fixed}"]
+    for k in range(1, UNITS + 1):
+        lines += [f"v{c}u{k} {c}sum {c}a{k} 0",
+                  f"x{c}w{k} {c}a{k} select {c}d{k} vssa sky130_fd_pr__nfet_01v8 {sizing.mosfet(0.42, 0.5)}"]
+        lines += _string(f"{c}u{k}", f"{c}d{k}", f"{c}vbn", sink)
+    return "\n".join(lines)
+
+
+def bias_text(sink):
+    cascode = sizing.mosfet(4 * sink.cascode_w, sink.cascode_l, nf=4)
+    return fill((TEMPLATES / "bias.spice").read_text(), {"diode_cascode": cascode})
 
 
 def without_mismatch(netlist):
@@ -91,54 +130,31 @@ def without_mismatch(netlist):
     lines = []
     for line in netlist.split("\n"):
         if line.lower().startswith("x") and "fet_" in line:
-            line = line.split(" $ ")[0] + " mult=1e12"
+            line = " ".join(word for word in line.split(" $ ")[0].split() if not word.startswith("mult="))
+            line += " mult=1e12"
         lines.append(line)
     return "\n".join(lines)
 
 
-def sink_copy(sink, index):
-    """One sample: the bias's 0.5 uA feeds (no mismatch), its diode and cascode copy of the sink's units, the
-    vbnc diode, and the sink at word 127."""
-    c = f"c{index}_"
-    vbn, vbnc, sum_node = f"{c}vbn", f"{c}vbnc", f"{c}sum"
-    feed = [f"x{c}p2a {c}pp2a vbp vdda vdda sky130_fd_pr__pfet_01v8 {sizing.mosfet(4, 1)}",
-            f"x{c}p2b {c}pp2 vbp {c}pp2a vdda sky130_fd_pr__pfet_01v8 {sizing.mosfet(4, 1)}",
-            f"x{c}p2c {vbn} vbpc {c}pp2 vdda sky130_fd_pr__pfet_01v8 {sizing.mosfet(4, 0.5)}",
-            f"x{c}p3a {c}pp3a vbp vdda vdda sky130_fd_pr__pfet_01v8 {sizing.mosfet(4, 1)}",
-            f"x{c}p3b {c}pp3 vbp {c}pp3a vdda sky130_fd_pr__pfet_01v8 {sizing.mosfet(4, 1)}",
-            f"x{c}p3c {vbnc} vbpc {c}pp3 vdda sky130_fd_pr__pfet_01v8 {sizing.mosfet(4, 0.5)}",
-            f"x{c}vbnc_diode {vbnc} {vbnc} vssa vssa sky130_fd_pr__nfet_01v8 {sizing.mosfet(0.5, 4)}"]
-    lines = [f"* sample {index}", without_mismatch("\n".join(feed)),
-             f"x{c}diode_cascode {vbn} {vbnc} {c}nr vssa sky130_fd_pr__nfet_01v8 {sizing.mosfet(*sink.cascode)}"]
-    for k, stack in enumerate(sink.diode):
-        lines += _stack(f"{c}n{k}", f"{c}nr", vbn, stack)
-    lines += [f"v{c}pin pin {c}ramp 0",
-              f"x{c}run {c}ramp vccd {c}sw vssa sky130_fd_pr__nfet_01v8 {sizing.mosfet(0.42, 0.15)}",
-              f"x{c}cascode {c}sw {vbnc} {sum_node} vssa sky130_fd_pr__nfet_01v8 {sizing.mosfet(*sink.cascode)}",
-              f"v{c}fixed {sum_node} {c}fixed 0"]
-    for k, stack in enumerate(sink.fixed):
-        lines += _stack(f"{c}f{k}", f"{c}fixed", vbn, stack)
-    for g, group in enumerate(sink.groups):
-        lines += [f"v{c}g{g} {sum_node} {c}gs{g} 0",
-                  f"x{c}gw{g} {c}gs{g} vccd {c}gd{g} vssa sky130_fd_pr__nfet_01v8 {sizing.mosfet(0.42, 0.5)}"]
-        for k, stack in enumerate(group):
-            lines += _stack(f"{c}g{g}u{k}", f"{c}gd{g}", vbn, stack)
-    return "\n".join(lines)
+def sink_vectors(copies):
+    names = []
+    for n in range(copies):
+        names.append(f"i(vc{n}_fixed)")
+        names += [f"i(vc{n}_u{k})" for k in range(1, UNITS + 1)]
+    return names
 
 
 def sink_decks(sink, corner, files, copies=MISMATCH_COPIES):
-    """The sink over a fixed-seed mismatch set, with its trim group currents at mid-swing, and one sample
-    without mismatch whose compliance is swept. files names the headroom deck and the two data files."""
-    groups = len(sink.groups)
-    reference = [f"i(vc{n}_fixed)" for n in range(copies)]
-    reference += [f"i(vc{n}_g{g})" for n in range(copies) for g in range(groups)]
-    bias = without_mismatch((TEMPLATES / "bias.spice").read_text())
+    """The sink over a fixed-seed mismatch set with every switch on and then off, and one sample without
+    mismatch that starts from a supply ramp and whose compliance is swept. files names the headroom deck and
+    the three data files."""
     # KLU here: the sparse solver takes minutes on thousands of devices tied to one supply and one pin.
     main = fill((TEMPLATES / "sink.sp").read_text(), {
-        "models": models(corner, mismatch=True) + "\n.option klu", "vdd": corner.vdd, "bias": bias,
-        "body": "\n\n".join(sink_copy(sink, n) for n in range(copies)), "reference_drop": REFERENCE_DROP_V,
-        "reference_vectors": " ".join(reference), "reference_file": files["reference"],
-        "sweep_file": files["sweep"], "headroom_deck": files["headroom"]})
+        "models": models(corner, mismatch=True) + "\n.option klu", "vdd": corner.vdd, "bias": bias_text(sink),
+        "body": "\n\n".join(sink_copy(sink, n) for n in range(copies)),
+        "vectors": " ".join(sink_vectors(copies)), "on_file": files["on"], "off_file": files["off"]})
     headroom = fill((TEMPLATES / "headroom.sp").read_text(), {
-        "models": models(corner) + "\n.option klu", "vdd": corner.vdd, "bias": bias, "body": sink_copy(sink, 0)})
+        "models": models(corner) + "\n.option klu", "vdd": corner.vdd,
+        "bias": without_mismatch(bias_text(sink)),
+        "body": without_mismatch(sink_copy(sink, 0, offset_node="force")), "sweep_file": files["sweep"]})
     return main, headroom

@@ -10,18 +10,20 @@ from pathlib import Path
 import numpy as np
 from scipy.stats import qmc
 
-from search import decks, score, sizing
+from search import analysis, decks, score, sizing
+from search.results import SimulationFailure
 from search.runner import Runner
 
 ROOT = Path(__file__).resolve().parent.parent
-COMPARATOR_HARD = ("decision", "first_stage_headroom")
-SINK_HARD = ("ramp_headroom", "trim_step", "trim_range")
+COMPARATOR_HARD = ("decision", "first_stage_headroom", "delay_match")
+SINK_HARD = ("ramp_headroom", "trim_landing", "trim_range", "vbn_settle")
 CORNERS = [corner.name for corner in decks.EXTREMES]
 COMPARATOR_COST = len(decks.EXTREMES) + 1
-SINK_COST = len(decks.EXTREMES)
-COMPARATOR_SHARE = 0.45
-SAMPLED_SHARE = 0.5
-ROUND_SIZE = 6
+SINK_COST = 2 * len(decks.EXTREMES)
+SAMPLED = {"comparator": 24, "sink": 12}
+ROUND_SIZE = {"comparator": 6, "sink": 4}
+# Rounds run on after the first pairing that holds every constraint, to raise its soft score
+ROUNDS_AFTER_PASS = 2
 PARENTS = 3
 FIRST_STEP = 0.12
 STEP_SHRINK = 0.75
@@ -43,8 +45,6 @@ class Half:
 
     def new(self, point, round_index, sizes=None, build=None):
         sizes = sizes or sizing.decode(self.variables, point)
-        if self.part == "sink" and build is None:
-            sizes = dict(sizes, fixed_w=sizing.fixed_width(sizes))
         name = f"{self.part}{len(self.candidates):03d}"
         if self.part == "comparator":
             payload = sizes
@@ -64,6 +64,8 @@ class Half:
 
     def take(self, candidate, found):
         by_corner = {corner: figures for corner, figures in zip(CORNERS, found) if figures is not None}
+        if self.part == "sink":
+            by_corner = sink_figures(candidate, by_corner)
         candidate["figures"] = by_corner
         candidate["worst"], candidate["margins"], candidate["hard"] = {}, {}, {}
         for name in self.constraints:
@@ -83,6 +85,27 @@ class Half:
     def ranked(self):
         return sorted((c for c in self.candidates if "value" in c),
                       key=lambda c: (c["value"], normalised_worst(c)), reverse=True)
+
+
+def sink_figures(candidate, raw_by_corner):
+    """Each corner's trim, headroom and start-up figures. A sink without a fixed part gets the one that centres
+    its range over every corner, chosen only when every corner ran."""
+    sink = candidate["payload"]
+    fingers = sink.fixed_fingers
+    if fingers is None:
+        if len(raw_by_corner) < len(CORNERS):
+            return {}
+        fingers = analysis.choose_fixed(raw_by_corner, decks.FIXED_SIMULATED)
+        candidate["sizes"] = dict(candidate["sizes"], fixed_fingers=fingers)
+    figures = {}
+    for corner, raw in raw_by_corner.items():
+        try:
+            fixed = analysis.scaled_fixed(raw["fixed"], fingers, sink.fixed_fingers or decks.FIXED_SIMULATED)
+            figures[corner] = analysis.trim_figures(fixed, raw["units"], raw["leaks"])
+        except SimulationFailure:
+            continue
+        figures[corner].update(sink_margin_v=raw["sink_margin_v"], settle_us=raw["settle_us"])
+    return figures
 
 
 def evaluate(runner, batch):
@@ -114,41 +137,49 @@ def search(jobs, budget, seed, folder):
     comparators = Half("comparator", sizing.COMPARATOR, COMPARATOR_HARD, COMPARATOR_COST)
     sinks = Half("sink", sizing.SINK, SINK_HARD, SINK_COST)
 
-    # First cut
-    first_comparator = comparators.new(np.array(sizing.encode(sizing.COMPARATOR, sizing.FIRST_CUT_COMPARATOR)), 0,
-                                       sizes=dict(sizing.FIRST_CUT_COMPARATOR))
-    first_sink = sinks.new(np.full(len(sizing.SINK), np.nan), 0, sizes={"first_cut": "sub-binary bits"},
-                           build=sizing.first_cut_sink)
-    evaluate(runner, [(comparators, first_comparator), (sinks, first_sink)])
-    print(f"first cut: {joint(first_comparator, first_sink):.4f} after {runner.count} simulations", flush=True)
-    sinks.candidates.remove(first_sink)
+    # Hand design
+    hand_comparator = comparators.new(np.array(sizing.encode(sizing.COMPARATOR, sizing.HAND_COMPARATOR)), 0,
+                                       sizes=dict(sizing.HAND_COMPARATOR))
+    hand_sink = sinks.new(np.array(sizing.encode(sizing.SINK, sizing.HAND_SINK_SIZES)), 0,
+                           sizes=dict(sizing.HAND_SINK_SIZES), build=lambda: sizing.HAND_SINK)
+    evaluate(runner, [(comparators, hand_comparator), (sinks, hand_sink)])
+    print(f"hand design: {joint(hand_comparator, hand_sink):.4f} after {runner.count} simulations", flush=True)
+    for candidate in (hand_comparator, hand_sink):
+        for name in candidate["hard"]:
+            print(f"  {name}: margin {candidate['margins'][name]} at {candidate['worst'][name]}, "
+                  f"score {candidate['hard'][name]:.4f}", flush=True)
+    sinks.candidates.remove(hand_sink)
 
     # Sampled start
-    left = budget - runner.count
-    shares = {comparators: COMPARATOR_SHARE * left, sinks: (1 - COMPARATOR_SHARE) * left}
     batch = []
     for half in (comparators, sinks):
-        count = int(SAMPLED_SHARE * shares[half] // half.cost)
         sampler = qmc.LatinHypercube(d=len(half.variables), seed=rng.integers(2 ** 31))
-        batch += [(half, half.new(point, 0)) for point in sampler.random(count)]
-        shares[half] -= count * half.cost
+        batch += [(half, half.new(point, 0)) for point in sampler.random(SAMPLED[half.part])]
+    if runner.count + sum(half.cost for half, _ in batch) > budget:
+        raise SystemExit(f"a budget of {budget} simulations does not cover the sampled start")
     evaluate(runner, batch)
-    report(runner, comparators, sinks, 0)
+    passed = report(runner, comparators, sinks, 0)
 
-    # Local refinement
+    # Local refinement, until the budget or a few rounds after the first pass
     round_index = 1
-    while True:
+    rounds_left = ROUNDS_AFTER_PASS if passed else None
+    while rounds_left is None or rounds_left > 0:
         batch = []
+        left = budget - runner.count
         for half in (comparators, sinks):
-            count = min(ROUND_SIZE, int(shares[half] // half.cost))
+            count = min(ROUND_SIZE[half.part], int(left // half.cost))
             batch += [(half, candidate) for candidate in refine(half, rng, round_index, count)]
-            shares[half] -= count * half.cost
+            left -= count * half.cost
         if not batch:
             break
         evaluate(runner, batch)
-        report(runner, comparators, sinks, round_index)
+        passed = report(runner, comparators, sinks, round_index)
+        if rounds_left is not None:
+            rounds_left -= 1
+        elif passed:
+            rounds_left = ROUNDS_AFTER_PASS
         round_index += 1
-    return runner, comparators, sinks, (first_comparator, first_sink)
+    return runner, comparators, sinks, (hand_comparator, hand_sink)
 
 
 def best_pair(comparators, sinks):
@@ -160,8 +191,10 @@ def best_pair(comparators, sinks):
 
 def report(runner, comparators, sinks, round_index):
     comparator, sink, value = best_pair(comparators, sinks)
+    passed = score.passes({**comparator["hard"], **sink["hard"]})
     print(f"round {round_index}: {runner.count} simulations, best {comparator['id']} + {sink['id']} "
-          f"scores {value:.4f} (pass: {score.passes({**comparator['hard'], **sink['hard']})})", flush=True)
+          f"scores {value:.4f} (pass: {passed})", flush=True)
+    return passed
 
 
 def sizes_text(sizes):
@@ -191,7 +224,7 @@ def write_record(path, runner, comparators, sinks, first, winner, seconds, seed)
                      f"{seconds / 60:.1f} minutes on {runner.jobs} workers\n")
         writer = csv.writer(handle)
         writer.writerow(columns)
-        writer.writerow(joined("first_cut", *first))
+        writer.writerow(joined("hand", *first))
         writer.writerow(joined("winner", *winner[:2]))
         for half in (comparators, sinks):
             for c in half.candidates:
@@ -206,7 +239,7 @@ SEED = 20240611
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", "--jobs", type=int, default=8, help="ngspice runs at once, one thread each")
-    parser.add_argument("--budget", type=int, default=2000, help="simulations in all, the first cut's included")
+    parser.add_argument("--budget", type=int, default=2000, help="simulations in all, the hand design's included")
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--record", default=str(ROOT / "search/record.csv"))
     parser.add_argument("--folder", default=str(ROOT / "build/search"))
@@ -221,7 +254,7 @@ def main(argv=None):
     write_record(args.record, runner, comparators, sinks, first, winner, seconds, args.seed)
 
     comparator, sink, value = winner
-    print(f"first cut scores {joint(*first):.4f}")
+    print(f"hand design scores {joint(*first):.4f}")
     print(f"winner {comparator['id']} + {sink['id']} scores {value:.4f}, "
           f"passes every corner: {score.passes({**comparator['hard'], **sink['hard']})}")
     print(f"  comparator: {sizes_text(comparator['sizes'])}")

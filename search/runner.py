@@ -10,11 +10,11 @@ from search import analysis, decks, results
 from search.results import SimulationFailure
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-# A crash guard only: a corner deck takes seconds and a sink deck well under a minute.
+# A crash guard only: a corner deck takes seconds and a sink deck under a minute.
 TIMEOUT_S = 900
 
-CORNER_FIGURES = ("tail_vsd_az_v", "pair_vsd_fs_v", "delay_reset_ns", "lead_reset_ns", "delay_full_ns",
-                  "lead_full_ns")
+CORNER_FIGURES = ("tail_vsd_az_v", "pair_vsd_fs_v", "delay_reset_ns", "lead_reset_ns", "delay_signal_ns",
+                  "lead_signal_ns", "delay_full_ns", "lead_full_ns")
 TYPICAL_FIGURES = ("cds_uv", "comparator_uv", "supply_uw")
 SINK_POWER_UW = 0.5 * 1.8
 
@@ -62,16 +62,18 @@ class Runner:
                 found = results.figures(log, TYPICAL_FIGURES)
                 return {"noise_uv": found["cds_uv"], "comparator_uv": found["comparator_uv"],
                         "power_uw": found["supply_uw"] + SINK_POWER_UW}
-            files = {"headroom": f"{name}_headroom.sp", "reference": f"{name}_reference.txt",
+            files = {"headroom": f"{name}_headroom.sp", "on": f"{name}_on.txt", "off": f"{name}_off.txt",
                      "sweep": f"{name}_sweep.txt"}
             main, headroom = decks.sink_decks(payload, corner, files)
-            log = self.ngspice(folder, name, main, {files["headroom"]: headroom})
-            vtop = results.figures(log, ("vtop_v",))["vtop_v"]
-            found = analysis.sink_figures(payload, folder / files["reference"], folder / files["sweep"], vtop,
-                                          decks.MISMATCH_COPIES)
-            for key in ("reference", "sweep"):
+            results.figures(self.ngspice(folder, name, main), ())
+            log = self.ngspice(folder, f"{name}_headroom", headroom)
+            found = results.figures(log, ("vtop_v", "settle_us", "settle_drift_pct"))
+            raw = analysis.sink_raw(folder / files["on"], folder / files["off"], folder / files["sweep"],
+                                    found["vtop_v"], found["settle_us"], found["settle_drift_pct"],
+                                    decks.MISMATCH_COPIES)
+            for key in ("on", "off", "sweep"):
                 (folder / files[key]).unlink()
-            return found
+            return raw
         except (SimulationFailure, ValueError, OSError) as failure:
             with self._lock:
                 self.failures.append(f"{name}: {failure}")

@@ -2,19 +2,24 @@
 
 import math
 
-HARD = ("decision", "first_stage_headroom", "ramp_headroom", "trim_step", "trim_range")
+HARD = ("decision", "first_stage_headroom", "delay_match", "ramp_headroom", "trim_landing", "trim_range",
+        "vbn_settle")
 FAILED_CEILING = 0.45
 
 DELAY_LIMIT_NS = 300.0
 TAIL_LIMIT_V = 0.15
 PAIR_LIMIT_V = 0.1
 SINK_LIMIT_V = 0.0
-STEP_LIMIT_PCT = 0.41
+DELAY_MATCH_LIMIT_PCT = 0.1
+SIGNAL_SWING_NS = 1000.0
+FULL_SWING_NS = 10000.0
+LANDING_LIMIT_PCT = 0.30
 RANGE_LIMIT_WORDS = 0.0
+SETTLE_LIMIT_US = 10.0
 
 # Margin at which a failing score falls to 1/e of the ceiling, in each constraint's own unit
-SCALES = {"decision": 100.0, "first_stage_headroom": 0.05, "ramp_headroom": 0.05, "trim_step": 0.1,
-          "trim_range": 10.0}
+SCALES = {"decision": 100.0, "first_stage_headroom": 0.05, "delay_match": 0.05, "ramp_headroom": 0.05,
+          "trim_landing": 0.1, "trim_range": 10.0, "vbn_settle": 2.0}
 
 NOISE_REFERENCE_UV = 240.0
 POWER_REFERENCE_UW = 45.0
@@ -37,14 +42,25 @@ def _figures(figures, names):
 def decision_margin(figures):
     """ns to spare: the flip lands within the delay limit after the crossing, and not before the input
     has crossed the overdrive of the other sign."""
-    values = _figures(figures, ("delay_reset_ns", "lead_reset_ns", "delay_full_ns", "lead_full_ns"))
+    values = _figures(figures, ("delay_reset_ns", "lead_reset_ns", "delay_signal_ns", "lead_signal_ns",
+                                "delay_full_ns", "lead_full_ns"))
     if values is None:
         return None
-    delay_reset, lead_reset, delay_full, lead_full = values
-    if lead_reset <= 0 or lead_full <= 0:
+    delays, leads = values[0::2], values[1::2]
+    if any(lead <= 0 for lead in leads):
         return None
-    return min(DELAY_LIMIT_NS - delay_reset, DELAY_LIMIT_NS - delay_full,
-               delay_reset + lead_reset, delay_full + lead_full)
+    return min([DELAY_LIMIT_NS - delay for delay in delays] + [delay + lead for delay, lead in zip(delays, leads)])
+
+
+def delay_match_margin(figures):
+    """% to spare: the delays at the 50 mV and full-scale signal crossings against the reset crossing's, each
+    in percent of its conversion (1 ns at 50 mV is 0.1%)."""
+    values = _figures(figures, ("delay_reset_ns", "delay_signal_ns", "delay_full_ns"))
+    if values is None:
+        return None
+    reset, signal, full = values
+    error = 100 * max(abs(signal - reset) / SIGNAL_SWING_NS, abs(full - reset) / FULL_SWING_NS)
+    return DELAY_MATCH_LIMIT_PCT - error
 
 
 def first_stage_margin(figures):
@@ -60,9 +76,9 @@ def ramp_headroom_margin(figures):
     return None if values is None else values[0] - SINK_LIMIT_V
 
 
-def trim_step_margin(figures):
-    values = _figures(figures, ("trim_step_max_pct",))
-    return None if values is None else STEP_LIMIT_PCT - values[0]
+def trim_landing_margin(figures):
+    values = _figures(figures, ("landing_max_pct",))
+    return None if values is None else LANDING_LIMIT_PCT - values[0]
 
 
 def trim_range_margin(figures):
@@ -70,9 +86,14 @@ def trim_range_margin(figures):
     return None if values is None else values[0] - RANGE_LIMIT_WORDS
 
 
+def vbn_settle_margin(figures):
+    values = _figures(figures, ("settle_us",))
+    return None if values is None else SETTLE_LIMIT_US - values[0]
+
+
 MARGINS = {"decision": decision_margin, "first_stage_headroom": first_stage_margin,
-           "ramp_headroom": ramp_headroom_margin, "trim_step": trim_step_margin,
-           "trim_range": trim_range_margin}
+           "delay_match": delay_match_margin, "ramp_headroom": ramp_headroom_margin,
+           "trim_landing": trim_landing_margin, "trim_range": trim_range_margin, "vbn_settle": vbn_settle_margin}
 
 
 def worst(constraint, by_corner, corners):

@@ -7,8 +7,6 @@ LVT_MIN_L = 0.35
 NFET_MAX_L = 20.0
 NFET_MIN_W = 0.42
 STAGE2_LOAD_UA = 3
-FIXED_UNITS = 32
-DIODE_UNITS = 40
 
 
 @dataclass(frozen=True)
@@ -45,16 +43,15 @@ COMPARATOR = (
 )
 
 SINK = (
-    Variable("trim_w", NFET_MIN_W, 4.0, log=True),
-    Variable("trim_l", 4.0, NFET_MAX_L, log=True),
-    Variable("fixed_l", 0.5, 6.0, log=True),
-    Variable("unit_ratio", 1.2, 3.5, log=True),
+    Variable("unit_w", NFET_MIN_W, 2.0, log=True),
+    Variable("unit_l", 4.0, NFET_MAX_L, log=True),
+    Variable("unit_series", 0.5, 3.49, integer=True),
     Variable("cascode_w", 1.0, 10.0, log=True),
     Variable("cascode_l", 0.15, 1.0, log=True),
 )
 
-# Hand sizes of the first cut (spice/picramp_preamp.spice and picramp_stage2.spice)
-FIRST_CUT_COMPARATOR = {"pair_w": 2.0, "pair_l": 1.0, "mirror_w": 4.0, "mirror_l": 2.0, "tail_units": 6,
+# Hand sizes (spice/picramp_preamp.spice and picramp_stage2.spice)
+HAND_COMPARATOR = {"pair_w": 2.0, "pair_l": 1.0, "mirror_w": 4.0, "mirror_l": 2.0, "tail_units": 6,
                         "gain_l": 2.0, "gain_ratio": 1.0, "cload_side": 6.92}
 
 
@@ -90,50 +87,25 @@ def comparator_fields(sizes):
             "cload_side": f"{sizes['cload_side']:.3f}"}
 
 
-def fixed_width(sizes):
-    """Fixed unit at unit_ratio times eight trim units' W/L, within the kit's widths."""
-    width = sizes["unit_ratio"] * 8 * sizes["fixed_l"] * sizes["trim_w"] / sizes["trim_l"]
-    return round(min(max(width, NFET_MIN_W), 100.0), 3)
-
-
-@dataclass
+@dataclass(frozen=True)
 class Sink:
-    """A trimmed sink. Every part is a list of stacks, and a stack is a tuple of (w, l, nf) devices from drain
-    to source; the diode is the bias's copy of the fixed part."""
-    fixed: list
-    groups: list
-    diode: list
-    cascode: tuple
-    segmented: bool
-
-    def groups_on(self, word):
-        if not self.segmented:
-            return [k for k in range(7) if word >> k & 1]
-        return [k for k in range(4) if word >> k & 1] + [4 + k for k in range(word >> 4)]
+    """The unary sink: a fixed part of w=1 l=4 fingers at the vbn diode's density, 127 equal units of unit_series
+    devices in series, and the cascode (the bias's copy of it is four times as wide). fixed_fingers None lets the
+    score choose the fixed part that centres the range."""
+    unit_w: float
+    unit_l: float
+    unit_series: int
+    cascode_w: float
+    cascode_l: float
+    fixed_fingers: int = None
 
 
 def unit_sink(sizes):
-    """Bits 0 to 3 binary from unit cells, bits 4 to 6 thermometer-decoded into seven 16-unit segments."""
-    fixed_unit = ((fixed_width(sizes), sizes["fixed_l"], 1),)
-    trim_unit = ((sizes["trim_w"], sizes["trim_l"], 1),)
-    groups = [[trim_unit] * (1 << k) for k in range(4)] + [[trim_unit] * 16 for _ in range(7)]
-    return Sink(fixed=[fixed_unit] * FIXED_UNITS, groups=groups, diode=[fixed_unit] * DIODE_UNITS,
-                cascode=(sizes["cascode_w"], sizes["cascode_l"]), segmented=True)
+    return Sink(unit_w=sizes["unit_w"], unit_l=sizes["unit_l"], unit_series=int(sizes["unit_series"]),
+                cascode_w=sizes["cascode_w"], cascode_l=sizes["cascode_l"])
 
 
-# The first cut's sink (spice/picramp_ramp.spice) has no unit cells, so it is scored with its own
-# sub-binary bits, each a list of stacks as above.
-FIRST_CUT_BITS = (
-    [((1, 20, 1), (1, 20, 1))],
-    [((1, 20, 1),)],
-    [((1, 16, 1),), ((1, 16, 1), (1, 16, 1))],
-    [((2, 8, 2), (2, 8, 2)), ((1, 6, 1), (1, 6, 1), (1, 6, 1))],
-    [((2, 8, 2),), ((1, 8, 1),)],
-    [((2, 6, 2),), ((2, 6, 2),), ((1, 8, 1),)],
-    [((3, 6, 3),), ((3, 6, 3),), ((3, 6, 3),), ((1, 20, 1),)],
-)
-
-
-def first_cut_sink():
-    return Sink(fixed=[((32, 4, 32),)], groups=[list(bit) for bit in FIRST_CUT_BITS], diode=[((40, 4, 40),)],
-                cascode=(4, 0.5), segmented=False)
+# Hand sizes of the unary sink (spice/picramp_ramp.spice)
+HAND_SINK = Sink(unit_w=1.0, unit_l=20.0, unit_series=1, cascode_w=4.0, cascode_l=0.5, fixed_fingers=72)
+HAND_SINK_SIZES = {"unit_w": 1.0, "unit_l": 20.0, "unit_series": 1, "cascode_w": 4.0, "cascode_l": 0.5,
+                   "fixed_fingers": 72}

@@ -14,17 +14,18 @@ from search.results import SimulationFailure  # noqa: E402
 CORNERS = [f"{process}_{end}" for process in ("tt", "ff", "ss", "fs", "sf") for end in ("cold", "hot")]
 
 
-def comparator_figures(tail=0.4, pair=0.3, delay=120.0, lead=44.0):
+def comparator_figures(tail=0.4, pair=0.3, delay=120.0, lead=44.0, signal=None, full=None):
     return {"tail_vsd_az_v": tail, "pair_vsd_fs_v": pair, "delay_reset_ns": delay, "lead_reset_ns": lead,
-            "delay_full_ns": delay, "lead_full_ns": lead}
+            "delay_signal_ns": delay if signal is None else signal, "lead_signal_ns": lead,
+            "delay_full_ns": delay if full is None else full, "lead_full_ns": lead}
 
 
-def sink_figures(margin=0.3, step=0.35, words=6.0):
-    return {"sink_margin_v": margin, "trim_step_max_pct": step, "range_margin_words": words}
+def sink_figures(margin=0.3, landing=0.25, words=6.0, settle=5.0):
+    return {"sink_margin_v": margin, "landing_max_pct": landing, "range_margin_words": words, "settle_us": settle}
 
 
 def every_corner(**changes):
-    """Figures of all five constraints at every corner; changes maps a corner to its figures' updates."""
+    """Figures of every constraint at every corner; changes maps a corner to its figures' updates."""
     table = {corner: {**comparator_figures(), **sink_figures()} for corner in CORNERS}
     for corner, update in changes.items():
         table[corner] = {**table[corner], **update}
@@ -42,26 +43,40 @@ def test_margins_by_hand():
     assert score.decision_margin(comparator_figures(delay=250.0, lead=40.0)) == pytest.approx(50.0)
     assert score.decision_margin(comparator_figures(delay=-30.0, lead=40.0)) == pytest.approx(10.0)
     assert score.first_stage_margin(comparator_figures(tail=0.20, pair=0.12)) == pytest.approx(0.02)
-    assert score.trim_step_margin(sink_figures(step=0.5)) == pytest.approx(-0.09)
+    assert score.decision_margin(comparator_figures(delay=120.0, signal=290.0, lead=40.0)) == pytest.approx(10.0)
+    assert score.trim_landing_margin(sink_figures(landing=0.34)) == pytest.approx(-0.04)
     assert score.trim_range_margin(sink_figures(words=-4.0)) == pytest.approx(-4.0)
+    assert score.vbn_settle_margin(sink_figures(settle=12.5)) == pytest.approx(-2.5)
+    # 0.6 ns at 50 mV is 0.06% and 13 ns at full scale 0.13%, so the full-scale term sets the margin
+    assert score.delay_match_margin(comparator_figures(delay=120.0, signal=119.4, full=133.0)) == pytest.approx(-0.03)
+    assert score.delay_match_margin(comparator_figures(delay=120.0, signal=120.8, full=118.0)) == pytest.approx(0.02)
 
 
 def test_known_answer_one_failure():
     # Tail headroom 0.13 V at ss_cold: margin -0.02 V, hard 0.45 exp(-0.4) = 0.301644.
     # Soft: noise at its 240 uV reference gives 0.5, 90 uW against 45 uW gives 1 / (1 + 4) = 0.2; mean 0.35.
-    # Total 4 + 0.301644 + 0.301644 * 0.35 = 4.407219.
+    # Total 6 + 0.301644 + 0.301644 * 0.35 = 6.407219.
     table = every_corner(ss_cold={"tail_vsd_az_v": 0.13})
     total, hard = candidate_total(table, 240.0, 90.0)
     assert hard["first_stage_headroom"] == pytest.approx(0.301644, abs=1e-6)
     assert score.worst("first_stage_headroom", table, CORNERS) == ("ss_cold", pytest.approx(-0.02))
-    assert total == pytest.approx(4.407219, abs=1e-6)
+    assert total == pytest.approx(6.407219, abs=1e-6)
 
 
 def test_known_answer_all_pass():
-    # 120 uV gives 1 / (1 + 0.25) = 0.8 and 45 uW gives 0.5, so the total is 5 + 0.65.
+    # 120 uV gives 1 / (1 + 0.25) = 0.8 and 45 uW gives 0.5, so the total is 7 + 0.65.
     total, hard = candidate_total(every_corner(), 120.0, 45.0)
     assert score.passes(hard)
-    assert total == pytest.approx(5.65, abs=1e-9)
+    assert total == pytest.approx(7.65, abs=1e-9)
+
+
+def test_known_answer_delay_match():
+    # Full-scale delay 12 ns longer than the reset one at ff_hot: 0.12%, margin -0.02%, hard 0.45 exp(-0.4).
+    table = every_corner(ff_hot={"delay_full_ns": 132.0})
+    hard = score.hard_scores(table, CORNERS)
+    assert score.worst("delay_match", table, CORNERS) == ("ff_hot", pytest.approx(-0.02))
+    assert hard["delay_match"] == pytest.approx(0.301644, abs=1e-6)
+    assert sum(1 for value in hard.values() if value < 1) == 1
 
 
 def test_soft_score_falls_with_noise_and_power():
@@ -100,14 +115,18 @@ def test_worst_pass_outscores_best_failure():
 
 def test_worst_corner_whatever_the_order():
     table = every_corner(fs_hot={"pair_vsd_fs_v": 0.11}, sf_cold={"tail_vsd_az_v": 0.17},
-                         ff_cold={"trim_step_max_pct": 0.405}, tt_hot={"trim_step_max_pct": 0.44})
+                         ff_cold={"landing_max_pct": 0.295}, tt_hot={"landing_max_pct": 0.33},
+                         ss_cold={"settle_us": 9.5}, ss_hot={"settle_us": 8.0},
+                         fs_cold={"delay_signal_ns": 120.9}, sf_hot={"delay_signal_ns": 119.5})
     shuffle = random.Random(7)
     for _ in range(20):
         corners = CORNERS[:]
         shuffle.shuffle(corners)
         reordered = {corner: table[corner] for corner in reversed(corners)}
         assert score.worst("first_stage_headroom", reordered, corners) == ("fs_hot", pytest.approx(0.01))
-        assert score.worst("trim_step", reordered, corners) == ("tt_hot", pytest.approx(-0.03))
+        assert score.worst("trim_landing", reordered, corners) == ("tt_hot", pytest.approx(-0.03))
+        assert score.worst("vbn_settle", reordered, corners) == ("ss_cold", pytest.approx(0.5))
+        assert score.worst("delay_match", reordered, corners) == ("fs_cold", pytest.approx(0.01))
         assert score.hard_scores(reordered, corners) == score.hard_scores(table, CORNERS)
 
 
@@ -122,7 +141,8 @@ def test_failing_corner_found_in_any_position():
 
 @pytest.mark.parametrize("garbled", [None, math.nan, math.inf, "garbled", "0.2", True])
 def test_garbled_figure_fails(garbled):
-    for name in ("tail_vsd_az_v", "delay_full_ns", "sink_margin_v", "trim_step_max_pct", "range_margin_words"):
+    for name in ("tail_vsd_az_v", "delay_signal_ns", "delay_full_ns", "sink_margin_v", "landing_max_pct",
+                 "range_margin_words", "settle_us"):
         table = every_corner(ff_hot={name: garbled})
         hard = score.hard_scores(table, CORNERS)
         assert not score.passes(hard)

@@ -13,7 +13,8 @@ Vssd vssd 0 0
 Iref 0 iref 5u
 Rref iref 0 10meg
 Cref iref 0 1p
-Xbias iref vbn vbnc vbp vbpc vtop vdda vssa picramp_bias
+Rtrack vccd track 1k
+Xbias iref track vbn vbnc vbp vbpc vtop vdda vssa vccd vssd picramp_bias
 
 * Sources
 * The pixel's own 5 kohm is kept silent, since its noise belongs to the pixel and not to the converter.
