@@ -10,7 +10,7 @@ import sys
 
 TESTBENCH = "tests/logic/picramp_logic_tb.sv"
 RESET_TEST = "tests/logic/picramp_reset_tb.sv"
-MODEL = "model/picramp_model.sv"
+MODEL = ["model/picramp_model_params.sv", "model/picramp_model.sv"]
 SEED = 1
 
 # Runs of the testbench: label, parameter file, plusargs. The transfer is judged with the model's
@@ -79,13 +79,13 @@ def run(command, log):
 
 def compile_bench(source, top, workdir):
     rtl = sorted(str(path) for path in pathlib.Path("rtl").glob("*.sv"))
-    for path in [source, MODEL] + rtl:
+    for path in [source] + MODEL + rtl:
         if not pathlib.Path(path).is_file():
             raise BenchError(f"{path} is missing")
     if not rtl:
         raise BenchError("no RTL in rtl/")
     image = workdir / f"{top}.vvp"
-    run(["iverilog", "-g2012", "-Wno-timescale", "-s", top, "-o", str(image), source, MODEL] + rtl,
+    run(["iverilog", "-g2012", "-Wno-timescale", "-s", top, "-o", str(image), source] + MODEL + rtl,
         workdir / f"{top}.compile.log")
     return image
 

@@ -4,7 +4,9 @@
 // event.
 `timescale 1ns / 1ps
 
-module picramp_model (
+module picramp_model
+  import picramp_model_params::*;
+(
   input  logic         az, pre, run, track, sel_pix, sel_cal, sel_gnd,
   input  logic [126:0] unit_on,
   output logic         comp
@@ -20,18 +22,12 @@ module picramp_model (
   localparam real HORIZON_S     = 2.0e-6;
 
   // Parameters
-  localparam int COUNT = 40;
-
-  string names [COUNT];
-  real   values [COUNT];
-  int    found [COUNT];
-
   real vcal_v, ramp_start_v, precharge_tau_s, ramp_cap_f, sink_zero_a, sink_unit_a, sink_reference_v;
-  real sink_level_v [5], sink_scale_table [5];
-  real ratio_swing_v [3], ratio_table [3];
-  real delay_swing_v [3], delay_table_s [3];
+  real sink_level_v [SINK_POINTS], sink_scale_table [SINK_POINTS];
+  real ratio_swing_v [SWING_POINTS], ratio_table [SWING_POINTS];
+  real delay_swing_v [SWING_POINTS], delay_table_s [SWING_POINTS];
   real offset_v;
-  real leak_level_v [3], leak_table [3];
+  real leak_level_v [SWING_POINTS], leak_table [SWING_POINTS];
   real noise_comparator_v, noise_start_v, noise_sink_50mv_v, noise_sink_fs_v, sink_noise_power;
 
   bit  noise_on = 1'b1;
@@ -40,124 +36,6 @@ module picramp_model (
   /* verilator lint_on UNUSEDSIGNAL */
   bit  loaded;
   real reference_scale, slowest_scale;
-
-  function automatic string stripped(input string text);
-    int first, last;
-    first = 0;
-    last = text.len() - 1;
-    while (first <= last && (text[first] == " " || text[first] == "\t")) first++;
-    while (last >= first && (text[last] == " " || text[last] == "\t" || text[last] == "\n"
-                             || text[last] == "\r")) last--;
-    if (last < first) return "";
-    return text.substr(first, last);
-  endfunction
-
-  // A decimal number and nothing else, since the scan alone would take "1.5e-3x" or "1.2.3"
-  function automatic bit numeric(input string text);
-    int  i, digits, exponent_digits;
-    i = 0;
-    digits = 0;
-    exponent_digits = 0;
-    if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
-    while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
-      i++;
-      digits++;
-    end
-    if (i < text.len() && text[i] == ".") i++;
-    while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
-      i++;
-      digits++;
-    end
-    if (digits == 0) return 1'b0;
-    if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
-      i++;
-      if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
-      while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
-        i++;
-        exponent_digits++;
-      end
-      if (exponent_digits == 0) return 1'b0;
-    end
-    return i == text.len();
-  endfunction
-
-  function automatic int name_index(input string name);
-    for (int i = 0; i < COUNT; i++) if (names[i] == name) return i;
-    return -1;
-  endfunction
-
-  function automatic real value_of(input string name);
-    return values[name_index(name)];
-  endfunction
-
-  int named;
-
-  task automatic declare(input string text);
-    names[named] = text;
-    named++;
-  endtask
-
-  task automatic list_names();
-    declare("vcal_v");
-    declare("ramp_start_v");
-    declare("precharge_tau_s");
-    declare("ramp_cap_f");
-    declare("sink_zero_a");
-    declare("sink_unit_a");
-    declare("sink_reference_v");
-    foreach (sink_level_v[i]) declare($sformatf("sink_level%0d_v", i));
-    foreach (sink_level_v[i]) declare($sformatf("sink_scale%0d", i));
-    foreach (ratio_swing_v[i]) declare($sformatf("ratio_swing%0d_v", i));
-    foreach (ratio_swing_v[i]) declare($sformatf("ratio%0d", i));
-    foreach (ratio_swing_v[i]) declare($sformatf("delay_swing%0d_v", i));
-    foreach (ratio_swing_v[i]) declare($sformatf("delay%0d_s", i));
-    declare("offset_v");
-    foreach (ratio_swing_v[i]) declare($sformatf("leak_level%0d_v", i));
-    foreach (ratio_swing_v[i]) declare($sformatf("leak%0d_v_per_s", i));
-    declare("noise_comparator_v");
-    declare("noise_start_v");
-    declare("noise_sink_50mv_v");
-    declare("noise_sink_fs_v");
-    if (named != COUNT) $fatal(1, "picramp_model: %0d parameter names, expected %0d", named, COUNT);
-  endtask
-
-  task automatic read_parameters(input string path);
-    int    file, index, line_number, equals, hash;
-    string line, text, name, rest;
-    real   value;
-
-    file = $fopen(path, "r");
-    if (file == 0) $fatal(1, "picramp_model: cannot open %s", path);
-    line_number = 0;
-    while ($fgets(line, file) > 0) begin
-      line_number++;
-      text = line;
-      hash = -1;
-      for (int i = 0; i < text.len() && hash < 0; i++) if (text[i] == "#") hash = i;
-      if (hash == 0) text = "";
-      else if (hash > 0) text = text.substr(0, hash - 1);
-      text = stripped(text);
-      if (text.len() == 0) continue;
-
-      equals = -1;
-      for (int i = 0; i < text.len() && equals < 0; i++) if (text[i] == "=") equals = i;
-      if (equals <= 0 || equals == text.len() - 1)
-        $fatal(1, "picramp_model: %s line %0d is not name = value", path, line_number);
-      name = stripped(text.substr(0, equals - 1));
-      rest = stripped(text.substr(equals + 1, text.len() - 1));
-      if (!numeric(rest) || $sscanf(rest, "%f", value) != 1)
-        $fatal(1, "picramp_model: %s line %0d, value of %s not parsed", path, line_number, name);
-      index = name_index(name);
-      if (index < 0) $fatal(1, "picramp_model: %s line %0d, unknown parameter %s", path, line_number, name);
-      if (found[index] > 0) $fatal(1, "picramp_model: %s line %0d, %s given twice", path, line_number, name);
-      found[index]++;
-      values[index] = value;
-    end
-    $fclose(file);
-
-    for (int i = 0; i < COUNT; i++)
-      if (found[i] == 0) $fatal(1, "picramp_model: %s has no %s", path, names[i]);
-  endtask
 
   task automatic check_ascending(input string name, input real first, input real second);
     if (!(second > first)) $fatal(1, "picramp_model: %s table is not in order", name);
