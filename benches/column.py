@@ -10,14 +10,10 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import picramp_measure as measure  # noqa: E402
 import model  # noqa: E402
-import picramp_fixture  # noqa: E402
 import picramp_model_params  # noqa: E402
 import picramp_trim  # noqa: E402
-
-PERIOD = 10e-9
-RESET_RELEASE_S = 1e-6
-FIRST_START = 3e-6
-SPACING = 19.0e-6
+from picramp_fixture import CODE_BITS, FIRST_START, SPACING, write_deck  # noqa: E402
+from picramp_sequence import CONVERSION, PERIOD, RESET_WINDOW, SIGNAL_WINDOW, START_LATENCY  # noqa: E402
 
 # Conversions in order: (reset level, swing, figure suffix). The first leaves the ramp at its lowest, so every
 # later conversion starts from a full precharge 0 recovery, as it does back to back in the array.
@@ -29,74 +25,8 @@ CONVERSIONS = [
     (0.05, 0.05, "50mv_bottom"),
 ]
 
-# Phase counts from the rising start, as picramp_conv runs them
-PRECHARGE_0 = 100
-DROP = 64
-AUTO_ZERO = 50
-LEAD_IN = 64
-PRECHARGE_1 = 100
-RESET_WINDOW = 128
-PRECHARGE_2 = 100
-SIGNAL_WINDOW = 1200
-CONVERSION = (PRECHARGE_0 + DROP + AUTO_ZERO + LEAD_IN + PRECHARGE_1 + RESET_WINDOW + PRECHARGE_2
-              + SIGNAL_WINDOW)
-START_LATENCY = 3
-PIXEL_TRANSFER = START_LATENCY + PRECHARGE_0 + DROP + AUTO_ZERO + LEAD_IN + PRECHARGE_1 + RESET_WINDOW + 20
-
 VECTORS = ["v(start)", "v(run)", "v(comp)", "v(xcolumn.ramp)", "v(xcolumn.xcomparator.gate_a)",
            "v(xcolumn.xcomparator.gate_b)", "v(xcolumn.xcomparator.bottom)", "v(done)"]
-CODE_BITS = [f"v(code{bit})" for bit in range(10)]
-
-
-def pwl(points):
-    return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
-
-
-def pixel_wave(conversions):
-    points = [(0.0, conversions[0][0])]
-    for index, (reset, swing, _) in enumerate(conversions):
-        start = FIRST_START + index * SPACING
-        transfer = start + PIXEL_TRANSFER * PERIOD
-        points += [(start - 0.5e-6, reset), (transfer, reset), (transfer + 100e-9, reset - swing),
-                   (start + SPACING - 0.5e-6 - 200e-9, reset - swing)]
-    return pwl(points)
-
-
-def start_wave(edge, count):
-    points = [(0.0, 0.0)]
-    for index in range(count):
-        start = FIRST_START + index * SPACING
-        points += [(start - edge / 2, 0.0), (start + edge / 2, "{vccd}"), (start + 200e-9, "{vccd}"),
-                   (start + 200e-9 + edge, 0.0)]
-    return " ".join(f"{time:.9g} {value}" for time, value in points)
-
-
-def write_deck(root, workdir, header, netlist, trim, conversions=CONVERSIONS, name="column", vectors=VECTORS):
-    stop = FIRST_START + len(conversions) * SPACING
-    if not (isinstance(trim, int) and 0 <= trim <= 127):
-        raise ValueError(f"trim word {trim!r} is out of range")
-    start_lines = f"Vstart start_drive 0 pwl({start_wave(200e-12, len(conversions))})\nRstart start_drive start 1k"
-    deck = f"""picramp column conversions
-.include {header}
-.include {netlist}
-.include {root}/spice/picramp_column.spice
-.include {root}/benches/lib/picramp_conv_dig.spice
-.include {root}/benches/lib/picramp_unit_lines.spice
-.model picramp_conv_cosim d_cosim simulation="{root}/build/cosim/picramp_conv_cosim.so" delay=300p
-
-{picramp_fixture.sources(f'pwl({pixel_wave(conversions)})', RESET_RELEASE_S, start_lines)}
-* unit lines from the trim word
-Vword word 0 {trim}
-Xlines word vccd picramp_unit_lines
-
-Xcolumn iref vpix vcal pre run az track sel_pix sel_cal sel_gnd comp vdda vssa vccd vssd picramp_column
-Xcontrol clk reset start comp az pre run track sel_pix sel_cal sel_gnd
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done vccd vssd picramp_conv_dig
-
-{picramp_fixture.transient(stop, f'{workdir}/{name}.dat', vectors + CODE_BITS)}"""
-    path = pathlib.Path(workdir) / f"{name}.sp"
-    path.write_text(deck)
-    return path
 
 
 def analyse(wave, vccd):
@@ -160,7 +90,7 @@ def main():
             model.BenchError, ValueError) as failure:
         sys.exit(f"column.py: {failure}")
 
-    deck = write_deck(root, workdir, header, netlist, trim)
+    deck = write_deck(root, workdir, header, netlist, trim, CONVERSIONS, "column", VECTORS)
     result = subprocess.run(["ngspice", "-b", "-o", str(workdir / "column.log"), str(deck)],
                             cwd=workdir, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     if result.returncode != 0:

@@ -1,5 +1,16 @@
 """Sources around the macro and the column: supplies, reference, pixel line, calibration level and clock."""
 
+import pathlib
+
+from picramp_sequence import PERIOD, PIXEL_TRANSFER
+
+# Conversions of the column decks, one every SPACING from FIRST_START
+RESET_RELEASE_S = 1e-6
+FIRST_START = 3e-6
+SPACING = 19.0e-6
+
+CODE_BITS = [f"v(code{bit})" for bit in range(10)]
+
 
 def sources(pixel, reset_release_s, start):
     """pixel is the value of the pixel source, start the lines that drive the start pin."""
@@ -47,3 +58,56 @@ quit
 .endc
 .end
 """
+
+
+def pwl(points):
+    return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+
+
+def pixel_wave(conversions):
+    points = [(0.0, conversions[0][0])]
+    for index, (reset, swing, _) in enumerate(conversions):
+        start = FIRST_START + index * SPACING
+        transfer = start + PIXEL_TRANSFER * PERIOD
+        points += [(start - 0.5e-6, reset), (transfer, reset), (transfer + 100e-9, reset - swing),
+                   (start + SPACING - 0.5e-6 - 200e-9, reset - swing)]
+    return pwl(points)
+
+
+def start_wave(edge, count):
+    points = [(0.0, 0.0)]
+    for index in range(count):
+        start = FIRST_START + index * SPACING
+        points += [(start - edge / 2, 0.0), (start + edge / 2, "{vccd}"), (start + 200e-9, "{vccd}"),
+                   (start + 200e-9 + edge, 0.0)]
+    return " ".join(f"{time:.9g} {value}" for time, value in points)
+
+
+def write_deck(root, workdir, header, netlist, trim, conversions, name, vectors):
+    """Column with picramp_conv in d_cosim and the unit lines at a fixed trim word; conversions are
+    (reset level, swing, suffix), one for each start."""
+    stop = FIRST_START + len(conversions) * SPACING
+    if not (isinstance(trim, int) and 0 <= trim <= 127):
+        raise ValueError(f"trim word {trim!r} is out of range")
+    start_lines = f"Vstart start_drive 0 pwl({start_wave(200e-12, len(conversions))})\nRstart start_drive start 1k"
+    deck = f"""picramp column conversions
+.include {header}
+.include {netlist}
+.include {root}/spice/picramp_column.spice
+.include {root}/benches/lib/picramp_conv_dig.spice
+.include {root}/benches/lib/picramp_unit_lines.spice
+.model picramp_conv_cosim d_cosim simulation="{root}/build/cosim/picramp_conv_cosim.so" delay=300p
+
+{sources(f'pwl({pixel_wave(conversions)})', RESET_RELEASE_S, start_lines)}
+* unit lines from the trim word
+Vword word 0 {trim}
+Xlines word vccd picramp_unit_lines
+
+Xcolumn iref vpix vcal pre run az track sel_pix sel_cal sel_gnd comp vdda vssa vccd vssd picramp_column
+Xcontrol clk reset start comp az pre run track sel_pix sel_cal sel_gnd
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done vccd vssd picramp_conv_dig
+
+{transient(stop, f'{workdir}/{name}.dat', vectors + CODE_BITS)}"""
+    path = pathlib.Path(workdir) / f"{name}.sp"
+    path.write_text(deck)
+    return path

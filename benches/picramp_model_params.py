@@ -7,8 +7,9 @@ import subprocess
 
 import numpy as np
 
-import column
+import picramp_fixture as fixture
 import picramp_measure as measure
+import picramp_sequence as sequence
 import picramp_trim as trim_bench
 
 UNITS = 127
@@ -123,8 +124,8 @@ def sink_currents(header, netlist, workdir, reference_level):
 # comparator and conversion ratio
 
 def comparator_conversions(root, workdir, header, netlist, trim, vccd):
-    deck = column.write_deck(root, workdir, header, netlist, trim, conversions=CONVERSIONS,
-                             name="model_comparator", vectors=CONVERSION_VECTORS)
+    deck = fixture.write_deck(root, workdir, header, netlist, trim, CONVERSIONS, "model_comparator",
+                              CONVERSION_VECTORS)
     log = pathlib.Path(workdir) / "model_comparator.log"
     result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=workdir,
                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
@@ -142,8 +143,8 @@ def analyse_conversions(wave, vccd):
     results = {}
     for index, (_, _, suffix) in enumerate(CONVERSIONS):
         start = measure.first_crossing(time, wave["v(start)"], vccd / 2, 1,
-                                       column.FIRST_START + index * column.SPACING - 1e-6)
-        end = start + (column.START_LATENCY + column.CONVERSION + 20) * column.PERIOD
+                                       fixture.FIRST_START + index * fixture.SPACING - 1e-6)
+        end = start + (sequence.START_LATENCY + sequence.CONVERSION + 20) * sequence.PERIOD
         runs = measure.crossings(time, wave["v(run)"], vccd / 2, 1)
         runs = runs[(runs > start) & (runs < end)]
         if runs.size != 4:
@@ -152,13 +153,13 @@ def analyse_conversions(wave, vccd):
         az_end = measure.first_crossing(time, wave["v(az)"], vccd / 2, -1, start, reset_start)
         difference = gate_b - gate_a
         crossing = {}
-        for side, begin, length in (("reset", reset_start, column.RESET_WINDOW),
-                                    ("signal", signal_start, column.SIGNAL_WINDOW)):
-            gates = measure.first_crossing(time, difference, 0.0, -1, begin, begin + length * column.PERIOD)
-            flip = measure.first_crossing(time, wave["v(comp)"], vccd / 2, 1, gates, begin + length * column.PERIOD)
+        for side, begin, length in (("reset", reset_start, sequence.RESET_WINDOW),
+                                    ("signal", signal_start, sequence.SIGNAL_WINDOW)):
+            gates = measure.first_crossing(time, difference, 0.0, -1, begin, begin + length * sequence.PERIOD)
+            flip = measure.first_crossing(time, wave["v(comp)"], vccd / 2, 1, gates, begin + length * sequence.PERIOD)
             crossing[side] = {"time": gates, "ramp": measure.value_at(time, ramp, gates), "delay": flip - gates}
-        swing = (measure.value_at(time, bottom, reset_start - 20 * column.PERIOD)
-                 - measure.value_at(time, bottom, signal_start - 5 * column.PERIOD))
+        swing = (measure.value_at(time, bottom, reset_start - 20 * sequence.PERIOD)
+                 - measure.value_at(time, bottom, signal_start - 5 * sequence.PERIOD))
         results[suffix] = {
             "az_end": az_end,
             "ramp_at_az": measure.value_at(time, ramp, az_end),

@@ -1,0 +1,33 @@
+"""Phase counts of one conversion, as rtl/picramp_conv.sv runs them, and the benches' clock."""
+
+PERIOD = 10e-9
+
+# Phase counts from the rising start
+PRECHARGE_0 = 100
+DROP = 64
+AUTO_ZERO = 50
+LEAD_IN = 64
+PRECHARGE_1 = 100
+RESET_WINDOW = 128
+PRECHARGE_2 = 100
+SIGNAL_WINDOW = 1200
+CONVERSION = (PRECHARGE_0 + DROP + AUTO_ZERO + LEAD_IN + PRECHARGE_1 + RESET_WINDOW + PRECHARGE_2
+              + SIGNAL_WINDOW)
+
+# Precharge 0 begins on the third rising clock edge after start rises.
+START_LATENCY = 3
+
+# The benches move the pixel 20 clocks into precharge 2.
+PIXEL_TRANSFER = START_LATENCY + PRECHARGE_0 + DROP + AUTO_ZERO + LEAD_IN + PRECHARGE_1 + RESET_WINDOW + 20
+
+# Parameters of picramp_conv that hold each count
+RTL_PARAMETERS = {
+    "PRECHARGE0_COUNTS": PRECHARGE_0,
+    "DROP_COUNTS": DROP,
+    "AUTOZERO_COUNTS": AUTO_ZERO,
+    "LEADIN_COUNTS": LEAD_IN,
+    "PRECHARGE1_COUNTS": PRECHARGE_1,
+    "RESET_COUNTS": RESET_WINDOW,
+    "PRECHARGE2_COUNTS": PRECHARGE_2,
+    "SIGNAL_COUNTS": SIGNAL_WINDOW,
+}
