@@ -175,7 +175,9 @@ def comparator_parameters(results):
     The held gates' leakage gets no term of its own. A drift fitted to the gates in the last 400 ns of a
     precharge read about -490 V/s at tt, which would shift a full-scale crossing by 6 mV, yet the crossings
     themselves put the ratios within 0.06% of 1, so that window does not show the leakage of a whole
-    conversion. Whatever drift there is stays inside the ratio that each swing measures."""
+    conversion. The hold bench (benches/hold.sp) reads +18 V/s at ff_hot and +1.8 V/s at tt at full scale,
+    and that drift stays inside the ratio that each swing measures. A table filled from it as well would
+    count it twice."""
     full, small, middle = results["500mv"], results["50mv"], results["250mv"]
     reset = full["crossing"]["reset"]
     values = {"offset_v": reset["ramp"] - full["ramp_at_az"]}

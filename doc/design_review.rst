@@ -193,8 +193,11 @@ the later CI run, where the noisy calibration lands one word high at tt only (58
      - medium
      - The extraction gives the model's leakage table zero and takes the conversion ratio at each swing from
        the ramp's level where the gates cross, so the drift that a real conversion sees stays inside the
-       ratio. A bench long enough to show the leakage itself is still open (pending held_gate_leakage_model).
-     - model bench (the ratios in its parameter file); column bench (model_agreement, 0 LSB at tt).
+       ratio. The hold bench holds the gates for 12 us with the ramp still and reads +18 V/s at ff_hot
+       and +1.8 V/s at tt at full scale (216 and 22 uV), under half an LSB. The table stays at zero, because
+       it is keyed on the input level and would count the drift twice (pending held_gate_leakage_model).
+     - model bench (the ratios in its parameter file); column bench (model_agreement, 0 LSB at tt); hold
+       bench (drift_v_per_s_500mv).
    * - Noise flips calibration decisions. The model's noisy calibration lands one word high at tt and ss_cold
        (74 and 117 against 73 and 116), and the sweep then reads a gain error of -0.165%, past the 0.15% fast
        side of the slope budget.
