@@ -41,9 +41,9 @@ Vcross cross 0 0.6
 
 * Capacitor replica and temperature, for kT/C at this corner
 Vreplica_in replica_in 0 dc 0 ac 1
-XCreplica_in replica_in vssa sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0 $ copy of Cin
+XCreplica_in replica_in vssa sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ copy of Cin
 Vreplica_ramp replica_ramp 0 dc 0 ac 1
-XCreplica_ramp replica_ramp vssa sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ copy of Cramp
+XCreplica_ramp replica_ramp vssa sky130_fd_pr__cap_mim_m3_1 w=9.72 l=9.72 $ copy of Cramp
 Btemperature temperature 0 v = temper
 
 .control

@@ -57,7 +57,7 @@ Rpre_start vccd pre_start 1k
 Rrun_start run_start vssd 1k
 Xramp_start vbn_start vbnc_start vtop_start pre_start run_start ramp_start vdda vssa vccd vssd picramp_ramp
 * One column on the ramp, as in the model's fall bench: Cramp into its gate node, and the ramp wire.
-XCramp_start ramp_start gate_start sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ copy of Cramp
+XCramp_start ramp_start gate_start sky130_fd_pr__cap_mim_m3_1 w=9.72 l=9.72 $ copy of Cramp
 Cgate_start gate_start vssa 30f
 Rgate_start gate_start vssa 1g noisy=0
 Cwire_start ramp_start vssa 50f
@@ -79,7 +79,7 @@ Xramp_sink vbn_sink vbnc_sink vtop_sink pre_sink run_sink ramp_sink vdda vssa vc
 * Unit lines of both ramp copies, which share them as global nets
 Vword word 0 0
 Xlines word vccd picramp_unit_lines
-XCramp_sink ramp_sink gate_sink sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ copy of Cramp
+XCramp_sink ramp_sink gate_sink sky130_fd_pr__cap_mim_m3_1 w=9.72 l=9.72 $ copy of Cramp
 Cgate_sink gate_sink vssa 30f
 Rgate_sink gate_sink vssa 1g noisy=0
 Cwire_sink ramp_sink vssa 50f
@@ -88,9 +88,9 @@ Vsense sense 0 dc 1.0 ac 0
 
 * Capacitor replica and temperature, for kT/C at this corner
 Vreplica_in replica_in 0 dc 0 ac 1
-XCreplica_in replica_in vssa sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0 $ copy of Cin
+XCreplica_in replica_in vssa sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ copy of Cin
 Vreplica_ramp replica_ramp 0 dc 0 ac 1
-XCreplica_ramp replica_ramp vssa sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ copy of Cramp
+XCreplica_ramp replica_ramp vssa sky130_fd_pr__cap_mim_m3_1 w=9.72 l=9.72 $ copy of Cramp
 Btemperature temperature 0 v = temper
 
 .control

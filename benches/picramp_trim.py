@@ -133,7 +133,7 @@ def _logic_source(name, events, high):
 
 def column_load():
     return ("* one column on the ramp, Cramp and its gate node, and the ramp wire\n"
-            "xcramp ramp column_gate sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03\n"
+            "xcramp ramp column_gate sky130_fd_pr__cap_mim_m3_1 w=9.72 l=9.72\n"
             "ccolumn_gate column_gate 0 30f\n"
             "rcolumn_gate column_gate 0 1g\n"
             f"cramp_wire ramp 0 {RAMP_WIRE_F:.3e}\n")

@@ -52,7 +52,7 @@ Rpre_start vccd pre_start 1k
 Rrun_start run_start vssd 1k
 Xramp_start vbn_start vbnc_start vtop_start pre_start run_start ramp_start vdda vssa vccd vssd picramp_ramp
 * One column on the ramp, as in the model's fall bench: Cramp into its gate node, and the ramp wire.
-XCramp_start ramp_start gate_start sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ copy of Cramp
+XCramp_start ramp_start gate_start sky130_fd_pr__cap_mim_m3_1 w=9.72 l=9.72 $ copy of Cramp
 Cgate_start gate_start vssa 30f
 Rgate_start gate_start vssa 1g
 Cwire_start ramp_start vssa 50f
@@ -73,7 +73,7 @@ Xramp_sink vbn_sink vbnc_sink vtop_sink pre_sink run_sink ramp_sink vdda vssa vc
 * Unit lines of both ramp copies, which share them as global nets
 Vword word 0 0
 Xlines word vccd picramp_unit_lines
-XCramp_sink ramp_sink gate_sink sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ copy of Cramp
+XCramp_sink ramp_sink gate_sink sky130_fd_pr__cap_mim_m3_1 w=9.72 l=9.72 $ copy of Cramp
 Cgate_sink gate_sink vssa 30f
 Rgate_sink gate_sink vssa 1g
 Cwire_sink ramp_sink vssa 50f

@@ -17,7 +17,7 @@ Xbias iref track vbn vbnc vbp vbpc vtop vdda vssa vccd vssd picramp_bias
 * Vhold also drives the .ac run that measures the ramp node's capacitance at this corner.
 Vhold ramp 0 dc 1.0 ac 1
 * One column on the ramp, as in the model's fall bench: Cramp into its gate node, and the ramp wire.
-XCramp ramp column_gate sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ copy of Cramp
+XCramp ramp column_gate sky130_fd_pr__cap_mim_m3_1 w=9.72 l=9.72 $ copy of Cramp
 Ccolumn_gate column_gate 0 30f
 Rcolumn_gate column_gate 0 1g
 Cramp_wire ramp 0 50f

@@ -17,8 +17,8 @@ set gain_w 4.0
 set gain_l 2.0
 set gain_fingers 2
 set cload_side 6.92
-set cin_side 11.0
-set cramp_side 11.03
+set cin_side 9.85
+set cramp_side 9.72
 
 set pix_nw 1.0
 set pix_nl 0.15

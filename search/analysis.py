@@ -12,6 +12,8 @@ RAMP_CAPACITANCE_F = 10.076e-12
 # The kit's high and low MIM corners (hh, ll) against nominal, on the same AC run
 CAP_HIGH = 1.1235
 CAP_LOW = 0.8833
+# Each process corner's own MIM corner, as the sign-off corners pair them (ss with high, ff with low passives)
+CAP_SCALE = {"tt": 1.0, "fs": 1.0, "sf": 1.0, "ss": CAP_HIGH, "ff": CAP_LOW}
 SLOPE_V_PER_S = 0.5 / 10e-6
 WORDS = 128
 SWING_V = 0.6
@@ -37,8 +39,10 @@ def read_table(path, columns):
 UNITS = 127
 FAST_LANDING = 1000 / 998 - 1
 WINDOW_WORDS = 16
-# Largest of the 33 window steps over the 30 samples of the trimstep bench, about 1,000 draws
-STEP_TAIL_SIGMA = 3.2
+# The trimstep bench judges 30 samples, so the simulated samples are topped up with samples whose units are
+# drawn from the simulated ones, with a fixed seed; a unit's mismatch does not depend on its place in the row.
+BENCH_SAMPLES = 30
+RESAMPLE_SEED = 5
 
 
 def word_currents(fixed, units, leaks):
@@ -65,14 +69,22 @@ def slow_landing(currents, steps, first, last):
     return float(np.max(1 - currents[k] / (0.999 * (currents[k] + steps[k])))) if k.size else 0.0
 
 
-def landing_error(currents, target, tail_step=None):
+def landing_error(currents, target):
     """trimstep's landing error at one target: the fast side is fixed at 1000/998, and the slow side is the worst
-    over the target word and 16 words either side. tail_step, where given, replaces every step by the step
-    that the mismatch reaches over 30 samples."""
+    over the target word and 16 words either side."""
     word = int(np.floor(target_word(currents, target)))
     first, last = max(word - WINDOW_WORDS, 0), min(word + WINDOW_WORDS + 1, UNITS)
-    steps = np.diff(currents) if tail_step is None else np.full(UNITS, tail_step)
-    return max(FAST_LANDING, slow_landing(currents, steps, first, last))
+    return max(FAST_LANDING, slow_landing(currents, np.diff(currents), first, last))
+
+
+def topped_up(fixed, units, leaks, count=BENCH_SAMPLES, seed=RESAMPLE_SEED):
+    """The simulated samples and enough drawn ones to make count."""
+    rng = np.random.default_rng(seed)
+    extra = max(count - units.shape[0], 0)
+    rows = rng.integers(units.shape[0], size=extra)
+    drawn = rng.integers(units.size, size=(extra, UNITS))
+    return (np.concatenate([fixed, fixed[rows]]), np.concatenate([units, units.ravel()[drawn]]),
+            np.concatenate([leaks, leaks.ravel()[drawn]]))
 
 
 def scaled_fixed(fixed, fingers, simulated=72):
@@ -80,18 +92,14 @@ def scaled_fixed(fixed, fingers, simulated=72):
     return fixed * fingers / simulated
 
 
-def trim_figures(fixed, units, leaks):
-    """Landing error and range margin of one corner's samples, at the nominal and both MIM corners."""
+def trim_figures(fixed, units, leaks, cap_scale=1.0):
+    """Landing error at the corner's own MIM capacitance (cap_scale of nominal), as trimstep judges it, and the
+    range margin at both MIM corners."""
     if np.any(fixed <= 0) or np.any(units <= 0):
         raise SimulationFailure("a sink branch carries no current")
     table = word_currents(fixed, units, leaks)
-    steps = units - leaks
-    tail_step = float(steps.mean() + STEP_TAIL_SIGMA * steps.std(ddof=1))
     target = RAMP_CAPACITANCE_F * SLOPE_V_PER_S
-    landing = 0.0
-    for scale in (CAP_LOW, 1.0, CAP_HIGH):
-        for row in table:
-            landing = max(landing, landing_error(row, target * scale), landing_error(row, target * scale, tail_step))
+    landing = max(landing_error(row, target * cap_scale) for row in word_currents(*topped_up(fixed, units, leaks)))
     low = np.array([target_word(row, target * CAP_LOW) for row in table])
     high = np.array([target_word(row, target * CAP_HIGH) for row in table])
     typical = np.array([target_word(row, target) for row in table])

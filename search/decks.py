@@ -10,7 +10,7 @@ from search.analysis import REFERENCE_DROP_V
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 OVERDRIVE_V = 0.002
 MISMATCH_SEED = 11
-MISMATCH_COPIES = 8
+MISMATCH_COPIES = 6
 
 
 @dataclass(frozen=True)

@@ -66,6 +66,7 @@ class Half:
         by_corner = {corner: figures for corner, figures in zip(CORNERS, found) if figures is not None}
         if self.part == "sink":
             by_corner = sink_figures(candidate, by_corner)
+
         candidate["figures"] = by_corner
         candidate["worst"], candidate["margins"], candidate["hard"] = {}, {}, {}
         for name in self.constraints:
@@ -101,7 +102,8 @@ def sink_figures(candidate, raw_by_corner):
     for corner, raw in raw_by_corner.items():
         try:
             fixed = analysis.scaled_fixed(raw["fixed"], fingers, sink.fixed_fingers or decks.FIXED_SIMULATED)
-            figures[corner] = analysis.trim_figures(fixed, raw["units"], raw["leaks"])
+            scale = analysis.CAP_SCALE[corner.split("_")[0]]
+            figures[corner] = analysis.trim_figures(fixed, raw["units"], raw["leaks"], scale)
         except SimulationFailure:
             continue
         figures[corner].update(sink_margin_v=raw["sink_margin_v"], settle_us=raw["settle_us"])
@@ -148,7 +150,6 @@ def search(jobs, budget, seed, folder):
         for name in candidate["hard"]:
             print(f"  {name}: margin {candidate['margins'][name]} at {candidate['worst'][name]}, "
                   f"score {candidate['hard'][name]:.4f}", flush=True)
-    sinks.candidates.remove(hand_sink)
 
     # Sampled start
     batch = []
@@ -182,8 +183,13 @@ def search(jobs, budget, seed, folder):
     return runner, comparators, sinks, (hand_comparator, hand_sink)
 
 
+HAND_IDS = ("comparator000", "sink000")
+
+
 def best_pair(comparators, sinks):
-    pairs = [(c, s) for c in comparators.ranked() for s in sinks.ranked()]
+    """Best pairing of searched candidates; the hand design is a parent of the refinement but never wins."""
+    pairs = [(c, s) for c in comparators.ranked() for s in sinks.ranked()
+             if c["id"] not in HAND_IDS and s["id"] not in HAND_IDS]
     totals = [(f"{c['id']}+{s['id']}", joint(c, s)) for c, s in pairs]
     winner = score.best(totals)
     return next((c, s, value) for (c, s), (name, value) in zip(pairs, totals) if name == winner)

@@ -10,7 +10,9 @@ DELAY_LIMIT_NS = 300.0
 TAIL_LIMIT_V = 0.15
 PAIR_LIMIT_V = 0.1
 SINK_LIMIT_V = 0.0
-DELAY_MATCH_LIMIT_PCT = 0.1
+# The attenuation row allows 0.30% from end to end. Cramp's ratio to Cin, set on the extracted core, takes out
+# the common part of the delay terms, and 0.05% is left for the coupling ratio's own spread over corners.
+DELAY_SPREAD_LIMIT_PCT = 0.25
 SIGNAL_SWING_NS = 1000.0
 FULL_SWING_NS = 10000.0
 LANDING_LIMIT_PCT = 0.30
@@ -52,15 +54,29 @@ def decision_margin(figures):
     return min([DELAY_LIMIT_NS - delay for delay in delays] + [delay + lead for delay, lead in zip(delays, leads)])
 
 
-def delay_match_margin(figures):
-    """% to spare: the delays at the 50 mV and full-scale signal crossings against the reset crossing's, each
-    in percent of its conversion (1 ns at 50 mV is 0.1%)."""
+def delay_terms(figures):
+    """The flip's delay at the 50 mV and full-scale signal crossings less its delay at the reset crossing, each
+    in percent of its conversion (1 ns at 50 mV is 0.1%), or None."""
     values = _figures(figures, ("delay_reset_ns", "delay_signal_ns", "delay_full_ns"))
     if values is None:
         return None
     reset, signal, full = values
-    error = 100 * max(abs(signal - reset) / SIGNAL_SWING_NS, abs(full - reset) / FULL_SWING_NS)
-    return DELAY_MATCH_LIMIT_PCT - error
+    return 100 * (signal - reset) / SIGNAL_SWING_NS, 100 * (full - reset) / FULL_SWING_NS
+
+
+def delay_spread(by_corner, corners):
+    """(spread, highest corner, lowest corner) of every corner's delay terms, or None if a corner is missing or
+    garbled. A common part moves the attenuation ratio at every corner alike, so only the spread counts."""
+    terms = []
+    for corner in corners:
+        found = delay_terms(by_corner.get(corner)) if isinstance(by_corner, dict) else None
+        if found is None:
+            return None
+        terms += [(term, corner) for term in found]
+    if not terms:
+        return None
+    (low, low_corner), (high, high_corner) = min(terms), max(terms)
+    return high - low, high_corner, low_corner
 
 
 def first_stage_margin(figures):
@@ -92,13 +108,19 @@ def vbn_settle_margin(figures):
 
 
 MARGINS = {"decision": decision_margin, "first_stage_headroom": first_stage_margin,
-           "delay_match": delay_match_margin, "ramp_headroom": ramp_headroom_margin,
+           "ramp_headroom": ramp_headroom_margin,
            "trim_landing": trim_landing_margin, "trim_range": trim_range_margin, "vbn_settle": vbn_settle_margin}
 
 
 def worst(constraint, by_corner, corners):
     """(corner, margin) of the worst corner. Margin None where a corner is missing or its figures are not
-    numbers, which the score takes as a failure."""
+    numbers, which the score takes as a failure. The delay match is judged across corners, so its corner names
+    the corners of its highest and lowest terms."""
+    if constraint == "delay_match":
+        spread = delay_spread(by_corner, corners)
+        if spread is None:
+            return None, None
+        return f"{spread[1]}/{spread[2]}", DELAY_SPREAD_LIMIT_PCT - spread[0]
     found = []
     for corner in corners:
         margin = MARGINS[constraint](by_corner.get(corner)) if isinstance(by_corner, dict) else None

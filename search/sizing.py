@@ -33,8 +33,9 @@ class Variable:
 
 COMPARATOR = (
     Variable("pair_w", 1.0, 8.0, log=True),
-    Variable("pair_l", LVT_MIN_L, 2.0, log=True),
-    Variable("mirror_w", 1.0, 10.0, log=True),
+    Variable("pair_l", LVT_MIN_L, 4.0, log=True),
+    Variable("pair_vt", -0.49, 1.49, integer=True),
+    Variable("mirror_w", 1.0, 20.0, log=True),
     Variable("mirror_l", 0.5, 4.0, log=True),
     Variable("tail_units", 3.5, 10.49, integer=True),
     Variable("gain_l", 0.5, 4.0, log=True),
@@ -51,8 +52,13 @@ SINK = (
 )
 
 # Hand sizes (spice/picramp_preamp.spice and picramp_stage2.spice)
-HAND_COMPARATOR = {"pair_w": 2.0, "pair_l": 1.0, "mirror_w": 4.0, "mirror_l": 2.0, "tail_units": 6,
+HAND_COMPARATOR = {"pair_w": 2.0, "pair_l": 1.0, "pair_vt": 0, "mirror_w": 4.0, "mirror_l": 2.0, "tail_units": 6,
                         "gain_l": 2.0, "gain_ratio": 1.0, "cload_side": 6.92}
+
+
+# Input pair device by pair_vt: the low-Vt device, or the regular one, whose larger Vsg keeps the pair saturated
+# when the gates drop by the full swing at a hot corner
+PAIR_DEVICES = ("sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8")
 
 
 def decode(variables, point):
@@ -81,6 +87,7 @@ def comparator_fields(sizes):
     tail = "\n".join(f"XPtail{k} tail vbp vdda vdda sky130_fd_pr__pfet_01v8 {mosfet(4, 1)}"
                      for k in range(sizes["tail_units"]))
     return {"tail": tail,
+            "pair_device": PAIR_DEVICES[int(sizes["pair_vt"])],
             "pair": mosfet(sizes["pair_w"], sizes["pair_l"]),
             "mirror": mosfet(sizes["mirror_w"], sizes["mirror_l"]),
             "gain": mosfet(max(gain_width(sizes), NFET_MIN_W), sizes["gain_l"]),

@@ -45,12 +45,25 @@ def test_landing_fast_side_is_the_floor():
 
 
 def test_one_large_unit_sets_the_landing_in_either_order():
-    fixed, units, leaks = ideal()
+    # A unit 30% large at word 60 in one of 30 samples (so none is drawn): its landing there is
+    # 1 - I60 / (0.999 * (I60 + 1.3 unit)).
+    fixed, units, leaks = ideal(samples=analysis.BENCH_SAMPLES)
     units[1, 60] *= 1.3
+    currents = analysis.word_currents(fixed, units, leaks)[1]
+    expected = 1 - currents[60] / (0.999 * currents[61])
     first = analysis.trim_figures(fixed, units, leaks)["landing_max_pct"]
     second = analysis.trim_figures(fixed[::-1], units[::-1], leaks[::-1])["landing_max_pct"]
-    assert first == pytest.approx(second)
-    assert first > analysis.trim_figures(*ideal())["landing_max_pct"]
+    assert first == pytest.approx(100 * expected)
+    assert second == pytest.approx(100 * expected)
+
+
+def test_top_up_keeps_the_simulated_samples():
+    fixed, units, leaks = ideal()
+    more_fixed, more_units, more_leaks = analysis.topped_up(fixed, units, leaks)
+    assert more_units.shape == (analysis.BENCH_SAMPLES, analysis.UNITS)
+    assert np.array_equal(more_units[:4], units) and np.array_equal(more_fixed[:4], fixed)
+    again = analysis.topped_up(fixed, units, leaks)
+    assert np.array_equal(again[1], more_units)
 
 
 def test_fixed_part_centres_the_range():

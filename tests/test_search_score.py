@@ -47,9 +47,9 @@ def test_margins_by_hand():
     assert score.trim_landing_margin(sink_figures(landing=0.34)) == pytest.approx(-0.04)
     assert score.trim_range_margin(sink_figures(words=-4.0)) == pytest.approx(-4.0)
     assert score.vbn_settle_margin(sink_figures(settle=12.5)) == pytest.approx(-2.5)
-    # 0.6 ns at 50 mV is 0.06% and 13 ns at full scale 0.13%, so the full-scale term sets the margin
-    assert score.delay_match_margin(comparator_figures(delay=120.0, signal=119.4, full=133.0)) == pytest.approx(-0.03)
-    assert score.delay_match_margin(comparator_figures(delay=120.0, signal=120.8, full=118.0)) == pytest.approx(0.02)
+    # 0.6 ns less at 50 mV is -0.06%, 13 ns more at full scale +0.13%
+    assert score.delay_terms(comparator_figures(delay=120.0, signal=119.4, full=133.0)) == (
+        pytest.approx(-0.06), pytest.approx(0.13))
 
 
 def test_known_answer_one_failure():
@@ -71,10 +71,11 @@ def test_known_answer_all_pass():
 
 
 def test_known_answer_delay_match():
-    # Full-scale delay 12 ns longer than the reset one at ff_hot: 0.12%, margin -0.02%, hard 0.45 exp(-0.4).
-    table = every_corner(ff_hot={"delay_full_ns": 132.0})
+    # Full scale 12 ns late at ff_hot (+0.12%) and 50 mV 1.5 ns early at ss_cold (-0.15%): the terms spread over
+    # 0.27%, margin -0.02%, hard 0.45 exp(-0.4).
+    table = every_corner(ff_hot={"delay_full_ns": 132.0}, ss_cold={"delay_signal_ns": 118.5})
     hard = score.hard_scores(table, CORNERS)
-    assert score.worst("delay_match", table, CORNERS) == ("ff_hot", pytest.approx(-0.02))
+    assert score.worst("delay_match", table, CORNERS) == ("ff_hot/ss_cold", pytest.approx(-0.02))
     assert hard["delay_match"] == pytest.approx(0.301644, abs=1e-6)
     assert sum(1 for value in hard.values() if value < 1) == 1
 
@@ -126,7 +127,7 @@ def test_worst_corner_whatever_the_order():
         assert score.worst("first_stage_headroom", reordered, corners) == ("fs_hot", pytest.approx(0.01))
         assert score.worst("trim_landing", reordered, corners) == ("tt_hot", pytest.approx(-0.03))
         assert score.worst("vbn_settle", reordered, corners) == ("ss_cold", pytest.approx(0.5))
-        assert score.worst("delay_match", reordered, corners) == ("fs_cold", pytest.approx(0.01))
+        assert score.worst("delay_match", reordered, corners) == ("fs_cold/sf_hot", pytest.approx(0.11))
         assert score.hard_scores(reordered, corners) == score.hard_scores(table, CORNERS)
 
 

@@ -48,10 +48,10 @@ XNaz_b gate_b az_p drain_b vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 ${tail}
 
 * Input pair, two fingers a side in ABBA order
-XPa0 drain_a gate_a tail vdda sky130_fd_pr__pfet_01v8_lvt ${pair}
-XPb0 drain_b gate_b tail vdda sky130_fd_pr__pfet_01v8_lvt ${pair}
-XPb1 drain_b gate_b tail vdda sky130_fd_pr__pfet_01v8_lvt ${pair}
-XPa1 drain_a gate_a tail vdda sky130_fd_pr__pfet_01v8_lvt ${pair}
+XPa0 drain_a gate_a tail vdda ${pair_device} ${pair}
+XPb0 drain_b gate_b tail vdda ${pair_device} ${pair}
+XPb1 drain_b gate_b tail vdda ${pair_device} ${pair}
+XPa1 drain_a gate_a tail vdda ${pair_device} ${pair}
 
 * Mirror load
 XNa drain_a drain_a vssa vssa sky130_fd_pr__nfet_01v8_lvt ${mirror}
