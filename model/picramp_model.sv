@@ -130,12 +130,14 @@ module picramp_model
     return delay_table_s[2];
   endfunction
 
-  function automatic real leak_rate(input real level);
-    if (level <= leak_level_v[0]) return leak_table[0];
-    if (level <= leak_level_v[1])
-      return between(level, leak_level_v[0], leak_level_v[1], leak_table[0], leak_table[1]);
-    if (level <= leak_level_v[2])
-      return between(level, leak_level_v[1], leak_level_v[2], leak_table[1], leak_table[2]);
+  // The held gates drift with gate A's distance from its auto-zero level, so the table is keyed on
+  // the swing like the ratio, and its leak_level points hold swings.
+  function automatic real leak_rate(input real swing);
+    if (swing <= leak_level_v[0]) return leak_table[0];
+    if (swing <= leak_level_v[1])
+      return between(swing, leak_level_v[0], leak_level_v[1], leak_table[0], leak_table[1]);
+    if (swing <= leak_level_v[2])
+      return between(swing, leak_level_v[1], leak_level_v[2], leak_table[1], leak_table[2]);
     return leak_table[2];
   endfunction
 
@@ -207,7 +209,7 @@ module picramp_model
 
   function automatic real threshold(input real time_s);
     return ramp_at_az - ratio(swing()) * swing() + offset_v
-           + drift + leak_rate(input_level) * (time_s - drift_time) + noise;
+           + drift + leak_rate(swing()) * (time_s - drift_time) + noise;
   endfunction
 
   function automatic logic below(input real level, input real time_s);
@@ -224,7 +226,7 @@ module picramp_model
   task automatic advance(input real time_s);
     ramp = ramp_after(ramp, time_s - ramp_time);
     ramp_time = time_s;
-    drift += leak_rate(input_level) * (time_s - drift_time);
+    drift += leak_rate(swing()) * (time_s - drift_time);
     drift_time = time_s;
   endtask
 
@@ -240,7 +242,7 @@ module picramp_model
   function automatic real next_crossing(input real level, input real time_s, input real horizon);
     real limit, drift_rate, step, step_level, gap, step_gap, fraction;
     limit = threshold(time_s);
-    drift_rate = leak_rate(input_level);
+    drift_rate = leak_rate(swing());
     step = COARSE_STEP_S;
     gap = level - limit;
     crossing_found = 1'b0;
@@ -325,7 +327,7 @@ module picramp_model
     // Below the threshold in a run the ramp can only move away from it while it falls faster than
     // the held gate drifts, so nothing needs planning.
     if (running && !precharging && decision
-        && current * slowest_scale / ramp_cap_f > magnitude(leak_rate(input_level)))
+        && current * slowest_scale / ramp_cap_f > magnitude(leak_rate(swing())))
       return;
 
     plan_time = next_crossing(ramp, ramp_time, ramp_time + HORIZON_S);

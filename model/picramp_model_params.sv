@@ -3,7 +3,7 @@ package picramp_model_params;
 
   localparam int COUNT = 40;
 
-  // Points of the sink table and of the tables against swing or level
+  // Points of the sink table and of the tables against swing
   localparam int SINK_POINTS = 5;
   localparam int SWING_POINTS = 3;
 
