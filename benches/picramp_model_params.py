@@ -30,6 +30,10 @@ CONVERSION_VECTORS = ["v(start)", "v(run)", "v(az)", "v(comp)", "v(xcolumn.ramp)
                       "v(xcolumn.xcomparator.bottom)", "v(done)"]
 NOISE_FIGURES = ["cds_uv", "ramp_start_uv", "ramp_sink_uv", "ramp_sink_fs_uv"]
 
+# Held levels of benches/hold.sp, which auto-zeroes each one with vpix at 1.0 V
+HOLD_AZ_LEVEL_V = 1.0
+HOLD_SUFFIXES = ("950mv", "750mv", "500mv")
+
 PARAMETERS = (["vcal_v", "ramp_start_v", "precharge_tau_s", "ramp_cap_f", "sink_zero_a", "sink_unit_a"]
               + ["sink_reference_v"]
               + [f"sink_level{index}_v" for index in range(len(LEVEL_DROPS_V))]
@@ -74,6 +78,28 @@ def conversion_ratio(reset_crossing_ramp, signal_crossing_ramp, swing):
     if travel <= 0:
         raise measure.MeasureError("the signal crossing is not below the reset crossing")
     return travel / swing
+
+
+def drift_corrected_ratio(ratio, swing, reset_rate, signal_rate, reset_crossing, transfer, signal_crossing):
+    """Conversion ratio with the held gates' drift between the two crossings taken out.
+
+    The gates drift at reset_rate until the pixel moves at transfer, and at signal_rate after it, both in ramp
+    volts a second. A positive drift lifts the threshold and with it the signal crossing, so the measured
+    travel comes out short by the drift and
+
+        ratio_model = ratio + (reset_rate * (transfer - reset_crossing)
+                               + signal_rate * (signal_crossing - transfer)) / swing
+
+    The model adds the same drift back from its leakage table, so its signal crossing lands on the measured
+    one."""
+    if not np.all(np.isfinite([ratio, swing, reset_rate, signal_rate, reset_crossing, transfer, signal_crossing])):
+        raise ParameterError("drift correction: a figure is not finite")
+    if swing <= 0:
+        raise ParameterError("drift correction: swing must be positive")
+    if not reset_crossing < transfer < signal_crossing:
+        raise ParameterError("drift correction: the pixel must move between the two crossings")
+    drift = reset_rate * (transfer - reset_crossing) + signal_rate * (signal_crossing - transfer)
+    return ratio + drift / swing
 
 
 def format_parameters(values, sources, corner):
@@ -160,43 +186,91 @@ def analyse_conversions(wave, vccd):
             crossing[side] = {"time": gates, "ramp": measure.value_at(time, ramp, gates), "delay": flip - gates}
         swing = (measure.value_at(time, bottom, reset_start - 20 * sequence.PERIOD)
                  - measure.value_at(time, bottom, signal_start - 5 * sequence.PERIOD))
+
+        # Gate B's share of the ramp's fall, clear of the run's start and of the crossing
+        early = signal_start + 20 * sequence.PERIOD
+        late = crossing["signal"]["time"] - 20 * sequence.PERIOD
+        if late <= early:
+            raise measure.MeasureError(f"conversion {suffix}: signal crossing too early for the gate gain")
+        gate_gain = ((measure.value_at(time, gate_b, late) - measure.value_at(time, gate_b, early))
+                     / (measure.value_at(time, ramp, late) - measure.value_at(time, ramp, early)))
+
         results[suffix] = {
             "az_end": az_end,
             "ramp_at_az": measure.value_at(time, ramp, az_end),
             "crossing": crossing,
             "swing": swing,
+            "transfer": start + sequence.PIXEL_TRANSFER * sequence.PERIOD,
+            "gate_gain": gate_gain,
         }
     return results
 
 
-def comparator_parameters(results):
-    """Offset, delays and conversion ratios in the model's terms, from analyse_conversions.
+def comparator_parameters(results, hold_swings, hold_rates):
+    """Offset, delays, conversion ratios and the held gates' leakage in the model's terms.
 
-    The held gates' leakage gets no term of its own. A drift fitted to the gates in the last 400 ns of a
-    precharge read about -490 V/s at tt, which would shift a full-scale crossing by 6 mV, yet the crossings
-    themselves put the ratios within 0.06% of 1, so that window does not show the leakage of a whole
-    conversion. The hold bench (benches/hold.sp) reads +18 V/s at ff_hot and +1.8 V/s at tt at full scale,
-    and that drift stays inside the ratio that each swing measures. A table filled from it as well would
-    count it twice."""
+    results come from analyse_conversions, and hold_swings and hold_rates (gate A less gate B, V/s) from
+    hold_figures. The hold bench reads the gates, so its rates are divided by gate B's gain from the ramp
+    (about the attenuation of Cramp) to put them in ramp volts, as the rest of the threshold is. The
+    leakage table is keyed on the swing, because the drift follows gate A's distance from its auto-zero
+    level.
+
+    The crossings of a real conversion already hold that drift. The offset loses the drift from auto-zero to
+    the reset crossing, and each ratio the drift between its two crossings (drift_corrected_ratio), both at
+    the table's own rates, so the model counts the drift once. At ff_hot the hold bench reads +2.5, +10.3
+    and +18.0 V/s at swings of 50, 250 and 500 mV, which moves the full-scale ratio by +0.043%."""
     full, small, middle = results["500mv"], results["50mv"], results["250mv"]
+    gain = full["gate_gain"]
+    if not (np.isfinite(gain) and 0.5 < gain <= 1.0):
+        raise ParameterError(f"gate B's gain from the ramp is {gain:.4g}, not between 0.5 and 1")
+    swings = np.asarray(hold_swings, dtype=float)
+    rates = np.asarray(hold_rates, dtype=float) / gain
+
+    # The model clamps its tables at both ends, as np.interp does.
+    def leak_rate(swing):
+        return float(np.interp(swing, swings, rates))
+
     reset = full["crossing"]["reset"]
-    values = {"offset_v": reset["ramp"] - full["ramp_at_az"]}
+    values = {"offset_v": reset["ramp"] - full["ramp_at_az"] - leak_rate(0.0) * (reset["time"] - full["az_end"])}
     values.update({"delay_swing0_v": 0.0, "delay0_s": reset["delay"],
                    "delay_swing1_v": small["swing"], "delay1_s": small["crossing"]["signal"]["delay"],
                    "delay_swing2_v": full["swing"], "delay2_s": full["crossing"]["signal"]["delay"]})
-    values.update({"leak_level0_v": 0.0, "leak0_v_per_s": 0.0, "leak_level1_v": 0.5, "leak1_v_per_s": 0.0,
-                   "leak_level2_v": 1.2, "leak2_v_per_s": 0.0})
+    for index, (swing, rate) in enumerate(zip(swings, rates)):
+        values[f"leak_level{index}_v"] = float(swing)
+        values[f"leak{index}_v_per_s"] = float(rate)
     for index, result in enumerate((small, middle, full)):
+        reset_crossing, signal_crossing = result["crossing"]["reset"], result["crossing"]["signal"]
+        measured = conversion_ratio(reset_crossing["ramp"], signal_crossing["ramp"], result["swing"])
         values[f"ratio_swing{index}_v"] = result["swing"]
-        values[f"ratio{index}"] = conversion_ratio(result["crossing"]["reset"]["ramp"],
-                                                   result["crossing"]["signal"]["ramp"], result["swing"])
+        values[f"ratio{index}"] = drift_corrected_ratio(measured, result["swing"], leak_rate(0.0),
+                                                        leak_rate(result["swing"]), reset_crossing["time"],
+                                                        result["transfer"], signal_crossing["time"])
     return values
 
 
-# noise
+# held gates
 
-def noise_figures(root, workdir, header, netlist):
-    lines = (root / "benches" / "noise.sp").read_text().splitlines()
+def hold_figures(text):
+    """Swings and gate A less gate B drift rates of the hold bench's three levels, from its log."""
+    names = [f"{kind}_{suffix}" for suffix in HOLD_SUFFIXES for kind in ("vpix_v", "drift_v_per_s")]
+    try:
+        figures = measure.read_figures(text, names)
+    except (measure.MeasureError, ValueError) as failure:
+        raise ParameterError(f"hold run: {failure}") from None
+    if not all(np.isfinite(value) for value in figures.values()):
+        raise ParameterError("hold run: a figure is not finite")
+    swings = [HOLD_AZ_LEVEL_V - figures[f"vpix_v_{suffix}"] for suffix in HOLD_SUFFIXES]
+    rates = [figures[f"drift_v_per_s_{suffix}"] for suffix in HOLD_SUFFIXES]
+    if not 0.0 < swings[0] < swings[1] < swings[2]:
+        raise ParameterError(f"hold run: swings {swings} are not positive and ascending")
+    return swings, rates
+
+
+# block decks and noise
+
+def block_run(root, workdir, header, netlist, bench):
+    """Runs benches/BENCH.sp as signoff would, with the corner's header and netlist, and returns its log."""
+    lines = (root / "benches" / f"{bench}.sp").read_text().splitlines()
     text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
     text = text.replace("$ROOT", str(root))
     # The extracted core is flat, so a net of its stages is named with underscores (xstage2_stage), as
@@ -204,19 +278,26 @@ def noise_figures(root, workdir, header, netlist):
     if "xstage2_stage" in pathlib.Path(netlist).read_text():
         text = re.sub(r"xcomparator\.([A-Za-z0-9_.]+)",
                       lambda match: "xcomparator." + match.group(1).replace(".", "_"), text)
-    # Its own folder, because the ramp decks' .spiceinit sets HSPICE compatibility, under which this deck's
+    # Its own folder, because the ramp decks' .spiceinit sets HSPICE compatibility, under which these decks'
     # vector expressions fail.
-    folder = pathlib.Path(workdir) / "model_noise"
+    folder = pathlib.Path(workdir) / f"model_{bench}"
     folder.mkdir(exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    deck = folder / "model_noise.sp"
+    deck = folder / f"model_{bench}.sp"
     deck.write_text(text)
-    log = folder / "model_noise.log"
+    log = folder / f"model_{bench}.log"
+    log.unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder,
                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise ParameterError(f"ngspice exited {result.returncode}; see {log}")
-    return measure.read_figures(log.read_text(), NOISE_FIGURES)
+    if not log.is_file():
+        raise ParameterError(f"ngspice wrote no {log}")
+    return log.read_text()
+
+
+def noise_figures(root, workdir, header, netlist):
+    return measure.read_figures(block_run(root, workdir, header, netlist, "noise"), NOISE_FIGURES)
 
 
 # all of it
@@ -262,10 +343,18 @@ def extract(root, workdir, header, netlist, vccd, corner):
     record("ramp_cap_f", capacitance, f"fall_trim{NOMINAL_WORD:03d}: 0.5 V fall time against the model_sink sweep")
 
     word = nominal_word(zero, unit, SLOPE_TARGET_V_PER_S * capacitance)
-    comparator = comparator_parameters(comparator_conversions(root, workdir, header, netlist, word, vccd))
+    conversions = comparator_conversions(root, workdir, header, netlist, word, vccd)
+    hold_swings, hold_rates = hold_figures(block_run(root, workdir, header, netlist, "hold"))
+    comparator = comparator_parameters(conversions, hold_swings, hold_rates)
     for name, value in comparator.items():
-        source = ("no leakage term, the gates' drift is inside the ratios" if name.startswith("leak")
-                  else f"model_comparator: three conversions at word {word}")
+        if name.startswith("leak_level"):
+            source = f"model_hold: {HOLD_AZ_LEVEL_V:g} V at auto-zero less the held vpix"
+        elif name.startswith("leak"):
+            source = "model_hold: gate_a less gate_b drift over gate B's gain from the ramp"
+        elif re.fullmatch(r"ratio\d", name) or name == "offset_v":
+            source = f"model_comparator: three conversions at word {word}, held drift taken out"
+        else:
+            source = f"model_comparator: three conversions at word {word}"
         record(name, value, source)
 
     noise = noise_figures(root, workdir, header, netlist)

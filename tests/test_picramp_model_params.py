@@ -56,22 +56,100 @@ def test_ratio_without_swing_fails():
 # comparator parameters
 
 def conversion(az_level, reset_ramp, signal_ramp, swing, delays=(120e-9, 118e-9)):
-    return {"az_end": 5e-6, "ramp_at_az": az_level, "swing": swing,
+    return {"az_end": 5e-6, "ramp_at_az": az_level, "swing": swing, "transfer": 9e-6, "gate_gain": 0.9,
             "crossing": {"reset": {"time": 7e-6, "ramp": reset_ramp, "delay": delays[0]},
                          "signal": {"time": 19e-6, "ramp": signal_ramp, "delay": delays[1]}}}
+
+
+HOLD_SWINGS = (0.05, 0.25, 0.5)
 
 
 def test_comparator_parameters_known_answer():
     results = {"500mv": conversion(1.1442, 1.1445, 0.6440, 0.5, (123e-9, 116e-9)),
                "50mv": conversion(1.1391, 1.1394, 1.0894, 0.05, (123e-9, 122e-9)),
                "250mv": conversion(1.1391, 1.1394, 0.8894, 0.25)}
-    values = params.comparator_parameters(results)
+    values = params.comparator_parameters(results, HOLD_SWINGS, (0.0, 0.0, 0.0))
     assert values["offset_v"] == pytest.approx(0.3e-3)
     assert values["ratio0"] == pytest.approx(1.0)
     assert values["ratio2"] == pytest.approx(1.001)
     assert values["delay0_s"] == pytest.approx(123e-9)
     assert values["delay2_s"] == pytest.approx(116e-9)
     assert values["ratio_swing0_v"] < values["ratio_swing1_v"] < values["ratio_swing2_v"]
+
+
+def test_comparator_parameters_take_the_held_drift_out():
+    results = {"500mv": conversion(1.1442, 1.1445, 0.6440, 0.5),
+               "50mv": conversion(1.1391, 1.1394, 1.0894, 0.05),
+               "250mv": conversion(1.1391, 1.1394, 0.8894, 0.25)}
+    values = params.comparator_parameters(results, HOLD_SWINGS, (0.9, 4.5, 9.0))
+
+    # Gate rates over the gain of 0.9, in ramp volts: 1, 5 and 10 V/s
+    assert [values[f"leak_level{index}_v"] for index in range(3)] == list(HOLD_SWINGS)
+    assert values["leak2_v_per_s"] == pytest.approx(10.0)
+
+    # 1 V/s for 2 us before the reset crossing
+    assert values["offset_v"] == pytest.approx(0.3e-3 - 2e-6)
+
+    # 1 V/s for 2 us, then 10 V/s for 10 us, over 0.5 V
+    assert values["ratio2"] == pytest.approx(1.001 + 102e-6 / 0.5)
+
+
+def test_corrected_ratio_known_answer():
+    # 2 V/s for 1.5 us and 18 V/s for 10.5 us: 192 uV over a 0.5 V swing
+    ratio = params.drift_corrected_ratio(0.999, 0.5, 2.0, 18.0, 7.0e-6, 8.5e-6, 19.0e-6)
+    assert ratio == pytest.approx(0.999 + 192e-6 / 0.5)
+
+
+def test_corrected_ratio_without_drift_is_unchanged():
+    assert params.drift_corrected_ratio(1.002, 0.25, 0.0, 0.0, 7e-6, 9e-6, 14e-6) == 1.002
+
+
+@pytest.mark.parametrize("arguments", [
+    (1.0, 0.5, 2.0, float("nan"), 7e-6, 9e-6, 19e-6),
+    (1.0, 0.0, 2.0, 18.0, 7e-6, 9e-6, 19e-6),
+    (1.0, 0.5, 2.0, 18.0, 7e-6, 20e-6, 19e-6),
+])
+def test_corrected_ratio_rejects_bad_figures(arguments):
+    with pytest.raises(params.ParameterError):
+        params.drift_corrected_ratio(*arguments)
+
+
+# held gates
+
+HOLD_LOG = """vpix_v_950mv = 0.95
+drift_v_per_s_950mv = 2.52333
+vpix_v_750mv = 0.75
+drift_v_per_s_750mv = 10.2917
+vpix_v_500mv = 0.5
+drift_v_per_s_500mv = 18.025
+"""
+
+
+def test_hold_figures_read_the_swings_and_rates():
+    swings, rates = params.hold_figures(HOLD_LOG)
+    assert swings == pytest.approx([0.05, 0.25, 0.5])
+    assert rates == pytest.approx([2.52333, 10.2917, 18.025])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    HOLD_LOG.replace("drift_v_per_s_500mv = 18.025", ""),
+    HOLD_LOG.replace("18.025", "18.0.25"),
+    HOLD_LOG.replace("18.025", "nan"),
+    HOLD_LOG + "drift_v_per_s_500mv = 18.025\n",
+    HOLD_LOG.replace("vpix_v_750mv = 0.75", "vpix_v_750mv = 0.97"),
+])
+def test_hold_figures_that_are_missing_or_garbled_fail(text):
+    with pytest.raises(params.ParameterError):
+        params.hold_figures(text)
+
+
+def test_gate_gain_out_of_range_fails():
+    results = {suffix: conversion(1.1391, 1.1394, 1.1394 - swing, swing)
+               for suffix, swing in (("500mv", 0.5), ("50mv", 0.05), ("250mv", 0.25))}
+    results["500mv"]["gate_gain"] = float("nan")
+    with pytest.raises(params.ParameterError):
+        params.comparator_parameters(results, HOLD_SWINGS, (1.0, 2.0, 3.0))
 
 
 # parameter file
