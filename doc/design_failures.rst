@@ -193,7 +193,8 @@ The first parameter extraction fitted the drift of gate_a against gate_b in the 
 2 and took it as leakage, about -490 V/s at tt. Carried into the model, it moved the conversion ratio at 50 mV
 to 0.967, while the crossings of the same run put it at 0.9995. The window sits too close to the comparator's
 flip and the ramp's return to show a leakage that holds for a whole conversion. The extraction now takes the
-ratio straight from the crossings and gives the leakage table zero.
+ratio straight from the crossings, and the leakage table comes from the hold bench (benches/hold.sp), which
+holds the gates for a whole conversion time with the ramp still.
 
 Held follower gate without an operating point
 ---------------------------------------------

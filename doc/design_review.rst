@@ -71,9 +71,9 @@ Second review
        curve unseen, and the model carries no hold leakage.
      - high
      - The column bench also converts 250 mV and 500 mV at every corner, each held to 2 LSB (498 to 500 and 998
-       to 1000 over the three corners). Held-gate leakage against level and time is still to be added to the
-       model.
-     - column bench (code_250mv, code_500mv); the model part is on the pending list.
+       to 1000 over the three corners). The model's leakage table is keyed on the swing and filled from the
+       hold bench at each corner.
+     - column bench (code_250mv, code_500mv); model bench (the leak rows of its parameter file).
    * - Precharge 0 of 50 counts leaves up to 12.8 mV of a full-scale conversion at ss_cold, which moves the
        next reset flip past the 128-count window, so a back-to-back pixel reads 1023.
      - high
@@ -191,11 +191,12 @@ the later CI run, where the noisy calibration lands one word high at tt only (58
        leakage it would move a full-scale crossing by 6 mV, while the conversions' own crossings put the
        conversion ratio within 0.06% of one.
      - medium
-     - The extraction gives the model's leakage table zero and takes the conversion ratio at each swing from
-       the ramp's level where the gates cross, so the drift that a real conversion sees stays inside the
-       ratio. The hold bench holds the gates for 12 us with the ramp still and reads +18 V/s at ff_hot
-       and +1.8 V/s at tt at full scale (216 and 22 uV), under half an LSB. The table stays at zero, because
-       it is keyed on the input level and would count the drift twice (pending held_gate_leakage_model).
+     - The extraction takes the conversion ratio at each swing from the ramp's level where the gates cross.
+       The hold bench holds the gates for 12 us with the ramp still and reads +18 V/s at ff_hot and +1.8 V/s
+       at tt at full scale (216 and 22 uV), under half an LSB. The model's leakage table is keyed on the
+       swing and filled from the hold bench's three levels, divided by gate B's gain from the ramp (0.936 at
+       ff_hot). Because the crossings already hold that drift, the extraction takes it out of the offset and
+       of each ratio at the table's own rates, which moves the full-scale ratio at ff_hot by +0.043%.
      - model bench (the ratios in its parameter file); column bench (model_agreement, 0 LSB at tt); hold
        bench (drift_v_per_s_500mv).
    * - Noise flips calibration decisions. The model's noisy calibration lands one word high at tt and ss_cold
