@@ -4,6 +4,7 @@
 set pair_w 2.0
 set pair_l 1.0
 set pair_fingers 2
+set pair_device sky130_fd_pr__pfet_01v8_lvt
 set mirror_w 4.0
 set mirror_l 2.0
 set mirror_fingers 2
@@ -308,7 +309,7 @@ for {set k 0} {$k < $pair_fingers / 2} {incr k} {
 }
 lappend pair_order D
 set pair_slots [llength $pair_order]
-set pair_names [place_row XP sky130_fd_pr__pfet_01v8_lvt $pair_w $pair_l $y_p $pair_pitch $pair_order]
+set pair_names [place_row XP $pair_device $pair_w $pair_l $y_p $pair_pitch $pair_order]
 set pair_edge [expr {($pair_slots - 1) / 2.0 * $pair_pitch + $pair_l / 2.0 + 0.47}]
 set x_gate_a [expr {-($pair_edge + 0.8)}]
 set x_gate_b [expr {$pair_edge + 0.8}]
