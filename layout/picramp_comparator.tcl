@@ -380,7 +380,10 @@ for {set k 0} {$k < $load_units} {incr k} {
 set load_edge [expr {$load_start + ($load_units - 1) * $load_pitch + $load_l / 2.0 + 0.47}]
 
 # Mux, left of the auto-zero switch
-set x_gnd [expr {$x_az_a - 2.4}]
+# The mux moves left when row P reaches past it, since the bottom node's wire runs under row P's left end
+set p_row_left [expr {-($tail_start + ($tail_left - 1) * $tail_pitch) - $tail_l / 2.0 - 0.47}]
+set mux_shift [expr {min(0.0, $p_row_left - 1.2 - ($x_az_a - 7.6 + 0.7))}]
+set x_gnd [expr {$x_az_a - 2.4 + $mux_shift}]
 set x_cal [expr {$x_gnd - 2.6}]
 set x_pix [expr {$x_cal - 2.6}]
 set x_ppix [expr {$x_pix - 2.0}]

@@ -43,10 +43,12 @@ COMPARATOR = (
     Variable("cload_side", 3.0, 12.0),
 )
 
+# The unit stays one device: a series string would add 127 devices a stage to the ramp, and the column's
+# transients, which set CI's time, follow the ramp's device count.
 SINK = (
     Variable("unit_w", NFET_MIN_W, 2.0, log=True),
     Variable("unit_l", 4.0, NFET_MAX_L, log=True),
-    Variable("unit_series", 0.5, 3.49, integer=True),
+    Variable("unit_series", 0.5, 1.49, integer=True),
     Variable("cascode_w", 1.0, 10.0, log=True),
     Variable("cascode_l", 0.15, 1.0, log=True),
 )
