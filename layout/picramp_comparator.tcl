@@ -1,23 +1,23 @@
 # picramp comparator core layout, sky130A
 
 # Device sizes (um) and finger counts a side
-set pair_w 2.0
-set pair_l 1.0
+set pair_w 3.48
+set pair_l 1.5
 set pair_fingers 2
 set pair_device sky130_fd_pr__pfet_01v8_lvt
-set mirror_w 4.0
-set mirror_l 2.0
+set mirror_w 14.78
+set mirror_l 1.22
 set mirror_fingers 2
 set tail_w 4.0
 set tail_l 1.0
-set tail_units 6
+set tail_units 8
 set load_w 4.0
 set load_l 1.0
 set load_units 3
-set gain_w 4.0
-set gain_l 2.0
+set gain_w 10.08
+set gain_l 1.51
 set gain_fingers 2
-set cload_side 6.92
+set cload_side 4.18
 set cin_side 9.85
 set cramp_side 9.72
 

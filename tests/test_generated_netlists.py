@@ -29,9 +29,11 @@ def test_committed_files_match_the_generator():
 
 
 def test_ramp_has_127_switched_units_on_their_own_lines():
-    text = load_generator().ramp_text()
+    generator = load_generator()
+    text = generator.ramp_text()
     switches = re.findall(r"^xw(\d+) sum unit_on(\d+) d(\d+) vssa", text, re.MULTILINE)
-    units = re.findall(r"^xu(\d+) d(\d+) vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=20 ", text, re.MULTILINE)
+    size = f"w={generator.UNIT_W:g} l={generator.UNIT_L:g} "
+    units = re.findall(r"^xu(\d+) d(\d+) vbn vssa vssa sky130_fd_pr__nfet_01v8 " + re.escape(size), text, re.MULTILINE)
     assert [int(a) for a, b, c in switches] == list(range(1, 128))
     assert all(a == b == c for a, b, c in switches)
     assert [int(a) for a, b in units] == list(range(1, 128))
