@@ -96,7 +96,9 @@ Crossings
 
 `make crossings` runs each block's shorter benches at four more corners of signoff/picramp_crossings.toml:
 ss at 1.62 V and -20 C with typical resistors and capacitors, ff at 1.62 V and 85 C, ss at 1.62 V and -20 C with
-low resistors and capacitors, and ff at 1.98 V and 85 C with high ones. Every row the benches judge was met.
+low resistors and capacitors, and ff at 1.98 V and 85 C with high ones. This table comes from one `make crossings`
+run (7.5 minutes, 4 jobs) on the searched design with its fixed part of 76 fingers, the circuits of the CI run
+that the README names. Every row that the crossings' configuration judges was met.
 
 .. list-table::
    :header-rows: 1
@@ -109,77 +111,78 @@ low resistors and capacitors, and ff at 1.98 V and 85 C with high ones. Every ro
      - ff, high RC
    * - start-up settle (us)
      - at most 10
-     - 4.65
-     - 4.06
-     - 4.57
-     - 4.85
+     - 4.19
+     - 3.15
+     - 4.17
+     - 4.19
    * - az loop phase margin (deg)
      - at least 55
-     - 86.3
-     - 87.4
-     - 85.8
-     - 87.2
+     - 79.6
+     - 85.6
+     - 79.3
+     - 88.6
    * - tail Vsd at auto-zero (V)
      - at least 0.15
-     - 0.219
-     - 0.583
-     - 0.219
-     - 0.888
+     - 0.256
+     - 0.611
+     - 0.256
+     - 0.917
    * - pair Vsd at the full-scale crossing (V)
      - at least 0.1
-     - 0.407
-     - 0.158
-     - 0.409
-     - 0.191
+     - 0.456
+     - 0.216
+     - 0.461
+     - 0.249
    * - comparator delay (ns)
      - at most 300
-     - 115
-     - 163
-     - 113
-     - 163
+     - 128
+     - 159
+     - 128
+     - 138
    * - noise, total at 50 mV (uV rms)
      - at most 350
-     - 195
-     - 245
-     - 207
-     - 216
+     - 220
+     - 277
+     - 234
+     - 244
    * - noise, total at full scale (uV rms)
      - at most 350
-     - 260
-     - 301
-     - 275
      - 270
-   * - sink's calibrated word in the noise bench
-     -
-     - 60
-     - 17
-     - 21
-     - 101
+     - 321
+     - 285
+     - 286
+   * - calibrated word (trimstep, nominal)
+     - 0 to 127
+     - 58.8
+     - 13.7
+     - 15.2
+     - 118.1
    * - residual offset, nominal (mV)
      - within 4
-     - -0.71
-     - -0.59
-     - -0.70
-     - -0.59
+     - -0.95
+     - -0.90
+     - -0.94
+     - -0.81
    * - trim landing, nominal (%)
-     - at most 0.35
-     - 0.352
-     - 0.363
-     - 0.352
-     - 0.363
+     - at most 0.30
+     - 0.200
+     - 0.200
+     - 0.214
+     - 0.200
    * - analog power (uW)
      - at most 100
-     - 39.3
-     - 40.2
-     - 39.3
-     - 49.5
+     - 44.2
+     - 45.1
+     - 44.2
+     - 55.5
 
-The trim landing misses here as at the three corners. The tightest crossing is ff at 1.62 V, where the pair keeps
-0.158 V at the full-scale crossing and the total noise at full scale is 301 uV. With the passives against the
-transistors the calibrated word moves to 21 (ss, low RC) and 101 (ff, high RC), inside the range with the
-three-sigma spread of about 10 words that the trimstep bench gives at the three corners. The column, selfcal and
-ramp benches were not run at the crossings. This table comes from `make crossings` (2 min 47 s) on commit
-93765f6, the circuits of the CI run that the README names.
+One figure fails outside the three corners. With the passives against the transistors the calibrated word moves
+to 15 (ss, low RC) and 118 (ff, high RC). The trimstep bench gives a three-sigma spread of 9 to 12 words at the
+three corners, so at ff with high RC three sigma of the word reaches past 127, and at ss with low RC it comes
+within about 5 words of 0. The narrower span of the searched unit (32% of the slope, signoff/pending trim_span) is
+the cause. The tightest comparator crossing is ff at 1.62 V, where the pair keeps 0.216 V at the full-scale
+crossing and the total noise at full scale is 321 uV. The column, selfcal and ramp benches were not run at the
+crossings, and the crossings ran without mismatch samples.
 
 Conversion ratio against the swing
 ----------------------------------

@@ -388,3 +388,35 @@ The bench now ends its slope window 300 ns before the flip. On the same waveform
 sizes. Its fix is the ratio of Cramp to Cin, set again on the extracted core, and the comparator's delay match at
 every corner, which the search now constrains. Why the sub-binary sink read the kick differently was not looked
 into, because its waveforms are gone.
+
+The search's first delay constraint had no answer
+-------------------------------------------------
+The first form of the comparator's delay constraint bounded each delay term (50 mV and full scale against the
+reset crossing) to 0.1% at every corner. The 50 mV term alone reads -0.09 to -0.17% at the ten corners for every
+comparator tried, the hand design's among them, because the flip comes about 1 ns sooner when the ramp starts
+further from the crossing. That part is common to every corner and Cramp's ratio to Cin takes it out, so the
+constraint now bounds the spread of all twenty terms to 0.25%. The hand design spreads over 0.57%, the winner
+over 0.18% (its ten corners rerun from search/run.py's decks after the search).
+
+The search's landing was judged at both MIM corners everywhere
+--------------------------------------------------------------
+The first form of the sink's landing constraint took the worst of the low, nominal and high MIM corners at every
+process corner, and added a step of the mean plus 3.2 sigma at the window's lowest word. No sink held it: at the
+low MIM corner the calibrated sink is 12% smaller and a unit a larger share of it. The trim_landing row judges
+each corner at its own MIM corner (ss with high, ff with low), so the search now does the same, and it tops up
+its six simulated samples to the bench's 30 by drawing units from them instead of adding a tail step. On the
+hand sink at ss_cold this gives 0.237% against trimstep's 0.228%.
+
+Sink decks with series units ran out of memory
+----------------------------------------------
+With the trim unit allowed to be a string of up to three devices, a sink deck of eight samples held about 4,000
+devices with the kit's mismatch, each with its own model card, and took up to 4 GB. The kernel ended one such
+ngspice run while six others shared the machine's 23 GB. The unit is now one device, which also keeps the
+ramp's device count and so CI's time where it was, and the deck holds six samples (about 1.4 GB).
+
+Redrawn core shorted vpix to vdda
+---------------------------------
+At the search's sizes the first Magic run failed its LVS with vpix and vdda shorted, and with metal 2 and metal 3
+spacing errors. The longer pair widened row P, so its left tail unit reached under the bottom node's metal 2
+wire from the mux's PMOS switch. The mux now moves left by as much as row P grows past it, and the core passes
+DRC and LVS at the hand and the searched sizes.

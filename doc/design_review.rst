@@ -360,10 +360,53 @@ extracted and the bias and ramp on their schematics.
      - supply bench (supply_ripple_vdda) at every corner.
    * - Cin and Cramp are 250 fF where the specification builds the noise row on 200 fF.
      - medium
-     - Later work, with the comparator redrawn at the search's sizes.
-     - noise, noise_total and noise_total_fs, attenuation_ratio (later work).
+     - Cin is back at 200 fF (9.85 um a side) and Cramp is drawn 2.6% smaller in area (9.72 um), which centres
+       the attenuation ratio on the extracted core at the searched sizes: +0.042, +0.039 and +0.057% at tt,
+       ss_cold and ff_hot, with the noise row at 222, 192 and 258 uV and the full-scale total at 284, 257 and
+       318 uV (`signoff sim` of every analog bench on the winner, before the fixed part lost a finger).
+     - noise, noise_total and noise_total_fs, attenuation_ratio at every corner.
    * - The held ramp takes a kick from gate_b at each column's auto-zero: 9.3 mV in the first conversion after
        reset at ff_hot.
      - medium
      - Later work, with the two-column bench, which measures the kick per column.
      - the two-column bench (later work).
+
+Review of the unary sink's search and the redrawn core
+------------------------------------------------------
+
+The search of the unary sink and the comparator, the column bench's attenuation figure and the hold of the
+comparator's gates were read against the CI run of 738d98e and its column waveforms. Each finding below was
+found in this work and has a run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 40 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The column bench took the ramp's slope up to the flip, so the comparator's kick on the ramp through Cramp
+       as it decides (about 180 uV in the last 120 ns at ss_cold) read as ramp: +0.33% at 50 mV.
+     - high
+     - The slope window ends 300 ns before the flip. The kick comes after the crossing that the flip times, so
+       no conversion sees it.
+     - column bench (attenuation_ratio) at every corner; the waveform reading in doc/design_failures.rst.
+   * - The hand comparator's pair had 0.15 V of Vsd left at the full-scale crossing at fs, 1.98 V, 85 C, and
+       its flip came 43 ns late there, so its delay terms spread over 0.57% of the conversion and no ratio of
+       Cramp to Cin could bring the attenuation row within 0.15% at every corner.
+     - high
+     - The search bounds the spread of the delay terms over its ten corners to 0.25%. Its winner spreads over
+       0.18%, with the pair at w=3.48 l=1.5 on eight tail units and a wider mirror.
+     - search record (delay_match); column bench (attenuation_ratio); headroom and azloop benches.
+   * - The hand sink's largest landing error reached 0.33% at ff, 1.62 V, -20 C in the search's decks, where
+       the units run large against the fixed part.
+     - medium
+     - The search's winner has a narrower unit (w=0.774 l=20) on 77 fixed fingers.
+     - search record (trim_landing); trimstep bench (trim_landing, trim_word_range) at every corner.
+   * - The held gates drift by up to 18 V/s at ff_hot at full scale, about 0.4 LSB over a conversion, and the
+       model's leakage table was zero.
+     - medium
+     - The hold bench measures the drift at three swings, the table is keyed on the swing, and the
+       extraction takes the held drift out of the measured ratios so the model counts it once.
+     - hold bench; model bench at every corner (inl, dnl, model_agreement through the column bench).

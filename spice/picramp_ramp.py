@@ -6,7 +6,7 @@ import pathlib
 UNITS = 127
 
 # Sink sizes
-FIXED_FINGERS = 77
+FIXED_FINGERS = 76
 UNIT_W = 0.77
 UNIT_L = 20.0
 UNIT_SERIES = 1
@@ -47,19 +47,19 @@ xpn ramp preon vtop vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * run steering, current goes to vtop while run is low
 xrr ramp runon sw vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, carries 0.6 uA at most
 xrd vtop runb sw vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches the ramp side so the cascode drain stays put
-xsc sw vbnc sum vssa sky130_fd_pr__nfet_01v8 {cascode} $ shared cascode, a quarter of the copy in the bias
+xsc sw vbnc sum vssa sky130_fd_pr__nfet_01v8 {cascode} $ size from the search's record, a quarter of the copy in the bias
 
 * fixed part
-* Single fingers at the vbn diode's size and density, so the part tracks the diode over corners. 72 fingers
-* carry 405 nA at every corner, about 260 unit currents, which puts the calibrated words of ss_cold and ff_hot
-* about 30 words inside either end of the range.
-xsf sum vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={fixed} mult={fixed} $ 72 fingers of 5.6 nA
+* Single fingers at the vbn diode's size and density, so the part tracks the diode over corners. The search's
+* record picked 77 fingers from six samples; trimstep's 30 samples then put ff_hot's word 0.3 below 0 at three
+* sigma, because they also carry the bias chain's spread, so the part is one finger (about 4.5 units) smaller.
+xsf sum vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={fixed} mult={fixed} $ {fixed} fingers of 5.6 nA
 
 * trim units
 * Unit k is on when its line is high. Each step turns one more unit on and none off, so a step's error is one
-* unit's own mismatch (2.1 to 2.3% at w=1 l=20 in weak inversion). 1.56 nA a unit at tt, 0.31% of the slope;
-* the units run 8% high at ss_cold and 8% low at ff_hot against the short fixed part, which follows the ramp
-* capacitor's corner and keeps the step at 0.30 to 0.32% of the calibrated slope.
+* unit's own mismatch. The unit's size comes from the search's record: 1.26 nA at tt, 0.25% of the slope, so
+* the 127 units span 32% of it. The units run high at ss_cold and low at ff_hot against the short fixed part,
+* which follows the ramp capacitor's corner.
 * The switch is long to keep an off unit's leakage to a few pA at ff_hot. Each line carries the estimated
 * wire from the decoder, about 150 um at 0.15 fF/um plus the pin.
 """

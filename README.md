@@ -20,12 +20,12 @@ transistors at each corner, and taken through the stock OpenROAD flow. The datas
               |    |
           +---v----v---+  bottom   +--------+   +--------+   +--------+
   sel_* ->| input mux  |--plate--->| Cin    |-->| first  |-->| second |--> comp ---+
-          +------------+           | 250 fF | A | stage  |   | stage  |           |
+          +------------+           | 200 fF | A | stage  |   | stage  |           |
                                    +--------+   | PMOS   |   | CS, BW |           |
   iref --> bias --vbias------------------------>| pair   |-->| limited|           |
   5 uA      |                      +--------+ B |        |   +--------+           |
             +--vbias, vtop-> ramp->| Cramp  |-->|  az switches gate=drain, A and B  |
-                 ^  ^   (10 pF    | 250 fF |   +--------+                        |
+                 ^  ^   (10 pF    | 200 fF |   +--------+                        |
          unit_on[127:1] pre,run MIM) +--------+                                   |
                  |  |                                                             |
              +---+--+---------------------------------------------------------+  |
@@ -91,34 +91,33 @@ is marked with a star and stands in signoff/pending.
 | setup and hold slack, slow corner (ns) | at least 0 | 0.59, 0.52 | | |
 | setup and hold slack, fast corner (ns) | at least 0 | 2.15, 0.12 | | |
 
-The ramp's trim is 127 equal units of w=1 l=20, each on its own switch and line, so each word turns one more unit
-on and none off and a step's error is one unit's own mismatch. A unit carries 1.56 nA at tt, 0.31% of the
-calibrated slope, and the largest step over 30 samples is 0.32 to 0.34% of it. The search keeps a bit while the
-calibration code reads at least 998.5 counts, half a step below the target, so it lands between 0.20% fast and
-one step less 0.10% slow. The trim_landing row takes that over the target word and 16 words either side, the
-words that a corner's calibration reaches. Over the whole range the slow side is largest at word 0, where one
-unit is 0.38 to 0.42% of the sink, and reads up to 0.30% at tt and 0.34% at ss_cold (landing_slow_range_max_pct),
-which a calibration at these corners never reaches. The model's calibration lands on the quiet word or one above
-it with the noise on, a move of 0.31% in the slope at tt and 0.32% at ff_hot in 11 and 8 of 30 calibrations. At
-ss_cold none moved.
+The ramp's trim is 127 equal units of w=0.774 l=20, sized by the search, each on its own switch and line, so
+each word turns one more unit on and none off and a step's error is one unit's own mismatch. A unit carries
+1.25 nA at tt, 0.25% of the slope, so the 127 units span about 32% of it where the specification asks for plus
+or minus 20% in steps of 0.31%. The search had no span constraint and traded span for landing, so the span stands
+in signoff/pending (trim_span). The search keeps a bit while the calibration code reads at least 998.5 counts,
+so it lands between 0.20% fast and one step less 0.10% slow, and with steps of 0.25% the fast side sets the
+trim_landing row at every corner. The fixed part is 76 fingers, one fewer than the search's record, because
+trimstep's 30 samples, which also carry the bias chain's spread, put ff_hot's word 0.3 below 0 at three sigma
+with 77.
 
-The supply rows changed with this work. vtop's follower now takes its drain from a native cascode whose gate holds
-a sample of vdda, so a vdda ripple moves a full-scale result by 23 to 43 uV per mV, against 149 to 166 uV before,
-and the project row holds 50 uV. The 127 unit lines are the decoder's outputs on vccd, and a vccd ripple now
-reaches the sink's switch gates, so the vccd figure rose from about 2 uV to 26 to 63 uV per mV.
+vtop's follower takes its drain from a native cascode whose gate holds a sample of vdda. On the searched
+comparator a vdda ripple moves a full-scale result by up to 58 uV per mV at ss_cold, where the hand comparator
+read 43 uV, so the supply_ripple_vdda row (50 uV per mV) is open in signoff/pending. The 127 unit lines are the
+decoder's outputs on vccd, so a vccd ripple reaches the sink's switch gates.
 
-The attenuation ratio misses at ss_cold. At full scale it reads as before (0.9990, 0.9990 and 1.0014 ramp volts
-per pixel volt), but at 50 mV it moved by about +0.26% when the unary sink replaced the sub-binary one, from
--0.142, -0.163 and -0.150% to +0.114, +0.176 and +0.143%. The cause of that move is not found yet. The row was
-already open at ss_cold and ff_hot, where the comparator's delay, 0.9 to 1.1 ns shorter in the signal conversion
-at 50 mV, made most of the figure, and the search's delay constraint on the comparator is the planned fix.
+The attenuation ratio is met at every corner. The column bench reads it from the flip times and the ramp's slope,
+with the slope window ending 300 ns before the flip, because the comparator kicks the ramp through Cramp as it
+decides, after the crossing that it times (doc/design_failures.rst). The searched comparator's delay terms stay
+within 0.18% of each other over the search's ten corners, so Cramp, drawn 2.6% smaller than Cin in area, centres
+the row.
 
 The noise rows add up in quadrature: the row's own figure (comparator over both conversions and kT/C of both
 coupling capacitors), the difference of the ramp's start levels at precharges 1 and 2, and the sink's current
 noise integrated over both conversions. The noise bench takes the sink at the word that the calibration reaches
 at its corner, and integrates over the ramp node's own capacitance (10.08, 11.32 and 8.92 pF). Both ramp copies of
 the noise bench share the unit lines, so the start-level copy also runs at that word. CI runs the samples of
-residual_offset at tt and those of trim_landing and trim_word_range at every corner. The drawn core is 2462 um2
+residual_offset at tt and those of trim_landing and trim_word_range at every corner. The drawn core is 2624 um2
 and passes DRC (KLayout and Magic) and LVS.
 
 The model's figures come from the model bench, which extracts the model's parameters from the block benches at
@@ -183,21 +182,29 @@ tests/cases, `make netlists` types the ramp's 127 units and the benches' unit-li
 
 ## Sizing search
 
-`make search` sizes the comparator (pair, mirror, tail units, second-stage device and Cload) and the ramp sink
-(fixed unit, cascode, trim unit) against five hard constraints, each at the worst of TT, FF, SS, FS and SF at
-1.62 V and -20 C and at 1.98 V and 85 C, with soft scores for noise and power at typical (search/README.md).
-A candidate that holds every hard constraint scores at least 5, one that fails any less than 4.9. Its one run so
-far (search/record.csv, seed and count in its first line) used 438 of the 2,000 simulations it is allowed, in
-60.6 minutes on 3 workers, and found no candidate that holds every constraint.
+`make search` sizes the comparator (pair and its device, mirror, tail units, second-stage device and Cload) and
+the ramp's unary sink (trim unit, cascode, and the fixed part) against seven hard constraints, each at the worst
+of TT, FF, SS, FS and SF at 1.62 V and -20 C and at 1.98 V and 85 C, with soft scores for noise and power at
+typical (search/README.md). A candidate that holds every hard constraint scores at least 7, one that fails any
+less than 6.9. The committed record (search/record.csv, seed and count in its first line) comes from
+`make search SEARCH_JOBS=6`: 1,119 of the 2,000 simulations it is allowed, in 48.7 minutes on 6 workers. It
+found its first pairing that holds every constraint at all ten corners in its third round and stopped two
+rounds later. Of 49 comparators 3 held their three constraints, and of 29 sinks 6 held their four. Eight
+comparator runs of the sampled start gave no figures (their flips never came) and were scored as failed.
 
-| candidate | decision | first-stage headroom | ramp headroom | trim step | trim range | noise (uV) | power (uW) | score |
-|---|---|---|---|---|---|---|---|---|
-| hand-sized first cut | 1 | 1 | 1 | 0.005 (0.85% at fs, 1.62 V, -20 C) | 0.180 | 216.9 | 40.0 | 3.186 |
-| best found | 1 | 1 | 1 | 0.177 (0.50% at sf, 1.62 V, -20 C) | 1 | 213.5 | 40.0 | 4.276 |
+| candidate | decision | first-stage headroom | delay match | ramp headroom | trim landing | trim range | vbn settling | noise (uV) | power (uW) | score |
+|---|---|---|---|---|---|---|---|---|---|---|
+| hand design | 1 | 1 | 0.0008 (spread 0.57%) | 1 | 0.342 (0.33% at ff, 1.62 V, -20 C) | 1 | 1 | 216.9 | 48.0 | 5.343 |
+| winner (comparator043, sink028) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 227.3 | 51.7 | 7.479 |
 
-Both comparators hold their constraints at all ten corners, so the drawn comparator keeps its hand sizes. The
-search's sink template is still the segmented sink of matched units that this run tried, not the unary sink that
-the macro now carries, so no netlist size comes from the search yet (signoff/pending, corner_search).
+The hand comparator's flip came 43 ns later at the full-scale crossing than at the reset one at fs, 1.98 V,
+85 C, because its pair had only 0.15 V of Vsd left with the gates 0.48 V down, so its delay terms spread over
+0.57% of the conversion and no ratio of Cramp to Cin could centre the attenuation row. The winner's pair is
+longer (w=3.48 l=1.5, two fingers a side) on eight tail units, with a wider mirror that leaves the tail its
+room at ss_cold. The hand sink's largest landing error reached 0.33% at ff, 1.62 V, -20 C, where the units run
+large against the fixed part; the winner's unit is narrower (w=0.774 l=20) on 77 fixed fingers. Both winners are
+in spice/ and the drawn core, rounded to 10 nm. The rows of both designs are compared in the results above and
+in the design review.
 
 ## Files
 

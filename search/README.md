@@ -1,10 +1,11 @@
 # Sizing search
 
 `make search` sizes the comparator (input pair and its device, mirror, tail units, second-stage device and its
-Cload) and the ramp's unary sink (trim unit as a series string, cascode, and the fixed part) against seven hard
+Cload) and the ramp's unary sink (trim unit, cascode, and the fixed part) against seven hard
 constraints at ten corners: tt, ff, ss, fs and sf, each at 1.62 V and -20 C and at 1.98 V and 85 C.
 `SEARCH_JOBS` (at most 8, default 8) sets how many ngspice runs go at once, each on one thread, and
-`SEARCH_BUDGET` (default 2000) caps the simulations. The seed is fixed. The search writes search/record.csv: the
+`SEARCH_BUDGET` (default 2000) caps the simulations. The trim unit is held at one device (unit_series 1), because a series string would add 127 devices a
+stage to the ramp and the column's transients set CI's time. The seed is fixed. The search writes search/record.csv: the
 hand design, the winner, and every candidate with its hard scores, the corner where each was worst, its typical
 noise and power, and its score.
 
