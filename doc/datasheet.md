@@ -8,7 +8,7 @@ ramp slope, so a 0.5 V swing gives code 1000 at any process corner, supply and t
 The comparator is auto-zeroed on the pixel's reset level through 200 fF coupling capacitors. The reset and
 signal levels are both converted against the same falling ramp, and the control subtracts the two counts. The
 ramp is a 10 pF MIM capacitor, precharged to vtop and discharged by a cascoded NMOS sink with a 7-bit trim,
-which the control decodes into 127 equal units of about 0.31% of the slope.
+which the control decodes into 127 equal units of about 0.25% of the slope.
 
 ## Pins
 
@@ -24,7 +24,7 @@ which the control decodes into 127 equal units of about 0.31% of the slope.
 | iref | analog input | 5 uA reference current, sunk by the macro |
 | code[9:0] | output | signal count minus reset count, clamped to 0 and 1023 |
 | done | output | high while code (after calibration, also trim) is valid; falls 3 clock periods after start and rises when the conversion ends |
-| trim[6:0] | output | calibration word; word w turns on w of the sink's 127 equal units, so the slope grows by about 0.31% of its nominal value a word |
+| trim[6:0] | output | calibration word; word w turns on w of the sink's 127 equal units, so the slope grows by about 0.25% of its nominal value a word |
 
 ## Conversion sequence
 
