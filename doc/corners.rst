@@ -2,15 +2,12 @@ Corners, mismatch and crossings
 ===============================
 
 The figures here come from `signoff sim signoff/picramp.toml BENCH --corner C` runs, with the comparator core
-extracted from its drawing and the bias and ramp on their schematics. The mismatch, tracking and crossing tables
-were run on the circuits of commit 93765f6, with the earlier sub-binary trim; the section on the conversion ratio
-against the swing comes from the model bench on the circuits of commit 50bd61c, before the sink's chain changed. CI
-now runs the three corners on the circuits of 738d98e, the 30 samples of residual_offset at tt and those of
-trim_landing and trim_word_range at every corner (README). The runs below add the other rows' samples at ss_cold and
-ff_hot, the mirrors' tracking, and the crossings outside the three corners.
-
-The ramp's unary trim and the cascoded vtop follower replaced the sink and vtop's drain after these runs. CI runs the
-trim's samples at every corner on them (README); the other tables here were not run again on the new circuits.
+extracted from its drawing and the bias and ramp on their schematics. The crossing table was run on the searched
+design that CI now runs (README). The mismatch and tracking tables were run on the circuits of commit 93765f6,
+with the earlier sub-binary trim and the hand-sized comparator, and the section on the conversion ratio against
+the swing comes from the model bench on the circuits of commit 50bd61c. Those were not run again on the unary
+trim or the searched comparator. CI runs the three corners, the 30 samples of residual_offset at tt and those of
+trim_landing and trim_word_range at every corner.
 
 Mismatch at every corner
 ------------------------

@@ -105,17 +105,17 @@ that corner. A star marks a figure that misses its limit.
 | the same for vccd (uV) | at most 350 | 49.7 | 63.4 | 26.5 | extracted, .ac estimate |
 
 CI runs the samples of the residual offset at tt, and those of the trim landing and the trim word range at every
-corner. The attenuation ratio misses at ss_cold. Its figure at 50 mV moved by about +0.26% when the unary trim
-replaced the earlier sub-binary one, while the full-scale figure stayed where it was, and the cause is not found
-yet (README). The model's gain error is that of its own noisy calibration, which lands one word high at tt and
-ff_hot (0.31% and 0.32% of the slope), as 11 and 8 of 30 noisy calibrations did there.
+corner. A 1 mV ripple on vdda moves a full-scale result by up to 58 uV at ss_cold, past the project's 50 uV, and
+the trim spans about 32% of the slope in steps of 0.25%, narrower than the specified plus or minus 20% in steps of
+0.31%. Both stand open in the README. The model's gain error is that of its own noisy calibration.
 
 ![INL and DNL from the model](picramp_model_linearity.png)
 
-The ramp's slope against the trim word is a straight line of 127 equal steps, each about 0.31% of the slope at
-its corner. The 128 words span about 39% of the slope. Calibration finds the word where the line crosses
-50 mV/us, near 63 at tt, 96 at ss_cold and 27 at ff_hot, and three sigma of the sink's mismatch keeps the word
-between 19 and 107 at every corner (trim word range above).
+The ramp's slope against the trim word is a straight line of 127 equal steps, each about 0.25% of the slope at
+its corner. The 128 words span about 32% of the slope. Calibration finds the word where the line crosses
+50 mV/us, near 62 at tt, 106 at ss_cold and 14 at ff_hot, and three sigma of the sink's mismatch keeps the word
+between 4 and 118 at every corner (trim word range above). That leaves little room for an error of the reference
+current (below).
 
 ![ramp slope against trim word](picramp_trim_slope.png)
 
@@ -141,18 +141,18 @@ with the swing.
 
 ## Power and area
 
-At tt the macro draws 20.5 uA from vdda over a whole conversion, plus the 5 uA reference, 45.9 uW in all
+At tt the macro draws 22.5 uA from vdda over a whole conversion, plus the 5 uA reference, 49.5 uW in all
 (power bench, each block on its own ammeter):
 
 | block | power at tt (uW) |
 |---|---|
 | bias, with vtop's follower, which also charges the ramp at each precharge, and the sink's 2 uA chain | 21.9 |
-| comparator | 15.0 |
+| comparator | 18.7 |
 | ramp (its vdda pin carries only well and bulk current) | 0.0 |
 | 5 uA reference at vdda | 9.0 |
-| switch drivers, from vccd | 0.032 |
+| switch drivers, from vccd | 0.027 |
 
-The drawn comparator core (input mux, Cin, Cramp, both auto-zero switches, first and second stage) is 2462 um2
+The drawn comparator core (input mux, Cin, Cramp, both auto-zero switches, first and second stage) is 2624 um2
 and passes DRC and LVS. The bias, the ramp and the control are not drawn yet. The control alone, through the
 stock OpenROAD flow on sky130hd (flow bench of the same CI run), places 1,634 instances, tap cells included and
 fill cells not, 239 of them flip-flops (127 hold the unit lines), on a 34,260 um2 die and meets 100 MHz with a 5% derate at the slow and fast corners with no routing
@@ -163,18 +163,19 @@ violation.
 ## Integration
 
 - Supplies: vdda and vccd from 1.62 to 1.98 V. The noise figures assume quiet supplies. A 1 mV ripple on vdda
-  moves a full-scale result by up to 43 uV (worst over 1 kHz to 10 MHz at ss_cold; 15 to 19 uV at 100 kHz and
+  moves a full-scale result by up to 58 uV (worst over 1 kHz to 10 MHz at ss_cold; 16 to 19 uV at 100 kHz and
   1 MHz at every corner, supply bench), most of it through the comparator. vtop's follower takes its drain from a
   native cascode whose gate holds a sample of vdda taken with the follower's gate, so little of the ripple
-  reaches the ramp's start level. A 1 mV ripple on vccd moves the result by up to 63 uV (37 uV at 1 MHz at
+  reaches the ramp's start level. A 1 mV ripple on vccd moves the result by up to 70 uV (40 uV at 1 MHz at
   ss_cold), because the 127 unit lines are the decoder's standard-cell outputs on vccd and the ripple reaches the
   sink's switch gates. Both are well under the 350 uV noise row, but a ramp is shared by a row of columns, so
   supply ripple shows as row noise, and a quiet vccd for the control matters as much as a quiet vdda.
 - Reference: a 5 uA current into iref. The benches drive it from an ideal source with 10 Mohm and 1 pF, and
   its own noise and drift are not in the figures above. The sink and vtop scale with it, and the trim range takes
-  up its error: three sigma of the sink's mismatch leaves 20.8 words of 1.69 nA at the top of the range at
-  ss_cold and 19.4 words of 1.43 nA at the bottom at ff_hot (trimstep bench), so iref may sit about 6% below 5 uA
-  at ss_cold and 6% above it at ff_hot before the calibration runs out of range.
+  up its error: three sigma of the sink's mismatch leaves about 9 words of 1.34 nA at the top of the range at
+  ss_cold and about 5 words of 1.15 nA at the bottom at ff_hot (trimstep bench), so iref may sit only about 2%
+  below 5 uA at ss_cold and 1% above it at ff_hot before the calibration runs out of range. This is the price of
+  the searched unit's narrower span (README).
 - Pixel: the benches drive vpix through 5 kohm and a 2 pF column line. vpix may run from 0 V to 1.2 V, with a
   swing of up to 0.5 V below the reset level. The reset level must be steady from start until the reset
   conversion ends.
