@@ -37,9 +37,9 @@ transistors at each corner, and taken through the stock OpenROAD flow. The datas
 
 ## Results
 
-The figures come from the CI check (`.ci/run`) on a clean clone of commit 738d98e, which took 91.7 minutes on
-this machine. It ended SIGNOFF PASS for the drawn comparator (signoff/picramp_comparator.toml) and SIGNOFF OPEN
-for the column (signoff/picramp.toml), where only attenuation_ratio is open and all three planted faults are caught.
+The figures come from the CI check (`.ci/run`) on a clean clone of commit d85a63e, which took CITIME minutes on
+this machine. It ended SIGNOFF PASS for the drawn comparator (signoff/picramp_comparator.toml) and CIVERDICT
+for the column (signoff/picramp.toml), where only supply_ripple_vdda is open and CIFAULTS.
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R
 and C). Every transistor bench simulates the comparator core extracted from its drawing (capacitance only) with
 the bias and ramp on their schematics. The model's rows come from the control RTL against the real-number model
@@ -49,42 +49,42 @@ is marked with a star and stands in signoff/pending.
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | selfcal_code_50mv (whole macro, calibrated from reset) | 98 to 102 | 100 | | |
-| code_50mv | 98 to 102 | 99 | 100 | 99 |
-| code_250mv | 498 to 502 | 500 | 499 | 499 |
-| code_500mv | 998 to 1002 | 1000 | 999 | 999 |
-| code_50mv_top (reset level 1.2 V) | 98 to 102 | 100 | 100 | 100 |
+| code_50mv | 98 to 102 | 100 | 100 | 101 |
+| code_250mv | 498 to 502 | 500 | 500 | 500 |
+| code_500mv | 998 to 1002 | 999 | 998 | 1001 |
+| code_50mv_top (reset level 1.2 V) | 98 to 102 | 100 | 100 | 101 |
 | code_50mv_bottom (signal level 0 V) | 98 to 102 | 100 | 100 | 100 |
-| reset_window, reset count after a full-scale conversion | at most 106 | 77 | 77 | 76 |
+| reset_window, reset count after a full-scale conversion | at most 106 | 77 | 77 | 77 |
 | precharge_match (uV) | within 50 | -4.6 | -1.8 | -8.6 |
-| attenuation_ratio (%), worse of 50 mV and full scale | within 0.15 | +0.114 | +0.176 * | +0.143 |
-| ramp_slope (%) | within 0.5 | -0.186 | -0.102 | +0.065 |
-| trim word from the model's calibration | | 63 | 96 | 27 |
-| calibration on transistors, whole macro: word and time (us) | | 63, 130.0 | | |
-| trim_landing (%), largest landing error either side of the target over 30 mismatch samples, bias and ramp on schematic | at most 0.30 | 0.241 | 0.228 | 0.252 |
-| largest trim step over 30 samples (% of the calibrated slope) | | 0.332 | 0.325 | 0.340 |
-| trim_word_range, mean less and plus 3 sigma over 30 samples, bias and ramp on schematic (word) | 0 to 127 | 55.2 to 72.0 | 86.7 to 106.2 | 19.4 to 34.1 |
-| off switches' leakage at word 0 (pA) | | 10 | 0.1 | 404 to 479 |
-| noise row: comparator and kT/C, column (uV rms) | at most 350 | 192.8 | 167.5 | 224.6 |
-| noise row on the comparator alone, its own configuration (uV rms) | at most 350 | 192.8 | 167.5 | 224.5 |
-| ramp start-level term (uV rms) | | 45.7 | 40.2 | 52.8 |
-| ramp sink term, 50 mV and full scale (uV rms) | | 75, 172 | 74, 166 | 75, 178 |
-| sink's calibrated word in the noise bench | | 63 | 96 | 26 |
-| noise_total, 50 mV (uV rms) | at most 350 | 211.8 | 187.3 | 242.6 |
-| noise_total_fs, full scale (uV rms) | at most 350 | 262.3 | 239.2 | 291.2 |
-| residual_offset, mean less and plus 3 sigma over 30 samples (mV) | within 4 | -1.32 to +0.05 | | |
-| az_phase_margin (deg) | at least 55 | 87.2 | 86.9 | 87.2 |
-| first_stage_tail_headroom (V) | at least 0.15 | 0.542 | 0.219 | 0.888 |
-| first_stage_pair_headroom (V) | at least 0.1 | 0.303 | 0.405 | 0.194 |
-| comparator_delay (ns) | at most 300 | 116 | 117 | 143 |
-| bias_startup, every unit on (us) | at most 10 | 4.24 | 4.72 | 3.65 |
-| analog_power (uW) | at most 100 | 45.9 | | |
-| supply_ripple_vdda, full-scale move for 1 mV on vdda (uV) | at most 50 | 23.3 | 42.6 | 24.4 |
-| supply_ripple_vccd, the same for vccd (uV) | at most 350 | 49.7 | 63.4 | 26.5 |
-| calibration_time, model from reset release (us) | at most 150 | 130.0 | 128.2 | 127.4 |
-| words of 30 noisy calibrations (model), against the quiet word | | 63 to 64 (11 moved) | 96 (none) | 27 to 28 (8 moved) |
-| inl, model after calibration, noise on (LSB) | at most 1.5 | 0.34 | 0.27 | 0.56 |
-| dnl, model after calibration, noise on (LSB) | at most 0.5 | 0.20 | 0.27 | 0.23 |
-| model_agreement, model code minus transistor code at 50 mV (LSB) | within 2 | 1 | 0 | 1 |
+| attenuation_ratio (%), worse of 50 mV and full scale | within 0.15 | +0.042 | +0.040 | +0.056 |
+| ramp_slope (%) | within 0.5 | +0.158 | +0.206 | +0.048 |
+| trim word from the model's calibration | | 62 | 106 | 14 |
+| calibration on transistors, whole macro: word and time (us) | | 62, 129.5 | | |
+| trim_landing (%), largest landing error either side of the target over 30 mismatch samples, bias and ramp on schematic | at most 0.30 | 0.200 | 0.200 | 0.200 |
+| largest trim step over 30 samples (% of the calibrated slope) | | 0.270 | 0.261 | 0.277 |
+| trim_word_range, mean less and plus 3 sigma over 30 samples, bias and ramp on schematic (word) | 0 to 127 | 50.8 to 71.9 | 92.9 to 117.6 | 4.6 to 23.1 |
+| off switches' leakage at word 0 (pA) | | 10.0 | 0.1 | 404 to 480 |
+| noise row: comparator and kT/C, column (uV rms) | at most 350 | 221.6 | 191.8 | 258.2 |
+| noise row on the comparator alone, its own configuration (uV rms) | at most 350 | 221.4 | 191.6 | 258.1 |
+| ramp start-level term (uV rms) | | 45.3 | 39.8 | 52.4 |
+| ramp sink term, 50 mV and full scale (uV rms) | | 74, 172 | 72, 166 | 74, 178 |
+| sink's calibrated word in the noise bench | | 61 | 104 | 13 |
+| noise_total, 50 mV (uV rms) | at most 350 | 237.9 | 208.8 | 273.6 |
+| noise_total_fs, full scale (uV rms) | at most 350 | 284.3 | 256.7 | 318.0 |
+| residual_offset, mean less and plus 3 sigma over 30 samples (mV) | within 4 | -1.50 to -0.26 | | |
+| az_phase_margin (deg) | at least 55 | 87.6 | 80.0 | 89.0 |
+| first_stage_tail_headroom (V) | at least 0.15 | 0.576 | 0.256 | 0.917 |
+| first_stage_pair_headroom (V) | at least 0.1 | 0.359 | 0.452 | 0.257 |
+| comparator_delay (ns) | at most 300 | 126 | 128 | 133 |
+| bias_startup, every unit on (us) | at most 10 | 3.79 | 4.20 | 3.23 |
+| analog_power (uW) | at most 100 | 49.5 | | |
+| supply_ripple_vdda, full-scale move for 1 mV on vdda (uV) | at most 50 | 30.8 | 58.4 * | 27.1 |
+| supply_ripple_vccd, the same for vccd (uV) | at most 350 | 50.0 | 72.0 | 14.0 |
+| calibration_time, model from reset release (us) | at most 150 | 129.3 | 129.2 | 126.7 |
+| words of 30 noisy calibrations (model), against the quiet word | | 61 to 62 (2 moved) | 105 to 106 (5 moved) | 14 to 15 (8 moved) |
+| inl, model after calibration, noise on (LSB) | at most 1.5 | 0.29 | 0.21 | 0.31 |
+| dnl, model after calibration, noise on (LSB) | at most 0.5 | 0.24 | 0.21 | 0.24 |
+| model_agreement, model code minus transistor code at 50 mV (LSB) | within 2 | 0 | 0 | 1 |
 | logic_bench, failures over 137 cases | 0 | 0 | | |
 | logic_reset, unknown output bits in reset | 0 | 0 | | |
 | flow_violations, routed picramp_ctrl | 0 | 0 | | |
@@ -203,8 +203,25 @@ The hand comparator's flip came 43 ns later at the full-scale crossing than at t
 longer (w=3.48 l=1.5, two fingers a side) on eight tail units, with a wider mirror that leaves the tail its
 room at ss_cold. The hand sink's largest landing error reached 0.33% at ff, 1.62 V, -20 C, where the units run
 large against the fixed part; the winner's unit is narrower (w=0.774 l=20) on 77 fixed fingers. Both winners are
-in spice/ and the drawn core, rounded to 10 nm. The rows of both designs are compared in the results above and
-in the design review.
+in spice/ and the drawn core, rounded to 10 nm.
+
+On the rows, the hand design is the CI run of 738d98e (Cin and Cramp at 250 fF) and the searched design the CI
+run named above (200 fF). The hand design's attenuation figures are read again from that run's waveforms with the
+slope window that the column bench now uses (doc/design_failures.rst).
+
+| row (worst of tt, ss_cold, ff_hot) | limit | hand design | searched design |
+|---|---|---|---|
+| attenuation_ratio (%) | within 0.15 | -0.185 (missed) | +0.056 |
+| trim_landing (%) | at most 0.30 | 0.252 | 0.200 |
+| largest trim step (% of the slope) | | 0.340 | 0.277 |
+| trim_word_range, three sigma (word) | 0 to 127 | 19.4 to 106.2 | 4.6 to 117.6 |
+| trim span (% of the slope) | plus or minus 20 | 39.7 | about 32 (open) |
+| noise row (uV rms) | at most 350 | 224.6 | 258.2 |
+| noise_total_fs (uV rms) | at most 350 | 291.2 | 318.0 |
+| first_stage_pair_headroom (V) | at least 0.1 | 0.194 | 0.257 |
+| comparator_delay (ns) | at most 300 | 143 | 133 |
+| supply_ripple_vdda (uV per mV) | at most 50 | 42.6 | 58.4 (open) |
+| analog_power (uW) | at most 100 | 45.9 | 49.5 |
 
 ## Files
 
@@ -225,27 +242,23 @@ in the design review.
 
 | bench | what it runs | time at each corner |
 |---|---|---|
-| selfcal | whole macro with picramp_ctrl in d_cosim: calibration, then one conversion (166 us) | 47 min (tt only) |
-| column | the model's parameters from the block benches, its calibration, then five conversions with picramp_conv and the trim as pins | 42 to 46 min |
-| model | the model's parameters, then its calibration, 30 noisy calibrations and a sweep from -1 to 600 mV, 128 conversions an LSB, in Verilator | 19 to 21 min |
-| ramp | the model's parameters and calibration, then the ramp measurements | 21 to 23 min |
-| flow | picramp_ctrl through the OpenROAD flow, then timing at the slow and fast corners | 4.5 min (once) |
-| power | one whole conversion | 7 min (tt only) |
+| selfcal | whole macro with picramp_ctrl in d_cosim: calibration, then one conversion (166 us) | 43 min (tt only) |
+| column | the model's parameters from the block benches, its calibration, then five conversions with picramp_conv and the trim as pins | 39 to 42 min |
+| model | the model's parameters, then its calibration, 30 noisy calibrations and a sweep from -1 to 600 mV, 128 conversions an LSB, in Verilator | 20 to 21 min |
+| ramp | the model's parameters and calibration, then the ramp measurements | 18 to 21 min |
+| flow | picramp_ctrl through the OpenROAD flow, then timing at the slow and fast corners | 4.4 min (once) |
+| power | one whole conversion | 5 min (tt only) |
 | offset | one mismatch sample, 30 at tt | 4 to 7 s each |
 | trimstep | one mismatch sample of the unit currents, the landing and the target word, 30 at each corner | 3 to 7 s each |
-| noise, supply | the sink's calibrated word, then .noise and .ac of the comparator and of the ramp's start level and sink | 1 to 2.5 min each |
+| noise, supply | the sink's calibrated word, then .noise and .ac of the comparator and of the ramp's start level and sink | 1 to 2.3 min each |
 | logic | the logic bench and the reset test in Icarus | 54 s (once) |
 | headroom, startup, azloop | one run each | under 10 s each |
 | comparator noise (signoff/picramp_comparator.toml) | .noise of the drawn core alone | under 5 s |
 
 Each is the wall time of one single-threaded run in the CI run named above (from the first to the last file that
-the run wrote), while the other runs shared the machine's 8 cores. The column's rows took 46.7
-minutes, bounded by selfcal (47 minutes, one sequential run that cannot be split) and the column bench (42 to 46
-minutes), and the planted faults 41.3 minutes, most of it the model fault's three model runs (INL 5.50, 1.21 and
-6.59 LSB at tt, ss_cold and ff_hot); the layout fault, the az-switch fault (residual offset -24.8 mV at 3 sigma)
-and the logic fault (23 failures) are short. CI misses its 30-minute aim by three times. The unary trim added 254
-devices to the ramp, which made each transient about 2.1 times slower (12 us of the column deck, before the bias's units
-were merged, took 186 s against 87 s), and the bias's repeated units, now single instances with m and mult, won back a little of it. The
-column bench's five conversions could run as two decks side by side, but selfcal would still set the same floor,
-so they stay one deck. The ramp bench no longer repeats the search on the ramp alone, and the sink's dc sweeps are
-coarser, since every point of them needs gmin stepping.
+the run wrote), while the other runs shared the machine's 8 cores. The column's rows took 42.9 minutes, bounded
+by selfcal (43 minutes, one sequential run that cannot be split) and the column bench (39 to 42 minutes), and the
+planted faults FAULTMIN minutes, most of it the model fault's three model runs (FAULTINL). CI misses its
+30-minute aim by about three times. The searched unit is one device, like the hand design's, so the ramp's device
+count and the transients' time stayed where they were; a unit of two or three devices in series would have added
+127 devices a stage.

@@ -72,37 +72,37 @@ that corner. A star marks a figure that misses its limit.
 
 | parameter | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| code for a 50 mV swing (LSB) | 98 to 102 | 99 | 100 | 99 | extracted, trim from the model |
+| code for a 50 mV swing (LSB) | 98 to 102 | 100 | 100 | 101 | extracted, trim from the model |
 | code for 50 mV after calibration on transistors (LSB) | 98 to 102 | 100 | | | extracted, whole macro |
-| code for a 250 mV swing (LSB) | 498 to 502 | 500 | 499 | 499 | extracted |
-| code for a 500 mV swing (LSB) | 998 to 1002 | 1000 | 999 | 999 | extracted |
-| code for 50 mV from a 1.2 V reset level (LSB) | 98 to 102 | 100 | 100 | 100 | extracted |
+| code for a 250 mV swing (LSB) | 498 to 502 | 500 | 500 | 500 | extracted |
+| code for a 500 mV swing (LSB) | 998 to 1002 | 999 | 998 | 1001 | extracted |
+| code for 50 mV from a 1.2 V reset level (LSB) | 98 to 102 | 100 | 100 | 101 | extracted |
 | code for 50 mV down to 0 V (LSB) | 98 to 102 | 100 | 100 | 100 | extracted |
-| model code minus transistor code, 50 mV (LSB) | within 2 | 1 | 0 | 1 | model and extracted |
-| ramp slope error at the calibrated word (%) | within 0.5 | -0.186 | -0.102 | +0.065 | schematic, word from the model |
-| trim word after calibration | | 63 | 96 | 27 | model, noise off |
-| trim word after calibration, 30 runs with the noise on | | 63 to 64 | 96 | 27 to 28 | model |
-| trim word range over 30 samples, mean less and plus 3 sigma | 0 to 127 | 55.2 to 72.0 | 86.7 to 106.2 | 19.4 to 34.1 | schematic |
-| trim landing, largest error either side over 30 samples (%) | at most 0.30 | 0.241 | 0.228 | 0.252 | schematic |
-| trim step, largest over 30 samples (% of the calibrated slope) | | 0.332 | 0.325 | 0.340 | schematic |
-| calibration time from reset release (us) | at most 150 | 130.0 | 128.2 | 127.4 | model |
-| INL, endpoint line (LSB) | at most 1.5 | 0.34 | 0.27 | 0.56 | model, noise on |
-| DNL (LSB) | at most 0.5 | 0.20 | 0.27 | 0.23 | model, noise on |
-| INL against the ideal 0.5 mV per LSB (LSB) | | 0.71 | 0.19 | 0.82 | model, noise on |
-| gain error (%) | | +0.102 | -0.009 | +0.138 | model, noise on |
-| input-referred noise, comparator and kT/C (uV rms) | at most 350 | 192.8 | 167.5 | 224.6 | extracted, .noise estimate |
-| total noise of the CDS result, 50 mV (uV rms) | at most 350 | 211.8 | 187.3 | 242.6 | extracted, .noise estimate |
-| total noise of the CDS result, full scale (uV rms) | at most 350 | 262.3 | 239.2 | 291.2 | extracted, .noise estimate |
-| residual offset after auto-zero, mean less and plus 3 sigma of 30 samples (mV) | within 4 | -1.32 to +0.05 | | | extracted |
-| auto-zero loop phase margin (deg) | at least 55 | 87.2 | 86.9 | 87.2 | extracted |
-| comparator delay at 50 mV/us, full scale (ns) | at most 300 | 116 | 117 | 143 | extracted |
-| bias start-up after the supply ramp, every trim unit on (us) | at most 10 | 4.24 | 4.72 | 3.65 | extracted |
-| reset flip count after a full-scale conversion (periods) | at most 106 | 77 | 77 | 76 | extracted |
+| model code minus transistor code, 50 mV (LSB) | within 2 | 0 | 0 | 1 | model and extracted |
+| ramp slope error at the calibrated word (%) | within 0.5 | +0.158 | +0.206 | +0.048 | schematic, word from the model |
+| trim word after calibration | | 62 | 106 | 14 | model, noise off |
+| trim word after calibration, 30 runs with the noise on | | 61 to 62 | 105 to 106 | 14 to 15 | model |
+| trim word range over 30 samples, mean less and plus 3 sigma | 0 to 127 | 50.8 to 71.9 | 92.9 to 117.6 | 4.6 to 23.1 | schematic |
+| trim landing, largest error either side over 30 samples (%) | at most 0.30 | 0.200 | 0.200 | 0.200 | schematic |
+| trim step, largest over 30 samples (% of the calibrated slope) | | 0.270 | 0.261 | 0.277 | schematic |
+| calibration time from reset release (us) | at most 150 | 129.3 | 129.2 | 126.7 | model |
+| INL, endpoint line (LSB) | at most 1.5 | 0.29 | 0.21 | 0.31 | model, noise on |
+| DNL (LSB) | at most 0.5 | 0.24 | 0.21 | 0.24 | model, noise on |
+| INL against the ideal 0.5 mV per LSB (LSB) | | 0.64 | 0.83 | 1.21 | model, noise on |
+| gain error (%) | | -0.102 | -0.152 | -0.226 | model, noise on |
+| input-referred noise, comparator and kT/C (uV rms) | at most 350 | 221.6 | 191.8 | 258.2 | extracted, .noise estimate |
+| total noise of the CDS result, 50 mV (uV rms) | at most 350 | 237.9 | 208.8 | 273.6 | extracted, .noise estimate |
+| total noise of the CDS result, full scale (uV rms) | at most 350 | 284.3 | 256.7 | 318.0 | extracted, .noise estimate |
+| residual offset after auto-zero, mean less and plus 3 sigma of 30 samples (mV) | within 4 | -1.50 to -0.26 | | | extracted |
+| auto-zero loop phase margin (deg) | at least 55 | 87.6 | 80.0 | 89.0 | extracted |
+| comparator delay at 50 mV/us, full scale (ns) | at most 300 | 126 | 128 | 133 | extracted |
+| bias start-up after the supply ramp, every trim unit on (us) | at most 10 | 3.79 | 4.20 | 3.23 | extracted |
+| reset flip count after a full-scale conversion (periods) | at most 106 | 77 | 77 | 77 | extracted |
 | ramp start-level difference of the two conversions (uV) | within 50 | -4.6 | -1.8 | -8.6 | extracted |
-| attenuation ratio error (%) | within 0.15 | +0.114 | +0.176 * | +0.143 | extracted |
-| analog power, one conversion (uW) | at most 100 | 45.9 | | | extracted |
-| move of a full-scale result for a 1 mV ripple on vdda (uV) | at most 50 | 23.3 | 42.6 | 24.4 | extracted, .ac estimate |
-| the same for vccd (uV) | at most 350 | 49.7 | 63.4 | 26.5 | extracted, .ac estimate |
+| attenuation ratio error (%) | within 0.15 | +0.042 | +0.040 | +0.056 | extracted |
+| analog power, one conversion (uW) | at most 100 | 49.5 | | | extracted |
+| move of a full-scale result for a 1 mV ripple on vdda (uV) | at most 50 | 30.8 | 58.4 * | 27.1 | extracted, .ac estimate |
+| the same for vccd (uV) | at most 350 | 50.0 | 72.0 | 14.0 | extracted, .ac estimate |
 
 CI runs the samples of the residual offset at tt, and those of the trim landing and the trim word range at every
 corner. A 1 mV ripple on vdda moves a full-scale result by up to 58 uV at ss_cold, past the project's 50 uV, and
@@ -125,17 +125,17 @@ Noise is an estimate from .noise, because ngspice's devices are silent in a tran
 carries three terms, which add in quadrature: the comparator and the kT/C of both coupling capacitors over
 both conversions (the noise row), the difference of the ramp's start levels at precharges 1 and 2, and the
 sink's current noise integrated over both conversions, with the sink at the word that the calibration reaches at
-each corner (63, 96 and 26 in the noise bench) and over the ramp node's own capacitance. Only the sink term grows
+each corner (61, 104 and 13 in the noise bench) and over the ramp node's own capacitance. Only the sink term grows
 with the swing.
 
 | term (uV rms, referred to vpix) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| comparator and kT/C | 192.8 | 167.5 | 224.6 |
-| ramp start level | 45.7 | 40.2 | 52.8 |
-| sink, 50 mV swing | 75 | 74 | 75 |
+| comparator and kT/C | 221.6 | 191.8 | 258.2 |
+| ramp start level | 45.3 | 39.8 | 52.4 |
+| sink, 50 mV swing | 74 | 72 | 74 |
 | sink, full scale | 172 | 166 | 178 |
-| total, 50 mV swing | 211.8 | 187.3 | 242.6 |
-| total, full scale | 262.3 | 239.2 | 291.2 |
+| total, 50 mV swing | 237.9 | 208.8 | 273.6 |
+| total, full scale | 284.3 | 256.7 | 318.0 |
 
 ![noise by term and corner](picramp_noise_terms.png)
 
@@ -166,7 +166,7 @@ violation.
   moves a full-scale result by up to 58 uV (worst over 1 kHz to 10 MHz at ss_cold; 16 to 19 uV at 100 kHz and
   1 MHz at every corner, supply bench), most of it through the comparator. vtop's follower takes its drain from a
   native cascode whose gate holds a sample of vdda taken with the follower's gate, so little of the ripple
-  reaches the ramp's start level. A 1 mV ripple on vccd moves the result by up to 70 uV (40 uV at 1 MHz at
+  reaches the ramp's start level. A 1 mV ripple on vccd moves the result by up to 72 uV (41 uV at 1 MHz at
   ss_cold), because the 127 unit lines are the decoder's standard-cell outputs on vccd and the ripple reaches the
   sink's switch gates. Both are well under the 350 uV noise row, but a ramp is shared by a row of columns, so
   supply ripple shows as row noise, and a quiet vccd for the control matters as much as a quiet vdda.
@@ -187,7 +187,7 @@ violation.
 ## How the plots were made
 
 `make plots` runs doc/plot_datasheet.py on the output of the last `signoff run signoff/picramp.toml` (in
-build/signoff/picramp) and writes the three PNG files. The ones here were made from the CI run of commit 738d98e
+build/signoff/picramp) and writes the three PNG files. The ones here were made from the CI run of commit d85a63e
 that the README names. The linearity plot reads the model bench's code record
 at each corner, the trim plot the sink currents and ramp capacitance that the ramp bench extracted, and the
 noise plot the noise bench's logs. The layout image comes from layout/plot_layout.py.
