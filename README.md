@@ -37,9 +37,9 @@ transistors at each corner, and taken through the stock OpenROAD flow. The datas
 
 ## Results
 
-The figures come from the CI check (`.ci/run`) on a clean clone of commit d85a63e, which took CITIME minutes on
-this machine. It ended SIGNOFF PASS for the drawn comparator (signoff/picramp_comparator.toml) and CIVERDICT
-for the column (signoff/picramp.toml), where only supply_ripple_vdda is open and CIFAULTS.
+The figures come from the CI check (`.ci/run`) on a clean clone of commit d85a63e, which took 83.8 minutes on
+this machine. It ended SIGNOFF PASS for the drawn comparator (signoff/picramp_comparator.toml) and SIGNOFF OPEN
+for the column (signoff/picramp.toml), where only supply_ripple_vdda is open and all three planted faults are caught.
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R
 and C). Every transistor bench simulates the comparator core extracted from its drawing (capacitance only) with
 the bias and ramp on their schematics. The model's rows come from the control RTL against the real-number model
@@ -258,7 +258,7 @@ slope window that the column bench now uses (doc/design_failures.rst).
 Each is the wall time of one single-threaded run in the CI run named above (from the first to the last file that
 the run wrote), while the other runs shared the machine's 8 cores. The column's rows took 42.9 minutes, bounded
 by selfcal (43 minutes, one sequential run that cannot be split) and the column bench (39 to 42 minutes), and the
-planted faults FAULTMIN minutes, most of it the model fault's three model runs (FAULTINL). CI misses its
+planted faults 37.4 minutes, most of it the model fault's three model runs (INL 5.36, 1.20 and 6.53 LSB at tt, ss_cold and ff_hot). CI misses its
 30-minute aim by about three times. The searched unit is one device, like the hand design's, so the ramp's device
 count and the transients' time stayed where they were; a unit of two or three devices in series would have added
 127 devices a stage.
