@@ -361,9 +361,9 @@ extracted and the bias and ramp on their schematics.
    * - Cin and Cramp are 250 fF where the specification builds the noise row on 200 fF.
      - medium
      - Cin is back at 200 fF (9.85 um a side) and Cramp is drawn 2.6% smaller in area (9.72 um), which centres
-       the attenuation ratio on the extracted core at the searched sizes: +0.042, +0.039 and +0.057% at tt,
+       the attenuation ratio on the extracted core at the searched sizes: +0.042, +0.040 and +0.056% at tt,
        ss_cold and ff_hot, with the noise row at 222, 192 and 258 uV and the full-scale total at 284, 257 and
-       318 uV (`signoff sim` of every analog bench on the winner, before the fixed part lost a finger).
+       318 uV (CI run of d85a63e).
      - noise, noise_total and noise_total_fs, attenuation_ratio at every corner.
    * - The held ramp takes a kick from gate_b at each column's auto-zero: 9.3 mV in the first conversion after
        reset at ff_hot.

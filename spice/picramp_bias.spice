@@ -41,7 +41,7 @@ xpok vbn vbpc pos vdda sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 p
 
 * vbn reference diode, cascoded like the sink
 xnrc vbn vbnc nr vssa sky130_fd_pr__nfet_01v8 w=20.24 l=0.66 ad=5.8696 as=5.8696 pd=42.8 ps=42.8 nf=4 $ the ramp's sink cascode at four times its width and current, so nr sits at the sink's level
-xnr nr vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=352 mult=352 $ 352 fingers of 5.7 nA, the fixed part's size and density; vbn then puts 1.56 nA on a w=1 l=20 unit
+xnr nr vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=352 mult=352 $ 352 fingers of 5.7 nA, the fixed part's size and density; vbn then puts 1.25 nA on a w=0.77 l=20 unit at tt
 
 * vbnc diode, 0.5 uA
 xp3a pp3a vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units in series give 0.5 uA

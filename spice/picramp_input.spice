@@ -30,9 +30,9 @@ XNgnd bottom gnd_p vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 
 * Coupling capacitors
 * Their ratio is set on the extracted core, where the drawn plates' fringe and the pair's gate parasitics both
-* count: Cramp 0.5% over Cin centres the conversion's attenuation ratio over the three corners.
-XCin gate_a bottom sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 250 fF, kT/C at ff_hot within the total noise row
-XCramp gate_b ramp sky130_fd_pr__cap_mim_m3_1 w=9.72 l=9.72 $ 0.5% over Cin, centres the attenuation ratio
+* count: Cramp 2.6% under Cin in area centres the conversion's attenuation ratio over the three corners.
+XCin gate_a bottom sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, the specification's value, on which the noise row's kT/C is defined
+XCramp gate_b ramp sky130_fd_pr__cap_mim_m3_1 w=9.72 l=9.72 $ 2.6% under Cin in area, centres the attenuation ratio on the searched core
 
 * Auto-zero switches
 * Regular Vt keeps leakage low (2 pA against 5 pA for LVT at ff_hot), because gate_a sits near ground for

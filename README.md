@@ -6,7 +6,7 @@ pixel, up to 0.5 V, to a 10-bit code at 0.5 mV per LSB. The comparator is auto-z
 level, the reset and signal levels are both converted against the same falling ramp, and the counter subtracts
 the two counts. At start-up the control trims the ramp slope by a successive-approximation search until a
 0.5 V calibration swing converts to code 1000. The 7-bit trim word is decoded into 127 equal units of the ramp's
-sink, about 0.31% of the slope each.
+sink, about 0.25% of the slope each.
 
 The comparator core is drawn in Magic from the kit's device generators and every bench simulates its extracted
 netlist. The bias and the ramp are SPICE subcircuits on the SKY130 devices, with junction areas and
@@ -123,7 +123,7 @@ and passes DRC (KLayout and Magic) and LVS.
 The model's figures come from the model bench, which extracts the model's parameters from the block benches at
 its corner (benches/picramp_model_params.py), calibrates with the model's noise off, then 30 times with the noise
 on, and sweeps the whole code range at 128 conversions a code with the noise on, in Verilator. The column and ramp
-benches take their trim word from the same calibration at their corner (words 63, 96 and 27), and at tt the
+benches take their trim word from the same calibration at their corner (words 62, 106 and 14), and at tt the
 macro's own start-up calibration on transistors (selfcal bench) lands on the same word. The logic's rows stand at
 one corner, since the control is judged by its own simulators (logic bench, Icarus) and by the flow's own slow
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5% derate (flow bench).
