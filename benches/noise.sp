@@ -247,6 +247,14 @@ foreach swing 0.05 0.5
   end
 end
 
+* Reference noise
+* The white density on iref that, through the bias and the sink, adds as much as the sink's own noise at full
+* scale. Every bench drives iref from a quiet source, so this is what the reference may carry.
+let current_gain_sq = (onoise_spectrum / 10)^2 / inoise_spectrum^2
+let gain_window = integ(current_gain_sq * window)
+let iref_equal_pa = sqrt(sink_variance[sink_points - 1] / gain_window[sink_points - 1]) * 1e12
+let iref_gain = sqrt(current_gain_sq[0])
+
 let total_uv = sqrt($cds_value^2 + $ramp_start_value^2 + ramp_sink_uv^2)
 let total_fs_uv = sqrt($cds_value^2 + $ramp_start_value^2 + ramp_sink_fs_uv^2)
 if $miss < 0.05
@@ -255,6 +263,8 @@ if $miss < 0.05
   echo "ramp_sink_fs_uv = $&ramp_sink_fs_uv"
   echo "total_uv = $&total_uv"
   echo "total_fs_uv = $&total_fs_uv"
+  echo "iref_noise_equal_pa = $&iref_equal_pa"
+  echo "iref_to_sink_gain = $&iref_gain"
 end
 .endc
 .end

@@ -13,8 +13,10 @@ CODE_BITS = [f"v(code{bit})" for bit in range(10)]
 
 
 def sources(pixel, reset_release_s, start):
-    """pixel is the value of the pixel source, start the lines that drive the start pin."""
+    """pixel is the value of the pixel source, or None where the deck drives its own pixel lines, and start
+    the lines that drive the start pin."""
     edge = reset_release_s + 200e-12
+    pixel_lines = "" if pixel is None else f"Vpixel pixel 0 {pixel}\nRpixel pixel vpix 5k\nCpixel vpix 0 2p\n"
     return f"""* supplies
 Vdda vdda 0 {{vdd}}
 Vccd vccd 0 {{vccd}}
@@ -27,10 +29,7 @@ Rref iref 0 10meg
 Cref iref 0 1p
 
 * pixel column and calibration level
-Vpixel pixel 0 {pixel}
-Rpixel pixel vpix 5k
-Cpixel vpix 0 2p
-Vcal cal_drive 0 0.5
+{pixel_lines}Vcal cal_drive 0 0.5
 Rcal cal_drive vcal 5k
 Ccal vcal 0 2p
 

@@ -1,8 +1,11 @@
 """Parameters of the real-number model from the column's block benches at one corner."""
 
+import fcntl
+import hashlib
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 
 import numpy as np
@@ -308,6 +311,45 @@ def nominal_word(zero, unit, reference_current):
 
 
 def extract(root, workdir, header, netlist, vccd, corner):
+    """model.params for this corner in workdir, with the block benches' files beside it; returns its path.
+
+    The column, crosstalk, model and ramp benches all need the same parameters at a corner. The first bench to ask
+    runs the block benches under build/model_params, and the others wait for it and copy its files. The folder's
+    name is a digest of the corner's header and netlist and of every source that the extraction reads, so a
+    changed circuit, deck or logic never reuses an old result."""
+    root, workdir = pathlib.Path(root), pathlib.Path(workdir)
+    folder = root / "build" / "model_params" / f"{corner}-{extraction_key(root, header, netlist, vccd, corner)}"
+    folder.mkdir(parents=True, exist_ok=True)
+    complete = folder / "complete"
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not complete.exists():
+            scratch = folder / "run"
+            shutil.rmtree(scratch, ignore_errors=True)
+            scratch.mkdir()
+            run_extraction(root, scratch, header, netlist, vccd, corner)
+            complete.write_text(f"{corner}\n")
+    shutil.copytree(folder / "run", workdir, dirs_exist_ok=True)
+    return workdir / "model.params"
+
+
+def extraction_key(root, header, netlist, vccd, corner):
+    """Digest of what the extraction reads. The netlist's comment lines name the bench that asked, so they are
+    left out."""
+    digest = hashlib.sha256(f"{corner} {vccd!r}\n".encode())
+    digest.update(pathlib.Path(header).read_bytes())
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        if not line.startswith("*"):
+            digest.update(line.encode() + b"\n")
+    sources = []
+    for pattern in ("benches/**/*", "spice/**/*", "rtl/**/*", "model/**/*", "build/cosim/*.so"):
+        sources += [path for path in root.glob(pattern) if path.is_file() and "__pycache__" not in path.parts]
+    for path in sorted(sources):
+        digest.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()[:16]
+
+
+def run_extraction(root, workdir, header, netlist, vccd, corner):
     """Run the block benches and write model.params in workdir; returns its path."""
     root = pathlib.Path(root)
     workdir = str(workdir)
