@@ -420,3 +420,33 @@ At the search's sizes the first Magic run failed its LVS with vpix and vdda shor
 spacing errors. The longer pair widened row P, so its left tail unit reached under the bottom node's metal 2
 wire from the mux's PMOS switch. The mux now moves left by as much as row P grows past it, and the core passes
 DRC and LVS at the hand and the searched sizes.
+
+A second column on the ramp read as crosstalk
+---------------------------------------------
+The first two-column decks compared each column with a deck that held it alone on the ramp. A second column's
+static load (80 fF, mostly its Cramp's bottom plate and the line) slows the ramp by 0.9% at the word that the
+model calibrated on one column, so every full-scale code read 9 to 11 LSB high against the column alone. A chip
+calibrates with every column on the ramp, so that part is not crosstalk. The other column now stays on the ramp
+in the reference deck, with its pixel dropped 0.7 V after auto-zero so that it never flips, as every column sits
+during calibration. Exploratory runs of the decks at tt and ff_hot, on the extracted netlists of the CI run of
+d85a63e with the calibrated words of that run (62 and 14).
+
+Two d_cosim instances of one model crashed ngspice
+--------------------------------------------------
+A first stand-in for the two-column control put two picramp_conv_cosim instances in one deck. ngspice stopped with
+a segmentation fault at the start of the transient, in every deck that held both. The two columns' captures are
+now one Verilator model (picramp_pair_cosim) behind one d_cosim instance.
+
+A flipped column loads the ramp more and more
+---------------------------------------------
+With both columns on the ramp, a full-scale conversion reads 3.1 LSB high when the other column flips about 800
+counts earlier (3.13 LSB at tt, 3.16 at ff_hot, same exploratory runs). The kick of the other column's decision is
+small (56 uV, 0.6 fC, about 0.1 LSB). The rest is load: after its flip the other column's gate_b keeps following
+the ramp down, 0.4 V past its crossing by full scale, and its pair device goes from near balance into strong
+inversion. Gate B's share of the ramp falls from 0.84 before that column's flip to 0.72 near full scale, so the
+column's load on the ramp grows by 15 fF within 2 us and by about 30 fF over the conversion, and the ramp reaches
+the full-scale crossing 1.4 mV late. The searched pair (w=3.48 l=1.5, two fingers a side, 10.4 um2 a side) has
+2.6 times the gate area of the hand pair (w=2 l=1, 4 um2 a side) on which the plan's estimate of +0.5 LSB of load
+and +0.3 LSB of kick was made. The crosstalk row stays open. The fix belongs in the comparator: a first stage that its column's capture turns
+off once it has flipped keeps the pair device near cut-off, so the load stays as it was before the flip, and the
+search then needs the gate side's load change as a constraint.
