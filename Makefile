@@ -1,6 +1,7 @@
 # picramp build and test targets
 
-RTL := rtl/picramp_conv.sv rtl/picramp_cal.sv rtl/picramp_ctrl.sv
+RTL := rtl/picramp_sync.sv rtl/picramp_sequencer.sv rtl/picramp_capture.sv rtl/picramp_cal.sv rtl/picramp_ctrl.sv
+PAIR_RTL := $(RTL) rtl/picramp_ctrl_pair.sv
 COSIM_DIR := build/cosim
 comma := ,
 RTL_TEST_DIR := build/tests/rtl
@@ -40,12 +41,13 @@ crossings: cosim layout
 		power --corner $(CROSSINGS) --samples 0 --out build/crossings > build/crossings.log || status=$$?; \
 	cat build/crossings.log; exit $$status
 
-cosim: $(COSIM_DIR)/picramp_ctrl_cosim.so $(COSIM_DIR)/picramp_conv_cosim.so
+cosim: $(COSIM_DIR)/picramp_ctrl_cosim.so $(COSIM_DIR)/picramp_conv_cosim.so $(COSIM_DIR)/picramp_pair_cosim.so
 
 # Output ports of each wrapper as vlnggen must list them (name,msb,lsb). Its shim strings the
 # outputs together in the order of outputs.h, which the d_cosim node lists in benches/lib follow.
 COSIM_OUTPUTS_picramp_ctrl_cosim := out,24,0 units3,31,0 units2,31,0 units1,31,0 units0,31,0
 COSIM_OUTPUTS_picramp_conv_cosim := out,17,0
+COSIM_OUTPUTS_picramp_pair_cosim := out,27,0
 
 # vlnggen names its output after the first source ending in .v. Ours end in .sv, so it writes
 # .so into the working directory, which we rename.
@@ -67,21 +69,26 @@ test-rtl: lint-rtl synth-rtl $(RTL_TEST_DIR)/picramp_ctrl_tb.vvp
 test-rtl-slow: $(RTL_TEST_DIR)/picramp_ctrl_tb.vvp
 	vvp -n -N $(RTL_TEST_DIR)/picramp_ctrl_tb.vvp +precharge_tau=150 +comp_delay=300
 
-$(RTL_TEST_DIR)/picramp_ctrl_tb.vvp: tests/rtl/picramp_ctrl_tb.sv $(RTL)
+$(RTL_TEST_DIR)/picramp_ctrl_tb.vvp: tests/rtl/picramp_ctrl_tb.sv $(PAIR_RTL)
 	mkdir -p $(RTL_TEST_DIR)
-	iverilog -g2012 -Wall -Wno-timescale -o $@ tests/rtl/picramp_ctrl_tb.sv $(RTL)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ tests/rtl/picramp_ctrl_tb.sv $(PAIR_RTL)
 
 lint-rtl:
 	verilator --lint-only $(VERILATOR_FLAGS) --top-module picramp_ctrl $(RTL)
 	verilator --lint-only $(VERILATOR_FLAGS) --top-module picramp_ctrl_cosim \
 		rtl/cosim/picramp_ctrl_cosim.sv $(RTL)
 	verilator --lint-only $(VERILATOR_FLAGS) --top-module picramp_conv_cosim \
-		rtl/cosim/picramp_conv_cosim.sv rtl/picramp_conv.sv
+		rtl/cosim/picramp_conv_cosim.sv $(RTL)
+	verilator --lint-only $(VERILATOR_FLAGS) --top-module picramp_pair_cosim \
+		rtl/cosim/picramp_pair_cosim.sv $(RTL)
+	verilator --lint-only $(VERILATOR_FLAGS) --top-module picramp_ctrl_pair $(PAIR_RTL)
 
 synth-rtl:
 	mkdir -p build/synth
 	TMPDIR=/tmp yosys -q -l build/synth/picramp_ctrl.log \
 		-p "read_slang $(RTL); synth -top picramp_ctrl; check -assert"
+	TMPDIR=/tmp yosys -q -l build/synth/picramp_ctrl_pair.log \
+		-p "read_slang $(PAIR_RTL); synth -top picramp_ctrl_pair; check -assert"
 
 test-cosim: cosim
 	mkdir -p build/tests/smoke

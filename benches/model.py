@@ -12,8 +12,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import picramp_linearity as linearity  # noqa: E402
 
-SOURCES = ["rtl/picramp_conv.sv", "rtl/picramp_cal.sv", "rtl/picramp_ctrl.sv", "model/picramp_model_params.sv",
-           "model/picramp_model.sv", "tests/model/picramp_model_tb.sv"]
+SOURCES = ["rtl/picramp_sync.sv", "rtl/picramp_sequencer.sv", "rtl/picramp_capture.sv", "rtl/picramp_cal.sv",
+           "rtl/picramp_ctrl.sv", "model/picramp_model_params.sv", "model/picramp_model.sv",
+           "tests/model/picramp_model_tb.sv"]
 TOP = "picramp_model_tb"
 
 # Sweep at a fixed reset level from 2 LSB below zero to 20% past code 1023, SWEEP_HITS conversions an LSB. The

@@ -1,4 +1,4 @@
-"""Phase counts of one conversion, as rtl/picramp_conv.sv runs them, and the benches' clock."""
+"""Phase counts of one conversion, as rtl/picramp_sequencer.sv runs them, and the benches' clock."""
 
 PERIOD = 10e-9
 
@@ -20,7 +20,7 @@ START_LATENCY = 3
 # The benches move the pixel 20 clocks into precharge 2.
 PIXEL_TRANSFER = START_LATENCY + PRECHARGE_0 + DROP + AUTO_ZERO + LEAD_IN + PRECHARGE_1 + RESET_WINDOW + 20
 
-# Parameters of picramp_conv that hold each count
+# Parameters of picramp_sequencer that hold each count
 RTL_PARAMETERS = {
     "PRECHARGE0_COUNTS": PRECHARGE_0,
     "DROP_COUNTS": DROP,
@@ -29,5 +29,10 @@ RTL_PARAMETERS = {
     "PRECHARGE1_COUNTS": PRECHARGE_1,
     "RESET_COUNTS": RESET_WINDOW,
     "PRECHARGE2_COUNTS": PRECHARGE_2,
+    "SIGNAL_COUNTS": SIGNAL_WINDOW,
+}
+
+# Parameters of picramp_capture: a signal conversion without a flip counts the window's full length
+CAPTURE_PARAMETERS = {
     "SIGNAL_COUNTS": SIGNAL_WINDOW,
 }

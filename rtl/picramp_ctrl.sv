@@ -1,8 +1,9 @@
-// Control of the picramp macro: the conversion sequencer and the start-up slope calibration. The
-// calibration runs from reset release and owns the sequencer until the trim is found. After that
-// each rising edge of start that arrives while no conversion runs starts one pixel conversion, and
-// start held high gives exactly one. The trim word also switches the ramp's 127 unary sink units
-// through a thermometer decoder, whose lines load only while the ramp is held in precharge.
+// Control of the picramp macro: the shared sequencer and counter, one column's capture and the
+// start-up slope calibration. The calibration runs from reset release and owns the sequencer until the
+// trim is found. After that each rising edge of start that arrives while no conversion runs starts one
+// pixel conversion, and start held high gives exactly one. The trim word also switches the ramp's 127
+// unary sink units through a thermometer decoder, whose lines load only while the ramp is held in
+// precharge.
 module picramp_ctrl (
   input  logic         clk,
   input  logic         reset,
@@ -23,17 +24,20 @@ module picramp_ctrl (
 
   localparam logic [6:0] RESET_TRIM = 7'd64;
 
-  logic        local_reset, calibrate, calibrated, request, finish, flipped, conv_done;
+  logic        local_reset, calibrate, calibrated, request, finish, flip, flipped, seq_done;
+  logic        reset_window, signal_window, clear, latch;
+  logic [10:0] count_gray;
   logic [11:0] half_code;
 
-  picramp_conv conv (
+  picramp_sequencer sequencer (
     .clk,
     .reset,
     .start,
     .enable(calibrated),
     .request,
     .calibrate,
-    .comp,
+    .cal_flip(flip),
+    .cal_flipped(flipped),
     .az,
     .pre,
     .run,
@@ -41,11 +45,28 @@ module picramp_ctrl (
     .sel_pix,
     .sel_cal,
     .sel_gnd,
+    .count_gray,
+    .reset_window,
+    .signal_window,
+    .clear,
+    .latch,
+    .done(seq_done),
+    .finish
+  );
+
+  picramp_capture capture (
+    .clk,
+    .reset,
+    .comp,
+    .count_gray,
+    .reset_window,
+    .signal_window,
+    .clear,
+    .latch,
     .code,
     .half_code,
-    .done(conv_done),
-    .flipped,
-    .finish
+    .flip,
+    .flipped
   );
 
   picramp_cal cal (
@@ -62,7 +83,7 @@ module picramp_ctrl (
 
   // Both inputs are flip-flops that never change in opposite directions on one edge, so done
   // cannot glitch.
-  assign done = conv_done && calibrated;
+  assign done = seq_done && calibrated;
 
   // Unit decoder
   // Unit k (bit k-1) is on for every word of k or more. The lines load only while pre is high, so

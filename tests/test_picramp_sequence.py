@@ -10,22 +10,28 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import picramp_sequence as sequence  # noqa: E402
 
-CONVERTER = ROOT / "rtl" / "picramp_conv.sv"
+SEQUENCER = ROOT / "rtl" / "picramp_sequencer.sv"
+CAPTURE = ROOT / "rtl" / "picramp_capture.sv"
 
 
-def rtl_parameter(text, name):
-    """Default of one int parameter of picramp_conv, which must be given exactly once as a decimal."""
+def rtl_parameter(text, name, source=SEQUENCER):
+    """Default of one int parameter of a module, which must be given exactly once as a decimal."""
     matches = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*([^,)\s]+)", text)
     if len(matches) != 1:
-        pytest.fail(f"{name}: {len(matches)} declarations in {CONVERTER}")
+        pytest.fail(f"{name}: {len(matches)} declarations in {source}")
     if not re.fullmatch(r"\d+", matches[0]):
-        pytest.fail(f"{name} = {matches[0]!r} in {CONVERTER} is not a decimal count")
+        pytest.fail(f"{name} = {matches[0]!r} in {source} is not a decimal count")
     return int(matches[0])
 
 
 @pytest.mark.parametrize("name", sorted(sequence.RTL_PARAMETERS))
-def test_counts_match_the_converter(name):
-    assert rtl_parameter(CONVERTER.read_text(), name) == sequence.RTL_PARAMETERS[name]
+def test_counts_match_the_sequencer(name):
+    assert rtl_parameter(SEQUENCER.read_text(), name) == sequence.RTL_PARAMETERS[name]
+
+
+@pytest.mark.parametrize("name", sorted(sequence.CAPTURE_PARAMETERS))
+def test_counts_match_the_capture(name):
+    assert rtl_parameter(CAPTURE.read_text(), name, CAPTURE) == sequence.CAPTURE_PARAMETERS[name]
 
 
 def test_every_phase_is_compared():

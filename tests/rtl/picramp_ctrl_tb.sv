@@ -16,7 +16,8 @@ module picramp_ctrl_tb;
   localparam int PRECHARGE2      = 100;
   localparam int SIGNAL_CONV     = 1200;
   localparam int STEP_ATTEMPTS   = 4;
-  localparam int CAL_STEP_GAP    = 2;  // finish to the next request and accept
+  localparam int CAL_STEP_GAP    = 3;  // end of a step to the next accept
+  localparam int DONE_LATENCY    = 1;  // end of the signal conversion to done
   localparam int RESET_TRIM      = 64;
   localparam real THRESHOLD      = 998.5;  // counts
 
@@ -90,6 +91,7 @@ module picramp_ctrl_tb;
   logic [5:0] vector;
   logic [150:0] outputs;
   logic       last_run = 1'b0, last_done = 1'b0, last_az = 1'b0, track_expected;
+  bit         latch_pending = 1'b0;
   int         held_samples = 0, held_high = 0;
 
   // Decoder monitor
@@ -168,11 +170,13 @@ module picramp_ctrl_tb;
       conversions++;
     end
     if (last_run && !run && run_pulses == 2) reset_ends++;
-    if (last_run && !run && run_pulses == 3 && conversions > 0) begin
-      conversion_complete[conversions-1] = 1'b1;
-      conversion_code[conversions-1]     = code;
-      conversion_half[conversions-1]     = dut.half_code;
+    // The column latches its codes on the edge after the signal conversion ends.
+    if (latch_pending) begin
+      conversion_code[conversions-1] = code;
+      conversion_half[conversions-1] = dut.half_code;
     end
+    latch_pending = last_run && !run && run_pulses == 3 && conversions > 0;
+    if (latch_pending) conversion_complete[conversions-1] = 1'b1;
     if (done && !last_done) done_rises++;
 
     last_run  = run;
@@ -530,7 +534,7 @@ module picramp_ctrl_tb;
     end
     n = n + START_LATENCY + 2;
     ok = ok && done && n == START_LATENCY + PRECHARGE0 + DROP + AUTOZERO + LEADIN + PRECHARGE1
-         + RESET_CONV + PRECHARGE2 + SIGNAL_CONV;
+         + RESET_CONV + PRECHARGE2 + SIGNAL_CONV + DONE_LATENCY;
     report("done low while converting", ok, $sformatf("done rose %0d counts after start", n));
 
     // Codes across the range
