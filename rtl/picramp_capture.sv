@@ -38,9 +38,9 @@ module picramp_capture #(
   // Half-count sample
   // comp_half is comp as it was half a period before the sample that comp_seen holds, so at the
   // first edge where comp_seen is high, comp_half tells whether the flip came in the earlier half.
-  // We capture on both edges in this sense, but the count does not change between a falling edge
-  // and the next rising edge, so the falling-edge capture reduces to this one early bit, which the
-  // rising-edge capture carries beside its count.
+  // This is the falling-edge half of the capture. The count does not change between a falling edge
+  // and the next rising edge, so a falling-edge capture would hold the same count as the rising-edge
+  // one and reduces to this one early bit, which the rising-edge capture carries beside its count.
   always_ff @(negedge clk or posedge reset)
     if (reset) {comp_fall_seen, comp_fall_first} <= 2'b00;
     else       {comp_fall_seen, comp_fall_first} <= {comp_fall_first, comp};
@@ -76,10 +76,12 @@ module picramp_capture #(
   end
 
   // Gray to binary
+  // Each bit is the XOR of its Gray bit and every bit above, written as its own reduction so that
+  // synthesis builds shallow trees. A chain through the bits above put ten XORs in front of the
+  // subtractor and failed setup at the slow corner.
   function automatic logic [10:0] gray_to_binary(input logic [10:0] gray);
     logic [10:0] binary;
-    binary[10] = gray[10];
-    for (int i = 9; i >= 0; i--) binary[i] = binary[i+1] ^ gray[i];
+    for (int i = 0; i < 11; i++) binary[i] = ^(gray >> i);
     return binary;
   endfunction
 
@@ -97,10 +99,11 @@ module picramp_capture #(
                    : difference[9:0];
 
   // Half code
-  // Each flip is taken half a count earlier when it came in the earlier half.
-  assign half_difference = $signed({difference, 1'b0})
-                           - $signed({12'd0, signal_flipped && signal_early})
-                           + $signed({12'd0, reset_early});
+  // Each flip is taken half a count earlier when it came in the earlier half. The early bits go in
+  // inverted as the LSBs, which gives 2 * difference - signal early + reset early in one subtractor
+  // beside the one of the code, not two adders behind it.
+  assign half_difference = $signed({1'b0, signal_value, !(signal_flipped && signal_early)})
+                           - $signed({1'b0, reset_count, !reset_early});
 
   always_ff @(posedge clk or posedge local_reset)
     if (local_reset) begin
