@@ -102,6 +102,11 @@ test-cosim: cosim
 	grep -E "^(PASS|FAIL)" build/tests/smoke/picramp_ctrl_smoke.log
 	! grep -q "^FAIL" build/tests/smoke/picramp_ctrl_smoke.log
 	grep -q "^PASS" build/tests/smoke/picramp_ctrl_smoke.log
+	ngspice -b tests/smoke/picramp_pair_smoke.spice > build/tests/smoke/picramp_pair_smoke.log 2>&1 \
+		|| { tail -5 build/tests/smoke/picramp_pair_smoke.log; exit 1; }
+	grep -E "^(PASS|FAIL)" build/tests/smoke/picramp_pair_smoke.log
+	! grep -q "^FAIL" build/tests/smoke/picramp_pair_smoke.log
+	grep -q "^PASS" build/tests/smoke/picramp_pair_smoke.log
 
 # Comparator core layout from the kit's device generators. Magic exits 0 even when the script fails, so the
 # target checks that a fresh GDS was written without CIF errors.

@@ -35,6 +35,34 @@ module picramp_ctrl_tb;
 
   picramp_ctrl dut (.*);
 
+  // Two-column top beside it: column A sees the same comparator, column B the same one unless a
+  // capture case drives it on its own.
+  logic         comp_b, pair_az, pair_pre, pair_run, pair_track, pair_sel_pix, pair_sel_cal;
+  logic         pair_sel_gnd, pair_done;
+  logic [9:0]   code_a, code_b;
+  logic [6:0]   pair_trim;
+  logic [126:0] pair_unit_on;
+
+  picramp_ctrl_pair pair (
+    .clk,
+    .reset,
+    .start,
+    .comp_a(comp),
+    .comp_b,
+    .az(pair_az),
+    .pre(pair_pre),
+    .run(pair_run),
+    .track(pair_track),
+    .sel_pix(pair_sel_pix),
+    .sel_cal(pair_sel_cal),
+    .sel_gnd(pair_sel_gnd),
+    .code_a,
+    .code_b,
+    .done(pair_done),
+    .trim(pair_trim),
+    .unit_on(pair_unit_on)
+  );
+
   always #5 if (clock_on) clk = !clk;
 
   // Behavioural ramp and comparator
@@ -60,7 +88,14 @@ module picramp_ctrl_tb;
                && (ramp - held_ramp) < (input_level - held_input);
   end
 
-  always @(decision) comp <= #(comp_delay) decision;
+  // The capture cases drive comp and comp_b straight from the stimulus.
+  bit   direct = 1'b0;
+  logic direct_comp_b = 1'b0;
+  bit   b_follows = 1'b1;
+
+  always @(decision) if (!direct) comp <= #(comp_delay) decision;
+
+  assign comp_b = direct ? direct_comp_b : comp;
 
   always @(posedge az or posedge reset) run_pulses = reset ? 100 : 0;
 
@@ -82,7 +117,7 @@ module picramp_ctrl_tb;
   int         segment_start [MAX_SEGMENTS];
   int         segments = 0, cycle = 0;
   int         unknown_errors = 0, phase_errors = 0, mux_errors = 0, track_errors = 0;
-  int         done_rises = 0, reset_ends = 0;
+  int         done_rises = 0, reset_ends = 0, pair_errors = 0;
   int         conversions = 0;
   logic [6:0] conversion_trim [MAX_CONVERSIONS];
   logic [9:0] conversion_code [MAX_CONVERSIONS];
@@ -126,6 +161,12 @@ module picramp_ctrl_tb;
     if ($isunknown(outputs)) unknown_errors++;
     if ($countones(vector[5:3]) != 1) phase_errors++;
     if ($countones(vector[2:0]) != 1) mux_errors++;
+    if ({pair_az, pair_pre, pair_run, pair_track, pair_sel_pix, pair_sel_cal, pair_sel_gnd, pair_done,
+         pair_trim, pair_unit_on, code_a} !== {az, pre, run, track, sel_pix, sel_cal, sel_gnd, done, trim,
+                                               unit_on, code}
+        || (b_follows && code_b !== code)) pair_errors++;
+    // Column B holds its own code from a capture case until the next conversion ends.
+    if (done && !last_done && !direct) b_follows = 1'b1;
 
     if (cycle > 1) begin
       if (reset || reset_seen) expected_unit_on = thermometer(RESET_TRIM);
@@ -315,6 +356,66 @@ module picramp_ctrl_tb;
     result = code;
   endtask
 
+  // Capture of a flip that comes tau counts after its window opens: the first edge that samples it
+  // is ceil(tau) counts in, the synchroniser adds one count, and the flip is early when it came
+  // before the middle of that count.
+  function automatic int captured(input real tau);
+    return $rtoi($ceil(tau)) + 1;
+  endfunction
+
+  function automatic int early(input real tau);
+    return tau < $ceil(tau) - 0.5 ? 1 : 0;
+  endfunction
+
+  function automatic int expected_code(input real reset_tau, input real signal_tau);
+    int difference;
+    difference = captured(signal_tau) - captured(reset_tau);
+    return difference < 0 ? 0 : difference > 1023 ? 1023 : difference;
+  endfunction
+
+  function automatic int expected_half(input real reset_tau, input real signal_tau);
+    return 2 * (captured(signal_tau) - captured(reset_tau)) - early(signal_tau) + early(reset_tau);
+  endfunction
+
+  // One pixel conversion with comp (columns A and the control) and comp_b driven from here. Each
+  // rises the given number of counts after its window opens and falls when the window closes.
+  task automatic flip_at(input real delay, input bit column_b);
+    #(delay * 10.0);
+    if (column_b) direct_comp_b = 1'b1;
+    else          comp = 1'b1;
+  endtask
+
+  task automatic direct_conversion(input real reset_a, input real signal_a, input real reset_b,
+                                   input real signal_b, output bit finished);
+    int old_rises;
+    direct = 1'b1;
+    b_follows = 1'b0;
+    comp = 1'b0;
+    direct_comp_b = 1'b0;
+    step_cycles(1);
+    old_rises = done_rises;
+    start = 1'b1;
+    step_cycles(5);
+    start = 1'b0;
+    wait (run && run_pulses == 2);
+    fork
+      flip_at(reset_a, 1'b0);
+      flip_at(reset_b, 1'b1);
+    join
+    wait (!run);
+    comp = 1'b0;
+    direct_comp_b = 1'b0;
+    wait (run && run_pulses == 3);
+    fork
+      flip_at(signal_a, 1'b0);
+      flip_at(signal_b, 1'b1);
+    join
+    wait_done(old_rises, 2000, finished);
+    step_cycles(2);
+    direct = 1'b0;
+    comp = decision;
+  endtask
+
   // Checks of one calibration
   task automatic check_calibration(input string name, input real error, input int release_cycle,
                                    input int first_conversion, input real cal_us,
@@ -386,6 +487,8 @@ module picramp_ctrl_tb;
   int         conversions_before;
   real        cal_us, errors [3], near_codes [NEAR_CASES], near_threshold [NEAR_CASES];
   real        end_errors [2];
+  real        capture_taus [4][2];
+  string      capture_names [4];
   int         near_trims [NEAR_CASES], end_trims [2];
   bit         finished, ok;
   logic [9:0] result;
@@ -537,6 +640,35 @@ module picramp_ctrl_tb;
          + RESET_CONV + PRECHARGE2 + SIGNAL_CONV + DONE_LATENCY;
     report("done low while converting", ok, $sformatf("done rose %0d counts after start", n));
 
+    // Capture of a flip in either half of a count, on both the control and column A of the pair
+    capture_taus = '{'{20.25, 120.75}, '{20.75, 120.25}, '{20.3, 1022.4}, '{13.6, 1197.6}};
+    capture_names = '{"reset flip early, signal flip late", "reset flip late, signal flip early",
+                      "signal flip across count 1024", "signal flip in the last count captured"};
+    for (i = 0; i < 4; i++) begin
+      direct_conversion(capture_taus[i][0], capture_taus[i][1], capture_taus[i][0], capture_taus[i][1],
+                        finished);
+      n = expected_code(capture_taus[i][0], capture_taus[i][1]);
+      ok = finished && code == n && code_a == n && code_b == n
+           && dut.half_code == 12'(expected_half(capture_taus[i][0], capture_taus[i][1]));
+      report($sformatf("capture, %s", capture_names[i]), ok,
+             $sformatf("flips %.2f and %.2f counts in, code %0d (expected %0d), half code %0d (expected %0d)",
+                       capture_taus[i][0], capture_taus[i][1], code, n, dut.half_code,
+                       expected_half(capture_taus[i][0], capture_taus[i][1])));
+    end
+
+    // Two columns of the pair flipping at different counts
+    direct_conversion(20.25, 520.75, 25.7, 313.2, finished);
+    ok = finished && code_a == expected_code(20.25, 520.75) && code_b == expected_code(25.7, 313.2)
+         && code == code_a;
+    report("pair, columns flipping at different counts", ok,
+           $sformatf("code_a %0d (expected %0d), code_b %0d (expected %0d)", code_a,
+                     expected_code(20.25, 520.75), code_b, expected_code(25.7, 313.2)));
+    direct_conversion(14.4, 1100.5, 30.5, 60.2, finished);
+    ok = finished && code_a == 1023 && code_b == expected_code(30.5, 60.2);
+    report("pair, one column over range", ok,
+           $sformatf("code_a %0d (expected 1023), code_b %0d (expected %0d)", code_a, code_b,
+                     expected_code(30.5, 60.2)));
+
     // Codes across the range
     convert(1.0, 1.0, start_cycle, result, finished);
     report("pixel 0 V", finished && result <= 1, $sformatf("code %0d", result));
@@ -679,6 +811,7 @@ module picramp_ctrl_tb;
 
     // Whole-run monitors
     report("outputs known", unknown_errors == 0, $sformatf("%0d samples with unknowns", unknown_errors));
+    report("pair follows the control", pair_errors == 0, $sformatf("%0d samples differ", pair_errors));
     report("one of pre, run, az", phase_errors == 0, $sformatf("%0d samples violate", phase_errors));
     report("one input selected", mux_errors == 0, $sformatf("%0d samples violate", mux_errors));
     report("track in idle and precharge 0 only", track_errors == 0,
