@@ -98,7 +98,7 @@ def run_sta(root, pdk_root, odb, corner, out_dir):
         print(tail(log), file=sys.stderr)
         fail(f"STA at the {corner} corner failed (exit {result.returncode}); log {log}")
     try:
-        return flow_report.sta_slacks(result.stdout)
+        return flow_report.sta_slacks(result.stdout), flow_report.capture_slacks(result.stdout)
     except flow_report.FlowReportError as error:
         fail(f"STA at the {corner} corner: {error}; log {log}")
 
@@ -135,13 +135,16 @@ def main():
     except flow_report.FlowReportError as error:
         fail(str(error))
 
-    slacks = {corner: run_sta(root, pdk_root, odb, corner, signoff_dir) for corner in CORNERS}
+    timing = {corner: run_sta(root, pdk_root, odb, corner, signoff_dir) for corner in CORNERS}
 
     (signoff_dir / "flow_time.txt").write_text(f"{elapsed:.1f} s from synthesis to the final report\n")
     print(f"route_violations = {violations}")
     for corner in CORNERS:
-        print(f"setup_slack_{corner}_ns = {slacks[corner]['setup']:.4f}")
-        print(f"hold_slack_{corner}_ns = {slacks[corner]['hold']:.4f}")
+        slacks, capture = timing[corner]
+        print(f"setup_slack_{corner}_ns = {slacks['setup']:.4f}")
+        print(f"hold_slack_{corner}_ns = {slacks['hold']:.4f}")
+        print(f"capture_setup_slack_{corner}_ns = {capture['setup']:.4f}")
+        print(f"capture_hold_slack_{corner}_ns = {capture['hold']:.4f}")
     return 0
 
 

@@ -12,6 +12,7 @@ class FlowReportError(Exception):
 
 DRC_METRIC = "detailedroute__route__drc_errors"
 STA_LINE = re.compile(r"^FLOW_STA (setup|hold)_slack_ns = (\S+)\s*$", re.MULTILINE)
+CAPTURE_LINE = re.compile(r"^FLOW_STA capture_(setup|hold)_slack_ns = (\S+)\s*$", re.MULTILINE)
 
 
 def _read(path):
@@ -55,20 +56,31 @@ def route_violations(metrics_json, report):
     return from_metric
 
 
-def sta_slacks(output):
-    """{'setup': ns, 'hold': ns} from the output of benches/flow_sta.tcl, each given exactly once."""
+def _slacks(output, pattern, what):
+    """{'setup': ns, 'hold': ns} from the lines that pattern picks out, each given exactly once."""
     found = {}
-    for kind, value in STA_LINE.findall(output):
+    for kind, value in pattern.findall(output):
         if kind in found:
-            raise FlowReportError(f"{kind} slack printed twice")
+            raise FlowReportError(f"{what}{kind} slack printed twice")
         try:
             number = float(value)
         except ValueError:
-            raise FlowReportError(f"{kind} slack {value!r} is not a number") from None
+            raise FlowReportError(f"{what}{kind} slack {value!r} is not a number") from None
         if not math.isfinite(number) or abs(number) > 1e6:
-            raise FlowReportError(f"{kind} slack {value!r} is not a slack")
+            raise FlowReportError(f"{what}{kind} slack {value!r} is not a slack")
         found[kind] = number
     for kind in ("setup", "hold"):
         if kind not in found:
-            raise FlowReportError(f"no {kind} slack in the STA output")
+            raise FlowReportError(f"no {what}{kind} slack in the STA output")
     return found
+
+
+def sta_slacks(output):
+    """{'setup': ns, 'hold': ns} from the output of benches/flow_sta.tcl, each given exactly once."""
+    return _slacks(output, STA_LINE, "")
+
+
+def capture_slacks(output):
+    """Worst setup and hold slack of the paths from the Gray count's flip-flops to the column's capture
+    registers, from the output of benches/flow_sta.tcl."""
+    return _slacks(output, CAPTURE_LINE, "capture ")

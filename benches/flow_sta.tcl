@@ -1,7 +1,8 @@
 # Sign-off style STA of the routed picramp_ctrl at one corner (OpenROAD/OpenSTA), for benches/flow.py.
 # Environment: FLOW_ODB (routed odb), FLOW_LIB (the corner's Liberty), FLOW_RCX (OpenRCX rules of the
 # matching RC corner), FLOW_SDC (the design's SDC), FLOW_SPEF (SPEF to write), FLOW_REPORT (paths).
-# Prints 'FLOW_STA setup_slack_ns = X' and 'FLOW_STA hold_slack_ns = X' and exits 0, or exits 1.
+# Prints 'FLOW_STA setup_slack_ns = X', 'FLOW_STA hold_slack_ns = X' and the same two of the capture paths
+# ('FLOW_STA capture_setup_slack_ns = X', ...) and exits 0, or exits 1.
 
 proc fail {msg} {
   puts "FLOW_STA error: $msg"
@@ -52,6 +53,40 @@ if {![string is double -strict $setup_ns] || ![string is double -strict $hold_ns
 if {abs($setup_ns) > 1e20 || abs($hold_ns) > 1e20} {
   fail "no constrained path (setup $setup_ns, hold $hold_ns)"
 }
+
+# Capture paths, from the Gray count's flip-flops to the column's capture registers. Synthesis merges
+# the Gray MSB into the binary count's MSB, which holds the same bit, so that flop is taken too.
+set gray_flops [get_cells -quiet {sequencer.count_gray* sequencer.count[10]*}]
+set capture_flops [get_cells -quiet {capture.reset_gray* capture.signal_gray*}]
+if {[llength $gray_flops] < 11} { fail "[llength $gray_flops] flip-flops of the Gray count found, expected 11" }
+if {[llength $capture_flops] != 22} { fail "[llength $capture_flops] capture registers found, expected 22" }
+
+proc worst_capture_slack {from to delay} {
+  set ends [find_timing_paths -from $from -to $to -path_delay $delay -group_path_count 1000 \
+              -endpoint_path_count 1]
+  if {[llength $ends] != [llength $to]} {
+    fail "[llength $ends] capture registers reached from the Gray count ($delay), expected [llength $to]"
+  }
+  set worst ""
+  foreach end $ends {
+    set slack [get_property $end slack]
+    if {$worst eq "" || $slack < $worst} { set worst $slack }
+  }
+  return $worst
+}
+
+set capture_setup_ns [worst_capture_slack $gray_flops $capture_flops max]
+set capture_hold_ns [worst_capture_slack $gray_flops $capture_flops min]
+report_checks -from $gray_flops -to $capture_flops -path_delay max -format full_clock_expanded -digits 3 \
+  >> $::env(FLOW_REPORT)
+report_checks -from $gray_flops -to $capture_flops -path_delay min -format full_clock_expanded -digits 3 \
+  >> $::env(FLOW_REPORT)
+if {![string is double -strict $capture_setup_ns] || ![string is double -strict $capture_hold_ns]} {
+  fail "no capture slack found (setup '$capture_setup_ns', hold '$capture_hold_ns')"
+}
+
 puts [format "FLOW_STA setup_slack_ns = %.4f" $setup_ns]
 puts [format "FLOW_STA hold_slack_ns = %.4f" $hold_ns]
+puts [format "FLOW_STA capture_setup_slack_ns = %.4f" $capture_setup_ns]
+puts [format "FLOW_STA capture_hold_slack_ns = %.4f" $capture_hold_ns]
 exit 0
