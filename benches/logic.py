@@ -13,12 +13,13 @@ RESET_TEST = "tests/logic/picramp_reset_tb.sv"
 MODEL = ["model/picramp_model_params.sv", "model/picramp_model.sv"]
 SEED = 1
 
-# Runs of the testbench: label, parameter file, plusargs. The transfer is judged with the model's
-# noise off, the sequencing with it on.
+# Runs of the testbench: label, parameter file, plusargs. The transfer and the calibration's landing
+# are judged with the model's noise off, the sequencing with it on.
 RUNS = [
     ("ss_cold", "tests/cases/model_ss_cold.params", ["+group=corner", "+model_noise=0"]),
     ("ff_hot", "tests/cases/model_ff_hot.params", ["+group=corner", "+model_noise=0"]),
     ("tt", "tests/cases/model_tt.params", ["+group=corner", "+model_noise=0"]),
+    ("landing", "tests/cases/model_tt.params", ["+group=landing", "+model_noise=0"]),
     ("sequence", "tests/cases/model_tt.params",
      ["+group=sequence", "+model_noise=1", f"+model_seed={SEED}", f"+seed={SEED}"]),
 ]

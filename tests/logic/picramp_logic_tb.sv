@@ -5,6 +5,7 @@ module picramp_logic_tb;
 
   // Sequence timing in counts
   localparam int START_LATENCY     = 3;
+  localparam int DONE_LATENCY      = 1;  // the codes are latched on the edge after the conversion
   localparam int RELEASE_LATENCY   = 3;
   localparam int SETTLE            = 1000;
   localparam int PRECHARGE0        = 100;
@@ -50,6 +51,7 @@ module picramp_logic_tb;
   localparam int MONITOR_CASES  = 8;
   localparam int CORNER_CASES   = 1 + 8 + MONITOR_CASES;
   localparam int SEQUENCE_CASES = 14 + RANDOM_SEQUENCES + MONITOR_CASES;
+  localparam int LANDING_CASES  = 2 + MONITOR_CASES;
 
   // Segment codes: {pre, run, az} then {sel_pix, sel_cal, sel_gnd}
   localparam logic [2:0] P = 3'b100, R = 3'b010, A = 3'b001;
@@ -449,12 +451,12 @@ module picramp_logic_tb;
     if (!finished) problem = "done never rose";
     else if (conversions != old_conversions + 1)
       problem = $sformatf("expected one conversion, got %0d", conversions - old_conversions);
-    else if (done_fall_cycle != start_cycle + START_LATENCY)
+    else if (done_fall_cycle != start_cycle + START_LATENCY + DONE_LATENCY)
       problem = $sformatf("done fell %0d counts after start, expected %0d", done_fall_cycle - start_cycle,
-                          START_LATENCY);
-    else if (done_rise_cycle != start_cycle + START_LATENCY + CONVERSION)
+                          START_LATENCY + DONE_LATENCY);
+    else if (done_rise_cycle != start_cycle + START_LATENCY + CONVERSION + DONE_LATENCY)
       problem = $sformatf("done rose %0d counts after start, expected %0d", done_rise_cycle - start_cycle,
-                          START_LATENCY + CONVERSION);
+                          START_LATENCY + CONVERSION + DONE_LATENCY);
     else begin
       expect_pixel_conversion();
       problem = check_segments(start_cycle + START_LATENCY + PRECHARGE0);
@@ -501,6 +503,49 @@ module picramp_logic_tb;
     convert_case("code_1022", 1.0, 1.0 - 1022 * LSB_V, 0.0);
     convert_case("code_1000_top", 1.2, 0.7, 0.0);
     convert_case("code_1000_bottom", 0.5, 0.0, 0.0);
+  endtask
+
+  // Landing group: the first step always tries word 64, and the ramp capacitor is scaled until that
+  // step converts vcal just past either edge of the band in which the decision may go either way.
+  // Model noise is off.
+  localparam real LANDING_MARGIN    = 0.05;  // counts past the band's edge
+  localparam real LANDING_TOLERANCE = 0.02;  // counts, of the scaled step
+  localparam int  LANDING_TRIES     = 6;
+
+  function automatic real step_code(input int index);
+    if (reset_flip_time[index] < 0.0 || signal_flip_time[index] < 0.0) return -1.0;
+    return ((signal_flip_time[index] - signal_run_time[index])
+            - (reset_flip_time[index] - reset_run_time[index])) / 10.0;
+  endfunction
+
+  task automatic landing_case(input string name, input real target);
+    bit    finished, kept;
+    int    tries;
+    real   measured;
+    string problem;
+    measured = -1.0;
+    for (tries = 0; tries < LANDING_TRIES; tries++) begin
+      calibrate(20, finished);
+      measured = finished ? step_code(first_step) : -1.0;
+      if (measured <= 0.0 || (measured - target < LANDING_TOLERANCE && target - measured < LANDING_TOLERANCE))
+        break;
+      model.ramp_cap_f = model.ramp_cap_f * target / measured;
+    end
+    problem = check_calibration(finished);
+    if (problem == "" && !(measured - target < LANDING_TOLERANCE && target - measured < LANDING_TOLERANCE))
+      problem = $sformatf("word 64 converts vcal at %.3f counts after %0d tries, not %.3f", measured, tries,
+                          target);
+    kept = conversion_trim[first_step+1][6];
+    if (problem == "" && kept != (target >= THRESHOLD_COUNTS))
+      problem = $sformatf("word 64 %s at %.3f counts", either(kept, "kept", "cleared"), measured);
+    report(name, problem == "",
+           either(problem == "", $sformatf("word 64 %s at %.3f counts, trim %0d",
+                                           either(kept, "kept", "cleared"), measured, trim), problem));
+  endtask
+
+  task automatic landing_cases();
+    landing_case("word64_kept_above_band", THRESHOLD_COUNTS + DECISION_ABOVE + LANDING_MARGIN);
+    landing_case("word64_cleared_below_band", THRESHOLD_COUNTS - DECISION_BELOW - LANDING_MARGIN);
   endtask
 
   // Sequence group: the control's sequencing with model noise on
@@ -618,9 +663,9 @@ module picramp_logic_tb;
     join
     problem = "";
     if (!finished) problem = "done never rose";
-    else if (done_rise_cycle != start_cycle + START_LATENCY + CONVERSION)
+    else if (done_rise_cycle != start_cycle + START_LATENCY + CONVERSION + DONE_LATENCY)
       problem = $sformatf("done rose %0d counts after start, expected %0d", done_rise_cycle - start_cycle,
-                          START_LATENCY + CONVERSION);
+                          START_LATENCY + CONVERSION + DONE_LATENCY);
     else begin
       expect_pixel_conversion();
       problem = check_segments(start_cycle + START_LATENCY + PRECHARGE0);
@@ -747,13 +792,15 @@ module picramp_logic_tb;
     void'($value$plusargs("group=%s", group));
     void'($value$plusargs("seed=%d", seed));
     if (!$value$plusargs("model_noise=%d", noise)) noise = 1;
-    if (group != "corner" && group != "sequence") $fatal(1, "unknown group %s", group);
-    if (group == "corner" && noise != 0) $fatal(1, "the corner group runs with +model_noise=0");
-    $display("cases planned %0d", group == "corner" ? CORNER_CASES : SEQUENCE_CASES);
+    if (group != "corner" && group != "sequence" && group != "landing") $fatal(1, "unknown group %s", group);
+    if (group != "sequence" && noise != 0) $fatal(1, "the %s group runs with +model_noise=0", group);
+    $display("cases planned %0d", group == "corner" ? CORNER_CASES : group == "landing" ? LANDING_CASES
+                                                                                         : SEQUENCE_CASES);
 
     #1 reset = 1'b1;
     #1;
     if (group == "corner") corner_cases();
+    else if (group == "landing") landing_cases();
     else sequence_cases();
     report_monitors();
     $display("failures = %0d", failed);
