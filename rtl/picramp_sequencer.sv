@@ -159,8 +159,8 @@ module picramp_sequencer #(
   // Column broadcast
   // The Gray code of the next count is registered beside the binary count, so exactly one bus bit
   // changes per count and a column that samples it on a count edge reads one of the two neighbours.
-  // The columns latch their codes on the edge after the conversion ends, so done follows the latch,
-  // and it falls on the clear for the same delay at both ends.
+  // The columns latch their codes one edge after the conversion ends. done rises with that latch and
+  // falls with the clear, so both of its edges come one clock after the phase change they mark.
   always_ff @(posedge clk or posedge local_reset) begin
     if (local_reset) begin
       count_gray    <= '0;
