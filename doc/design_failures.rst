@@ -450,3 +450,15 @@ the full-scale crossing 1.4 mV late. The searched pair (w=3.48 l=1.5, two finger
 and +0.3 LSB of kick was made. The crosstalk row stays open. The fix belongs in the comparator: a first stage that its column's capture turns
 off once it has flipped keeps the pair device near cut-off, so the load stays as it was before the flip, and the
 search then needs the gate side's load change as a constraint.
+
+A first stage turned off after its flip, as an experiment
+---------------------------------------------------------
+To see whether the crosstalk fix belongs in the comparator, a copy of the extracted tt netlist was given a PMOS
+switch (w=8 l=0.15) between the tail units and the pair, opened by an ideal latch that each column's own flip
+set and the end of the run cleared, in place of the capture's output that the product would use. The
+crosstalk decks at tt then read 0.87 LSB (3.13 without it). The flipped column's load now falls by 14.5 fF
+instead of growing, and the switch-off itself kicks the ramp down by 3.4 fC, which moves the 50 mV column's
+reset conversion by 0.28 LSB. So the fix works in direction and size but overshoots; a tail that drops to a
+fraction of its current, or turns off more slowly, should land between the two. This is an experiment on a
+copy with an ideal latch, not a product circuit, and the row stays open until the comparator and its layout
+carry the switch and the capture drives it.

@@ -2,7 +2,7 @@
 
 picramp is one column of a single-slope ADC for a CMOS image sensor, with the ramp generator that a row of
 columns shares, as a hard macro in SKY130 at 1.8 V. It converts the correlated double-sampled swing of a pixel,
-up to 0.5 V, to a 10-bit code at 0.5 mV per LSB, in 18.09 us at a 100 MHz clock. At start-up it trims its own
+up to 0.5 V, to a 10-bit code at 0.5 mV per LSB, in 18.10 us at a 100 MHz clock. At start-up it trims its own
 ramp slope, so a 0.5 V swing gives code 1000 at any process corner, supply and temperature in range.
 
 The comparator is auto-zeroed on the pixel's reset level through 200 fF coupling capacitors. The reset and
@@ -23,7 +23,7 @@ which the control decodes into 127 equal units of about 0.25% of the slope.
 | vcal | analog input | 0.5 V calibration level |
 | iref | analog input | 5 uA reference current, sunk by the macro |
 | code[9:0] | output | signal count minus reset count, clamped to 0 and 1023 |
-| done | output | high while code (after calibration, also trim) is valid; falls 3 clock periods after start and rises when the conversion ends |
+| done | output | high while code (after calibration, also trim) is valid; falls 4 clock periods after start and rises one period after the conversion ends |
 | trim[6:0] | output | calibration word; word w turns on w of the sink's 127 equal units, so the slope grows by about 0.25% of its nominal value a word |
 
 ## Conversion sequence
@@ -43,7 +43,7 @@ A conversion starts on the third rising clock edge after start rises. All times 
 
 The reset level must be steady on vpix from start until the reset conversion ends, 509 periods after the edge
 that samples start, and the signal level must have settled when the signal conversion begins, 100 periods later.
-done rises 1809 periods after start (18.09 us). A reset conversion that never flips gives code 1023, as does a
+done rises 1810 periods after start (18.10 us). A reset conversion that never flips gives code 1023, as does a
 signal that is still above the ramp after 1200 periods, and a signal above the reset level gives code 0.
 
 ## Calibration
@@ -183,6 +183,65 @@ violation.
   that shares the ramp.
 - After reset is released, wait for done before the first start. Calibration runs only after reset, so a
   large change of supply or temperature needs a new reset to retrim the slope.
+
+## Tiling
+
+In a column array one sequencer and one counter serve the row, and each column keeps only its comparator, its
+coupling capacitors and a capture of the shared count. The control RTL is built that way already:
+picramp_sequencer runs the phases and the count, picramp_capture is one column's part, and picramp_ctrl_pair
+puts two columns on one sequencer, with the calibration on column A. The sequencer drives these lines to every
+column, each from a flip-flop.
+
+| line | width | meaning |
+|---|---|---|
+| count_gray | 11 | the phase count in Gray code, so one bit changes a period and a column that captures it on a change is off by at most one count |
+| reset_window, signal_window | 1 each | high through the reset and the signal conversion |
+| clear | 1 | one period after a conversion is accepted, clears the column's flips |
+| latch | 1 | one period after a conversion ends, loads code and the calibration's half code |
+| az, pre, run, track, sel_pix, sel_cal, sel_gnd | 1 each | the switch controls, as for one column |
+
+The column synchronises its comparator on the rising edge and samples it on the falling edge too. It captures
+the count at the first rising edge that sees the flip, with one bit that says whether the flip came in the
+earlier half of that count, so the calibration keeps its half-count resolution. A falling-edge capture would
+hold the same count, because the count only moves on rising edges. In the flow bench's run the capture paths
+have {capture_setup_slow} ns of setup slack at the slow corner and {capture_hold_fast} ns of hold slack at the
+fast corner, so the count may reach a far column up to about 7 ns late before a capture needs a retiming
+flip-flop.
+
+The ramp is shared as well, and each column loads it. The crosstalk bench puts two columns on one bias, ramp and
+sequencer, converts full scale on one and 50 mV on the other and then the other way round, and compares each
+column with the same deck in which the other column stays quiet (CI run named in the README).
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+{tiling_table}
+
+A second column adds about 80 fF to the 10 pF ramp node and slows the ramp by about 0.8%. Calibration takes that
+out, but only within the trim's range: at ss_cold three sigma of the word reaches 117.6 of 127, so this ramp has
+about 2.4% of slope left, enough for two or three more columns. A row needs a ramp whose fixed sink part is
+scaled with the row's capacitance (10 pF plus 80 fF a column).
+
+A column whose comparator has flipped keeps loading the ramp more as the ramp runs on past its crossing, by
+about 30 fF by full scale, and its decision kicks the ramp by about 0.6 fC. A full-scale conversion so reads
+about 3 LSB high for each column that flips well before it on this ramp, which misses the project's 1 LSB row.
+On a ramp whose capacitance is mostly the columns' own 80 fF each, a row in which a fraction m of the columns is
+dark moves a bright column by about m times 30/80 of the last 0.45 V of its conversion, some 170 LSB for half a
+row. The macro must therefore not be tiled on one ramp until the comparator keeps its load after it flips (see
+the README's open items).
+
+The ramp is held at high impedance during auto-zero, and each column's gate_b step lifts it. The largest lift
+is in the first conversion after reset at ff_hot, {az_first_ff} mV a column, which brings the reset flip from
+about 77 to {reset_first_ff} counts. The reset conversion has about 37 mV of ramp above the auto-zero point, so
+about four columns use it up in the first conversion, which is the calibration's first step and is repeated if
+it fails. In later conversions the lift is {az_steady_worst} mV a column or less, and the same 37 mV would take
+more than a hundred columns. A ramp that drives a real row should be driven from a low-impedance level during
+auto-zero.
+
+Every bench drives iref from a quiet source. The noise bench refers the sink's own current noise to iref: a
+white density of {iref_tt}, {iref_ss} and {iref_ff} pA per root hertz on iref at tt, ss_cold and ff_hot adds
+as much as the sink's own term at full scale, which would take the full-scale total from 284.3, 256.7 and 318.0
+uV to about 333, 306 and 366 uV. The reference should therefore carry well under that, or be filtered before
+the macro, since its noise is common to every column of the row.
 
 ## How the plots were made
 
