@@ -336,12 +336,18 @@ extracted and the bias and ramp on their schematics.
      - startup bench (bias_startup) at every corner, at word 127.
    * - A shared counter captured on one edge loses the calibration's half count.
      - medium
-     - Later work. The shared count keeps half-count resolution.
-     - the landing test of the control on the shared counter (later work).
+     - One sequencer broadcasts an 11-bit Gray count from flip-flops. Each column samples its comparator on both
+       edges and captures the count on the rising one, with one bit for a flip in the earlier half, because the
+       count does not move between a falling edge and the next rising one. The half code is bit-identical to
+       the single-column control's.
+     - control test (make test-rtl): flips in either half of a count, targets either side of the threshold on
+       picramp_ctrl rebuilt on the shared counter; logic bench's landing run (word 64 at 998.65 and 997.85
+       counts); planted fault gray_capture_xor_dropped.
    * - A two-column bench that judges the 50 mV column measures the column that cannot be disturbed.
      - medium
-     - Later work. Both columns' codes are compared with their codes alone, with the swings swapped.
-     - the two-column bench (later work).
+     - The crosstalk bench compares each column with the same deck in which the other column stays quiet, with
+       the swings swapped and each column's reset flip first in one run.
+     - crosstalk bench (crosstalk row) at every corner.
    * - 254 more devices roughly double the column bench and selfcal, and CI already passed its 30 minutes.
      - medium
      - The bias's repeated units are single instances with m and mult (43 instances for 111 devices), the ramp
@@ -368,8 +374,10 @@ extracted and the bias and ramp on their schematics.
    * - The held ramp takes a kick from gate_b at each column's auto-zero: 9.3 mV in the first conversion after
        reset at ff_hot.
      - medium
-     - Later work, with the two-column bench, which measures the kick per column.
-     - the two-column bench (later work).
+     - The crosstalk bench measures the held ramp's lift per column in the first conversion after reset and in
+       steady state, and the datasheet states how many columns it allows. A low-impedance level for the held
+       ramp belongs with a ramp that drives a real row.
+     - crosstalk bench (az_kick figures) at every corner; the datasheet's tiling section.
 
 Review of the unary sink's search and the redrawn core
 ------------------------------------------------------
@@ -410,3 +418,48 @@ found in this work and has a run that shows it.
      - The hold bench measures the drift at three swings, the table is keyed on the swing, and the
        extraction takes the held drift out of the measured ratios so the model counts it once.
      - hold bench; model bench at every corner (inl, dnl, model_agreement through the column bench).
+
+Review of the shared counter and the two-column bench
+-----------------------------------------------------
+
+The shared counter, its capture and the two-column bench were read against the plan's later work, findings 18,
+19 and 23, and the runs named below. Each finding has a run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 40 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With the flipped column's gate_b following the ramp 0.4 V past its crossing, its pair device (10.4 um2 a
+       side at the searched sizes) loads the ramp by about 30 fF more by full scale, and a full-scale conversion
+       reads 3.1 LSB high when the other column flips 800 counts earlier (tt and ff_hot).
+     - high
+     - Open. A first stage turned off after its flip read 0.87 LSB at tt in an experiment on a copy of the
+       netlist, with a 3.4 fC kick of its own. The comparator and its layout need the switch, and the search a
+       gate-load constraint.
+     - crosstalk bench (crosstalk row, open in signoff/pending); doc/design_failures.rst.
+   * - A reference deck with the other column removed reads a second column's static load, which slows the ramp
+       by 0.9% and which calibration takes out on a chip, as 9 to 11 LSB of crosstalk.
+     - medium
+     - The other column stays on the ramp in the reference deck, with its pixel dropped 0.7 V after auto-zero
+       so that it never flips.
+     - crosstalk bench; tests/test_crosstalk.py.
+   * - A Gray-to-binary conversion written as a chain put ten XORs in front of the subtractor and failed setup by
+       0.43 ns at the slow corner.
+     - medium
+     - Each binary bit is its own reduction of the Gray bits above it.
+     - flow bench (setup_slack_slow and the capture slack rows).
+   * - Two d_cosim instances of one Verilator model in a deck stopped ngspice with a segmentation fault.
+     - medium
+     - Both columns' captures are one model, picramp_pair_cosim.
+     - pair smoke deck (make test-cosim); crosstalk bench.
+   * - The column, crosstalk, model and ramp benches each extracted the same model parameters at a corner, 16 to
+       18 minutes of CPU each.
+     - medium
+     - The first bench to ask extracts them into a folder named by a digest of the corner's netlist and of the
+       sources that the extraction reads, and the others wait and copy its files.
+     - tests/test_extraction_key.py; the README's bench times from the CI run.
+
