@@ -29,7 +29,7 @@ transistors at each corner, and taken through the stock OpenROAD flow. The datas
          unit_on[127:1] pre,run MIM) +--------+                                   |
                  |  |                                                             |
              +---+--+---------------------------------------------------------+  |
-   clk  ---> | picramp_ctrl: sequencer, 11-bit counter, CDS subtraction, SAR  |<-+
+   clk  ---> | picramp_ctrl: sequencer with the shared Gray count, capture, SAR|<-+
    reset --> | trim register, thermometer decoder of the 127 unit lines       |
    start --> |                                   -> code[9:0], done, trim[6:0]|
              +----------------------------------------------------------------+
@@ -120,11 +120,26 @@ the noise bench share the unit lines, so the start-level copy also runs at that 
 residual_offset at tt and those of trim_landing and trim_word_range at every corner. The drawn core is 2624 um2
 and passes DRC (KLayout and Magic) and LVS.
 
+Two columns share one bias, ramp and sequencer in the crosstalk bench. The sequencer sends the count to every
+column in Gray code from flip-flops, and each column captures it at its own synchronised flip, with one bit for
+a flip in the earlier half of a count, so the calibration keeps its half counts (rtl/picramp_capture.sv). The
+bench converts full scale on one column and 50 mV on the other, then the other way round, with the 50 mV
+column's pixel 5 mV lower after auto-zero so that the full-scale column's reset flip comes first, and compares
+each column with the same deck in which the other column stays quiet. A full-scale conversion reads about 3 LSB
+high when the other column flips long before it, because the flipped column's pair device loads the ramp more
+and more as the ramp runs on past its crossing, so the project's crosstalk row (1 LSB) is open in
+signoff/pending. An experiment on a copy of the netlist, with the first stage turned off after its flip, read
+0.87 LSB at tt (doc/design_failures.rst); the comparator does not carry that switch yet. The datasheet's tiling
+section gives the per-column load, kick and auto-zero lift, and what they mean for a row.
+
 The model's figures come from the model bench, which extracts the model's parameters from the block benches at
 its corner (benches/picramp_model_params.py), calibrates with the model's noise off, then 30 times with the noise
-on, and sweeps the whole code range at 128 conversions a code with the noise on, in Verilator. The column and ramp
-benches take their trim word from the same calibration at their corner (words 62, 106 and 14), and at tt the
-macro's own start-up calibration on transistors (selfcal bench) lands on the same word. The logic's rows stand at
+on, and sweeps the whole code range at 128 conversions a code with the noise on, in Verilator. The column, crosstalk
+and ramp benches take their trim word from the same calibration at their corner (words 62, 106 and 14), and at tt the
+macro's own start-up calibration on transistors (selfcal bench) lands on the same word. The four benches share
+one extraction a corner: the first to ask runs the block benches under build/model_params, in a folder named by
+a digest of the netlist and of the sources that the extraction reads, and the others wait for it and copy its
+files. The logic's rows stand at
 one corner, since the control is judged by its own simulators (logic bench, Icarus) and by the flow's own slow
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5% derate (flow bench).
 
@@ -229,7 +244,7 @@ slope window that the column bench now uses (doc/design_failures.rst).
 |---|---|
 | spice/ | one subcircuit a file: bias, ramp (written by picramp_ramp.py, which also writes the benches' unit-line drivers), input, first stage (preamp), second stage, comparator core, column, the macro, and the estimated wire loads outside the core |
 | layout/ | the Magic script that draws the comparator core, and the script that plots it |
-| rtl/ | picramp_conv (sequencer and counter), picramp_cal (SAR trim search), picramp_ctrl (their top), and the d_cosim wrappers |
+| rtl/ | picramp_sequencer (phases and the shared Gray count), picramp_capture (one column's capture and subtraction), picramp_cal (SAR trim search), picramp_ctrl (the macro's control), picramp_ctrl_pair (two columns on one sequencer), and the d_cosim wrappers |
 | model/ | the real-number model of the column |
 | flow/ | the OpenROAD flow's configuration, constraints and post-tree repair for picramp_ctrl |
 | benches/ | ngspice decks and the command benches in Python, with their measurement code |
@@ -243,9 +258,10 @@ slope window that the column bench now uses (doc/design_failures.rst).
 | bench | what it runs | time at each corner |
 |---|---|---|
 | selfcal | whole macro with picramp_ctrl in d_cosim: calibration, then one conversion (166 us) | 43 min (tt only) |
-| column | the model's parameters from the block benches, its calibration, then five conversions with picramp_conv and the trim as pins | 39 to 42 min |
+| column | the model's parameters from the block benches, its calibration, then five conversions with picramp_conv_cosim and the trim as pins | 39 to 42 min |
 | model | the model's parameters, then its calibration, 30 noisy calibrations and a sweep from -1 to 600 mV, 128 conversions an LSB, in Verilator | 20 to 21 min |
 | ramp | the model's parameters and calibration, then the ramp measurements | 18 to 21 min |
+| crosstalk | the model's parameters and calibration, then three two-column decks side by side | |
 | flow | picramp_ctrl through the OpenROAD flow, then timing at the slow and fast corners | 4.4 min (once) |
 | power | one whole conversion | 5 min (tt only) |
 | offset | one mismatch sample, 30 at tt | 4 to 7 s each |
