@@ -458,7 +458,9 @@ switch (w=8 l=0.15) between the tail units and the pair, opened by an ideal latc
 set and the end of the run cleared, in place of the capture's output that the product would use. The
 crosstalk decks at tt then read 0.87 LSB (3.13 without it). The flipped column's load now falls by 14.5 fF
 instead of growing, and the switch-off itself kicks the ramp down by 3.4 fC, which moves the 50 mV column's
-reset conversion by 0.28 LSB. So the fix works in direction and size but overshoots; a tail that drops to a
-fraction of its current, or turns off more slowly, should land between the two. This is an experiment on a
-copy with an ideal latch, not a product circuit, and the row stays open until the comparator and its layout
-carry the switch and the capture drives it.
+reset conversion by 0.28 LSB. So the fix works in direction and size but overshoots. A tail that drops to a
+fraction of its current, or turns off more slowly, might land between the two. A second run with one of the
+eight tail units left on read 1.80 LSB (load +6.2 fF, kick -2.2 fC), so a partial tail keeps most of the
+growing load, and a slower switch-off is the next thing to try. Both are experiments on a copy with an ideal
+latch, not product circuits, and the row stays open until the comparator and its layout carry the switch and
+the capture drives it.
