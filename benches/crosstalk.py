@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Crosstalk bench: two columns on one bias, ramp and shared counter, against each column converted alone."""
+"""Crosstalk bench: two columns on one bias, ramp and shared counter, each against itself with the other quiet."""
 
 import os
 import pathlib
@@ -18,6 +18,7 @@ from picramp_fixture import FIRST_START, RESET_RELEASE_S, SPACING, pwl, sources,
 from picramp_sequence import (AUTO_ZERO, DROP, PERIOD, PIXEL_TRANSFER, PRECHARGE_0, RESET_WINDOW,  # noqa: E402
                               SIGNAL_WINDOW, START_LATENCY)
 
+# The highest reset level the vpix pin takes, so that a quiet column has room to drop below the ramp's reach
 RESET_LEVEL = 1.2
 FULL_SCALE = 0.5
 SMALL_SWING = 0.05

@@ -55,7 +55,7 @@ is marked with a star and stands in signoff/pending.
 | code_50mv_top (reset level 1.2 V) | 98 to 102 | 100 | 100 | 101 |
 | code_50mv_bottom (signal level 0 V) | 98 to 102 | 100 | 100 | 100 |
 | reset_window, reset count after a full-scale conversion | at most 106 | 77 | 77 | 77 |
-| precharge_match (uV) | within 50 | -4.6 | -1.8 | -8.6 |
+| precharge_match (uV) | within 50 | -4.6 | -1.8 | -8.7 |
 | attenuation_ratio (%), worse of 50 mV and full scale | within 0.15 | +0.042 | +0.040 | +0.056 |
 | ramp_slope (%) | within 0.5 | +0.158 | +0.206 | +0.048 |
 | trim word from the model's calibration | | 62 | 106 | 14 |
@@ -77,19 +77,28 @@ is marked with a star and stands in signoff/pending.
 | first_stage_pair_headroom (V) | at least 0.1 | 0.359 | 0.452 | 0.257 |
 | comparator_delay (ns) | at most 300 | 126 | 128 | 133 |
 | bias_startup, every unit on (us) | at most 10 | 3.79 | 4.20 | 3.23 |
-| analog_power (uW) | at most 100 | 49.5 | | |
+| analog_power (uW) | at most 100 | 49.7 | | |
 | supply_ripple_vdda, full-scale move for 1 mV on vdda (uV) | at most 50 | 30.8 | 58.4 * | 27.1 |
 | supply_ripple_vccd, the same for vccd (uV) | at most 350 | 50.0 | 72.0 | 14.0 |
-| calibration_time, model from reset release (us) | at most 150 | 129.3 | 129.2 | 126.7 |
+| calibration_time, model from reset release (us) | at most 150 | 129.4 | 129.3 | 126.8 |
 | words of 30 noisy calibrations (model), against the quiet word | | 61 to 62 (2 moved) | 105 to 106 (5 moved) | 14 to 15 (8 moved) |
-| inl, model after calibration, noise on (LSB) | at most 1.5 | 0.29 | 0.21 | 0.31 |
-| dnl, model after calibration, noise on (LSB) | at most 0.5 | 0.24 | 0.21 | 0.24 |
+| inl, model after calibration, noise on (LSB) | at most 1.5 | 0.29 | 0.21 | 0.30 |
+| dnl, model after calibration, noise on (LSB) | at most 0.5 | 0.24 | 0.21 | 0.23 |
 | model_agreement, model code minus transistor code at 50 mV (LSB) | within 2 | 0 | 0 | 1 |
-| logic_bench, failures over 137 cases | 0 | 0 | | |
+| logic_bench, failures over 147 cases | 0 | 0 | | |
 | logic_reset, unknown output bits in reset | 0 | 0 | | |
 | flow_violations, routed picramp_ctrl | 0 | 0 | | |
-| setup and hold slack, slow corner (ns) | at least 0 | 0.59, 0.52 | | |
-| setup and hold slack, fast corner (ns) | at least 0 | 2.15, 0.12 | | |
+| setup and hold slack, slow corner (ns) | at least 0 | 1.07, 0.31 | | |
+| setup and hold slack, fast corner (ns) | at least 0 | 2.19, 0.10 | | |
+| capture paths (Gray count to a column's capture), setup and hold slack, slow corner (ns) | at least 0 | 7.86, 0.90 | | |
+| the same, fast corner (ns) | at least 0 | 9.24, 0.24 | | |
+| crosstalk, largest move of a column's CDS interval with a second column on the ramp (LSB) | at most 1 | 3.13 * | 2.95 * | 3.16 * |
+| full-scale code with the other column flipping at 50 mV, and alone with it quiet | | 1010, 1007 | 1008, 1006 | 1013, 1010 |
+| 50 mV column's move, its reset flip second (LSB) | | +0.06 | +0.13 | +0.00 |
+| other column's load growth after its flip, first 2 us (fF), and its decision's kick (fC) | | 15.0, 0.57 | 15.9, 0.64 | 13.7, 0.48 |
+| a second column's static load on the ramp (fF) | | 80 | 86 | 81 |
+| held ramp's lift at auto-zero a column, first conversion after reset and later (mV) | | 0.39, 0.00 | -1.39, -0.06 | 8.42, 0.24 |
+| reset flip count in the first conversion after reset, two columns (counts) | | 75 | 82 | 43 |
 
 The ramp's trim is 127 equal units of w=0.774 l=20, sized by the search, each on its own switch and line, so
 each word turns one more unit on and none off and a step's error is one unit's own mismatch. A unit carries
@@ -257,13 +266,13 @@ slope window that the column bench now uses (doc/design_failures.rst).
 
 | bench | what it runs | time at each corner |
 |---|---|---|
-| selfcal | whole macro with picramp_ctrl in d_cosim: calibration, then one conversion (166 us) | 43 min (tt only) |
-| column | the model's parameters from the block benches, its calibration, then five conversions with picramp_conv_cosim and the trim as pins | 39 to 42 min |
-| model | the model's parameters, then its calibration, 30 noisy calibrations and a sweep from -1 to 600 mV, 128 conversions an LSB, in Verilator | 20 to 21 min |
-| ramp | the model's parameters and calibration, then the ramp measurements | 18 to 21 min |
-| crosstalk | the model's parameters and calibration, then three two-column decks side by side | |
-| flow | picramp_ctrl through the OpenROAD flow, then timing at the slow and fast corners | 4.4 min (once) |
-| power | one whole conversion | 5 min (tt only) |
+| selfcal | whole macro with picramp_ctrl in d_cosim: calibration, then one conversion (166 us) | 49 min (tt only) |
+| column | the model's parameters from the block benches (shared, about 16 min), its calibration, then five conversions with picramp_conv_cosim and the trim as pins | 45 to 46 min |
+| crosstalk | the shared model parameters and their calibration, then three two-column decks side by side with picramp_pair_cosim | 43 to 44 min |
+| model | the shared model parameters, then its calibration, 30 noisy calibrations and a sweep from -1 to 600 mV, 128 conversions an LSB, in Verilator | 20 to 23 min |
+| ramp | the shared model parameters and calibration, then the ramp measurements | 16 to 19 min |
+| flow | picramp_ctrl through the OpenROAD flow, then timing at the slow and fast corners | 3.9 min (once) |
+| power | one whole conversion | 4.7 min (tt only) |
 | offset | one mismatch sample, 30 at tt | 4 to 7 s each |
 | trimstep | one mismatch sample of the unit currents, the landing and the target word, 30 at each corner | 3 to 7 s each |
 | noise, supply | the sink's calibrated word, then .noise and .ac of the comparator and of the ramp's start level and sink | 1 to 2.3 min each |

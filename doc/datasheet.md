@@ -85,22 +85,22 @@ that corner. A star marks a figure that misses its limit.
 | trim word range over 30 samples, mean less and plus 3 sigma | 0 to 127 | 50.8 to 71.9 | 92.9 to 117.6 | 4.6 to 23.1 | schematic |
 | trim landing, largest error either side over 30 samples (%) | at most 0.30 | 0.200 | 0.200 | 0.200 | schematic |
 | trim step, largest over 30 samples (% of the calibrated slope) | | 0.270 | 0.261 | 0.277 | schematic |
-| calibration time from reset release (us) | at most 150 | 129.3 | 129.2 | 126.7 | model |
-| INL, endpoint line (LSB) | at most 1.5 | 0.29 | 0.21 | 0.31 | model, noise on |
-| DNL (LSB) | at most 0.5 | 0.24 | 0.21 | 0.24 | model, noise on |
-| INL against the ideal 0.5 mV per LSB (LSB) | | 0.64 | 0.83 | 1.21 | model, noise on |
+| calibration time from reset release (us) | at most 150 | 129.4 | 129.3 | 126.8 | model |
+| INL, endpoint line (LSB) | at most 1.5 | 0.29 | 0.21 | 0.30 | model, noise on |
+| DNL (LSB) | at most 0.5 | 0.24 | 0.21 | 0.23 | model, noise on |
+| INL against the ideal 0.5 mV per LSB (LSB) | | 0.64 | 0.82 | 1.21 | model, noise on |
 | gain error (%) | | -0.102 | -0.152 | -0.226 | model, noise on |
 | input-referred noise, comparator and kT/C (uV rms) | at most 350 | 221.6 | 191.8 | 258.2 | extracted, .noise estimate |
 | total noise of the CDS result, 50 mV (uV rms) | at most 350 | 237.9 | 208.8 | 273.6 | extracted, .noise estimate |
 | total noise of the CDS result, full scale (uV rms) | at most 350 | 284.3 | 256.7 | 318.0 | extracted, .noise estimate |
-| residual offset after auto-zero, mean less and plus 3 sigma of 30 samples (mV) | within 4 | -1.50 to -0.26 | | | extracted |
 | auto-zero loop phase margin (deg) | at least 55 | 87.6 | 80.0 | 89.0 | extracted |
 | comparator delay at 50 mV/us, full scale (ns) | at most 300 | 126 | 128 | 133 | extracted |
 | bias start-up after the supply ramp, every trim unit on (us) | at most 10 | 3.79 | 4.20 | 3.23 | extracted |
 | reset flip count after a full-scale conversion (periods) | at most 106 | 77 | 77 | 77 | extracted |
-| ramp start-level difference of the two conversions (uV) | within 50 | -4.6 | -1.8 | -8.6 | extracted |
+| residual offset after auto-zero, mean less and plus 3 sigma of 30 samples (mV) | within 4 | -1.50 to -0.26 | | | extracted |
+| ramp start-level difference of the two conversions (uV) | within 50 | -4.6 | -1.8 | -8.7 | extracted |
 | attenuation ratio error (%) | within 0.15 | +0.042 | +0.040 | +0.056 | extracted |
-| analog power, one conversion (uW) | at most 100 | 49.5 | | | extracted |
+| analog power, one conversion (uW) | at most 100 | 49.7 | | | extracted |
 | move of a full-scale result for a 1 mV ripple on vdda (uV) | at most 50 | 30.8 | 58.4 * | 27.1 | extracted, .ac estimate |
 | the same for vccd (uV) | at most 350 | 50.0 | 72.0 | 14.0 | extracted, .ac estimate |
 
@@ -203,10 +203,9 @@ column, each from a flip-flop.
 The column synchronises its comparator on the rising edge and samples it on the falling edge too. It captures
 the count at the first rising edge that sees the flip, with one bit that says whether the flip came in the
 earlier half of that count, so the calibration keeps its half-count resolution. A falling-edge capture would
-hold the same count, because the count only moves on rising edges. In the flow bench's run the capture paths
-have {capture_setup_slow} ns of setup slack at the slow corner and {capture_hold_fast} ns of hold slack at the
-fast corner, so the count may reach a far column up to about 7 ns late before a capture needs a retiming
-flip-flop.
+hold the same count, because the count only moves on rising edges. In the flow bench of that run the capture
+paths have 7.86 ns of setup slack at the slow corner and 0.24 ns of hold slack at the fast corner, so the count
+may reach a far column up to about 7 ns late before a capture needs a retiming flip-flop.
 
 The ramp is shared as well, and each column loads it. The crosstalk bench puts two columns on one bias, ramp and
 sequencer, converts full scale on one and 50 mV on the other and then the other way round, and compares each
@@ -214,7 +213,15 @@ column with the same deck in which the other column stays quiet (CI run named in
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-{tiling_table}
+| crosstalk, largest move of a column's CDS interval (LSB), project row at most 1 | 3.13 * | 2.95 * | 3.16 * |
+| full-scale code with the other column flipping at 50 mV, and with it quiet | 1010, 1007 | 1008, 1006 | 1013, 1010 |
+| move of the 50 mV column, whose reset flip comes second (LSB) | +0.06 | +0.13 | +0.00 |
+| a second column's static load on the ramp (fF) | 80 | 86 | 81 |
+| other column's load growth in the first 2 us after its flip (fF) | 15.0 | 15.9 | 13.7 |
+| kick of the other column's decision on the ramp (fC) | 0.57 | 0.64 | 0.48 |
+| held ramp's lift at auto-zero a column, first conversion after reset (mV) | 0.39 | -1.39 | 8.42 |
+| the same in later conversions (mV) | 0.00 | -0.06 | 0.24 |
+| full-scale column's reset flip in the first conversion after reset (counts) | 75 | 82 | 43 |
 
 A second column adds about 80 fF to the 10 pF ramp node and slows the ramp by about 0.8%. Calibration takes that
 out, but only within the trim's range: at ss_cold three sigma of the word reaches 117.6 of 127, so this ramp has
@@ -223,24 +230,25 @@ scaled with the row's capacitance (10 pF plus 80 fF a column).
 
 A column whose comparator has flipped keeps loading the ramp more as the ramp runs on past its crossing, by
 about 30 fF by full scale, and its decision kicks the ramp by about 0.6 fC. A full-scale conversion so reads
-about 3 LSB high for each column that flips well before it on this ramp, which misses the project's 1 LSB row.
-On a ramp whose capacitance is mostly the columns' own 80 fF each, a row in which a fraction m of the columns is
-dark moves a bright column by about m times 30/80 of the last 0.45 V of its conversion, some 170 LSB for half a
-row. The macro must therefore not be tiled on one ramp until the comparator keeps its load after it flips (see
-the README's open items).
+about 3 LSB high when another column flips well before it on this ramp, which misses the project's 1 LSB row,
+and each further such column adds about as much. On a ramp whose capacitance is mostly the columns' own 80 fF
+each, a row in which a fraction m of the columns is dark moves a bright column by about m times 30/80 of the
+last 0.45 V of its conversion, some 170 LSB for half a row. The macro must therefore not be tiled on one ramp
+until the comparator keeps its load after it flips (see the README's open items).
 
 The ramp is held at high impedance during auto-zero, and each column's gate_b step lifts it. The largest lift
-is in the first conversion after reset at ff_hot, {az_first_ff} mV a column, which brings the reset flip from
-about 77 to {reset_first_ff} counts. The reset conversion has about 37 mV of ramp above the auto-zero point, so
-about four columns use it up in the first conversion, which is the calibration's first step and is repeated if
-it fails. In later conversions the lift is {az_steady_worst} mV a column or less, and the same 37 mV would take
-more than a hundred columns. A ramp that drives a real row should be driven from a low-impedance level during
-auto-zero.
+is in the first conversion after reset at ff_hot, 8.4 mV a column, which with both columns brings the reset
+flip from about 77 to 43 counts. The reset conversion has about 37 mV of ramp above the auto-zero point, so
+about four columns use it up in the first conversion, which is the calibration's first step and is repeated
+when its reset conversion does not flip. At ss_cold the first lift goes the other way (-1.39 mV a column) and
+moves the reset flip later, so about ten columns reach the 106-count budget of the reset window. In later
+conversions the lift is 0.24 mV a column or less, and the same 37 mV would take more than a hundred columns. A
+ramp that drives a real row should be driven from a low-impedance level during auto-zero.
 
 Every bench drives iref from a quiet source. The noise bench refers the sink's own current noise to iref: a
-white density of {iref_tt}, {iref_ss} and {iref_ff} pA per root hertz on iref at tt, ss_cold and ff_hot adds
-as much as the sink's own term at full scale, which would take the full-scale total from 284.3, 256.7 and 318.0
-uV to about 333, 306 and 366 uV. The reference should therefore carry well under that, or be filtered before
+white density of 7.5, 7.2 and 7.8 pA per root hertz on iref at tt, ss_cold and ff_hot adds as much as the
+sink's own term at full scale, which would take the full-scale total from 284.3, 256.7 and 318.0 uV to about
+333, 306 and 365 uV. The reference should therefore carry well under that, or be filtered before
 the macro, since its noise is common to every column of the row.
 
 ## How the plots were made
