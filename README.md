@@ -37,9 +37,10 @@ transistors at each corner, and taken through the stock OpenROAD flow. The datas
 
 ## Results
 
-The figures come from the CI check (`.ci/run`) on a clean clone of commit d85a63e, which took 83.8 minutes on
+The figures come from the CI check (`.ci/run`) on a clean clone of commit 6a5b390, which took 89 minutes on
 this machine. It ended SIGNOFF PASS for the drawn comparator (signoff/picramp_comparator.toml) and SIGNOFF OPEN
-for the column (signoff/picramp.toml), where only supply_ripple_vdda is open and all three planted faults are caught.
+for the column (signoff/picramp.toml), where supply_ripple_vdda and crosstalk are open and all four planted faults
+are caught.
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R
 and C). Every transistor bench simulates the comparator core extracted from its drawing (capacitance only) with
 the bias and ramp on their schematics. The model's rows come from the control RTL against the real-number model
@@ -181,7 +182,7 @@ and signal conversion (1200).
 Two commands set up everything on a fresh machine. The first builds the comparator's layout and the Verilator
 models, calibrates the whole macro from reset at typical on transistors, converts one 50 mV swing and prints the
 trim word, the calibration time and the code. In the CI run named above, which shared the machine with the
-other benches, the same selfcal bench took 47 minutes. The second runs every test and the sign-off
+other benches, the same selfcal bench took 49 minutes. The second runs every test and the sign-off
 of both configurations.
 
     make convert
@@ -280,10 +281,12 @@ slope window that the column bench now uses (doc/design_failures.rst).
 | headroom, startup, azloop | one run each | under 10 s each |
 | comparator noise (signoff/picramp_comparator.toml) | .noise of the drawn core alone | under 5 s |
 
-Each is the wall time of one single-threaded run in the CI run named above (from the first to the last file that
-the run wrote), while the other runs shared the machine's 8 cores. The column's rows took 42.9 minutes, bounded
-by selfcal (43 minutes, one sequential run that cannot be split) and the column bench (39 to 42 minutes), and the
-planted faults 37.4 minutes, most of it the model fault's three model runs (INL 5.36, 1.20 and 6.53 LSB at tt, ss_cold and ff_hot). CI misses its
+Each is the wall time of one run in the CI run named above, single-threaded except for the crosstalk bench's three
+decks (from the first to the last file that the run wrote, the shared extraction's copied files included), while the other runs shared the machine's 8 cores. The column's rows took 48.9 minutes, bounded
+by selfcal (49 minutes, one sequential run that cannot be split) and the column and crosstalk benches (43 to 46
+minutes, of which about 16 went to the shared extraction), and the planted faults 36.7 minutes, most of it the
+model fault's three model runs (INL 6.53 LSB at ff_hot, caught). The logic faults raise the logic bench's failures
+from 0 to 44 (gray_capture_xor_dropped) and 23 (start_accepted_in_any_phase). CI misses its
 30-minute aim by about three times. The searched unit is one device, like the hand design's, so the ramp's device
 count and the transients' time stayed where they were; a unit of two or three devices in series would have added
 127 devices a stage.
