@@ -459,8 +459,10 @@ set and the end of the run cleared, in place of the capture's output that the pr
 crosstalk decks at tt then read 0.87 LSB (3.13 without it). The flipped column's load now falls by 14.5 fF
 instead of growing, and the switch-off itself kicks the ramp down by 3.4 fC, which moves the 50 mV column's
 reset conversion by 0.28 LSB. So the fix works in direction and size but overshoots. A tail that drops to a
-fraction of its current, or turns off more slowly, might land between the two. A second run with one of the
-eight tail units left on read 1.80 LSB (load +6.2 fF, kick -2.2 fC), so a partial tail keeps most of the
-growing load, and a slower switch-off is the next thing to try. Both are experiments on a copy with an ideal
-latch, not product circuits, and the row stays open until the comparator and its layout carry the switch and
-the capture drives it.
+fraction of its current might land between the two. A second run with one of the eight tail units left on read
+1.80 LSB (load +6.2 fF, kick -2.2 fC), so a partial tail keeps most of the growing load. A slower switch-off
+would not help, because the kick is the charge that the tail node's fall couples onto the ramp, and the ramp,
+driven by the sink alone during the run, keeps it however slowly it comes. Steering the tail current into a
+dump device that holds the tail node near its level is the next thing to try. Both are experiments on a copy
+with an ideal latch, not product circuits, and the row stays open until the comparator and its layout carry the
+switch and the capture drives it.
