@@ -462,7 +462,7 @@ reset conversion by 0.28 LSB. So the fix works in direction and size but oversho
 fraction of its current might land between the two. A second run with one of the eight tail units left on read
 1.80 LSB (load +6.2 fF, kick -2.2 fC), so a partial tail keeps most of the growing load. A slower switch-off
 would not help, because the kick is the charge that the tail node's fall couples onto the ramp, and the ramp,
-driven by the sink alone during the run, keeps it however slowly it comes. Steering the tail current into a
-dump device that holds the tail node near its level is the next thing to try. Both are experiments on a copy
-with an ideal latch, not product circuits, and the row stays open until the comparator and its layout carry the
-switch and the capture drives it.
+driven by the sink alone during the run, keeps it however slowly it comes. Cancelling that charge, for example
+with a small capacitor from the switch's gate line to gate_b that injects the opposite charge as it switches, is
+the next thing to try over the corners. Both are experiments on a copy with an ideal latch, not product
+circuits, and the row stays open until the comparator and its layout carry the switch and the capture drives it.
