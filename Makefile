@@ -1,6 +1,6 @@
 # picramp build and test targets
 
-RTL := rtl/picramp_sync.sv rtl/picramp_sequencer.sv rtl/picramp_capture.sv rtl/picramp_cal.sv rtl/picramp_ctrl.sv
+RTL := rtl/picramp_sync.sv rtl/picramp_unit_decoder.sv rtl/picramp_sequencer.sv rtl/picramp_capture.sv rtl/picramp_cal.sv rtl/picramp_ctrl.sv
 PAIR_RTL := $(RTL) rtl/picramp_ctrl_pair.sv
 COSIM_DIR := build/cosim
 comma := ,

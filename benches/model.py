@@ -12,8 +12,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import picramp_linearity as linearity  # noqa: E402
 
-SOURCES = ["rtl/picramp_sync.sv", "rtl/picramp_sequencer.sv", "rtl/picramp_capture.sv", "rtl/picramp_cal.sv",
-           "rtl/picramp_ctrl.sv", "model/picramp_model_params.sv", "model/picramp_model.sv",
+SOURCES = ["rtl/picramp_sync.sv", "rtl/picramp_unit_decoder.sv", "rtl/picramp_sequencer.sv", "rtl/picramp_capture.sv",
+           "rtl/picramp_cal.sv", "rtl/picramp_ctrl.sv", "model/picramp_model_params.sv", "model/picramp_model.sv",
            "tests/model/picramp_model_tb.sv"]
 TOP = "picramp_model_tb"
 

@@ -13,6 +13,7 @@ export PLATFORM        = sky130hd
 # SystemVerilog (typedef enum, int parameters, sized casts): read with the slang frontend built into yosys.
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(PICRAMP_ROOT)/rtl/picramp_sync.sv \
+                       $(PICRAMP_ROOT)/rtl/picramp_unit_decoder.sv \
                        $(PICRAMP_ROOT)/rtl/picramp_sequencer.sv \
                        $(PICRAMP_ROOT)/rtl/picramp_capture.sv \
                        $(PICRAMP_ROOT)/rtl/picramp_cal.sv \

@@ -24,7 +24,7 @@ module picramp_ctrl (
 
   localparam logic [6:0] RESET_TRIM = 7'd64;
 
-  logic        local_reset, calibrate, calibrated, request, finish, flip, flipped, seq_done;
+  logic        calibrate, calibrated, request, finish, flip, flipped, seq_done;
   logic        reset_window, signal_window, clear, latch;
   logic [10:0] count_gray;
   logic [11:0] half_code;
@@ -85,19 +85,6 @@ module picramp_ctrl (
   // cannot glitch.
   assign done = seq_done && calibrated;
 
-  // Unit decoder
-  // Unit k (bit k-1) is on for every word of k or more. The lines load only while pre is high, so
-  // the sink never changes during a run. Trim moves only in idle, long before precharge 0 ends.
-  function automatic logic [126:0] thermometer(input logic [6:0] word);
-    logic [126:0] lines;
-    for (int unit = 0; unit < 127; unit++) lines[unit] = 7'(unit) < word;
-    return lines;
-  endfunction
-
-  picramp_sync #(.RESET_VALUE(1'b1)) reset_sync (.clk, .reset, .d(1'b0), .q(local_reset));
-
-  always_ff @(posedge clk or posedge local_reset)
-    if (local_reset) unit_on <= thermometer(RESET_TRIM);
-    else if (pre)    unit_on <= thermometer(trim);
+  picramp_unit_decoder #(.RESET_TRIM(RESET_TRIM)) decoder (.clk, .reset, .pre, .trim, .unit_on);
 
 endmodule

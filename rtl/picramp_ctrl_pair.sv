@@ -23,7 +23,7 @@ module picramp_ctrl_pair (
 
   localparam logic [6:0] RESET_TRIM = 7'd64;
 
-  logic        local_reset, calibrate, calibrated, request, finish, flip_a, flipped_a, seq_done;
+  logic        calibrate, calibrated, request, finish, flip_a, flipped_a, seq_done;
   logic        reset_window, signal_window, clear, latch;
   logic [10:0] count_gray;
   logic [11:0] half_code_a;
@@ -100,17 +100,6 @@ module picramp_ctrl_pair (
 
   assign done = seq_done && calibrated;
 
-  // Unit decoder, as in picramp_ctrl
-  function automatic logic [126:0] thermometer(input logic [6:0] word);
-    logic [126:0] lines;
-    for (int unit = 0; unit < 127; unit++) lines[unit] = 7'(unit) < word;
-    return lines;
-  endfunction
-
-  picramp_sync #(.RESET_VALUE(1'b1)) reset_sync (.clk, .reset, .d(1'b0), .q(local_reset));
-
-  always_ff @(posedge clk or posedge local_reset)
-    if (local_reset) unit_on <= thermometer(RESET_TRIM);
-    else if (pre)    unit_on <= thermometer(trim);
+  picramp_unit_decoder #(.RESET_TRIM(RESET_TRIM)) decoder (.clk, .reset, .pre, .trim, .unit_on);
 
 endmodule
