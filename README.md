@@ -254,7 +254,7 @@ slope window that the column bench now uses (doc/design_failures.rst).
 |---|---|
 | spice/ | one subcircuit a file: bias, ramp (written by picramp_ramp.py, which also writes the benches' unit-line drivers), input, first stage (preamp), second stage, comparator core, column, the macro, and the estimated wire loads outside the core |
 | layout/ | the Magic script that draws the comparator core, and the script that plots it |
-| rtl/ | picramp_sequencer (phases and the shared Gray count), picramp_capture (one column's capture and subtraction), picramp_cal (SAR trim search), picramp_ctrl (the macro's control), picramp_ctrl_pair (two columns on one sequencer), and the d_cosim wrappers |
+| rtl/ | picramp_sequencer (phases and the shared Gray count), picramp_capture (one column's capture and subtraction), picramp_cal (SAR trim search), picramp_unit_decoder (the trim's 127 unit lines), picramp_ctrl (the macro's control), picramp_ctrl_pair (two columns on one sequencer), and the d_cosim wrappers |
 | model/ | the real-number model of the column |
 | flow/ | the OpenROAD flow's configuration, constraints and post-tree repair for picramp_ctrl |
 | benches/ | ngspice decks and the command benches in Python, with their measurement code |
