@@ -37,7 +37,7 @@ transistors at each corner, and taken through the stock OpenROAD flow. The datas
 
 ## Results
 
-The figures come from the CI check (`.ci/run`) on a clean clone of commit 6a5b390, which took 89 minutes on
+The figures come from the CI check (`.ci/run`) on a clean clone of commit 94ef276, which took 100 minutes on
 this machine. It ended SIGNOFF PASS for the drawn comparator (signoff/picramp_comparator.toml) and SIGNOFF OPEN
 for the column (signoff/picramp.toml), where supply_ripple_vdda and crosstalk are open and all four planted faults
 are caught.
@@ -89,10 +89,10 @@ is marked with a star and stands in signoff/pending.
 | logic_bench, failures over 147 cases | 0 | 0 | | |
 | logic_reset, unknown output bits in reset | 0 | 0 | | |
 | flow_violations, routed picramp_ctrl | 0 | 0 | | |
-| setup and hold slack, slow corner (ns) | at least 0 | 1.07, 0.31 | | |
-| setup and hold slack, fast corner (ns) | at least 0 | 2.19, 0.10 | | |
-| capture paths (Gray count to a column's capture), setup and hold slack, slow corner (ns) | at least 0 | 7.86, 0.90 | | |
-| the same, fast corner (ns) | at least 0 | 9.24, 0.24 | | |
+| setup and hold slack, slow corner (ns) | at least 0 | 0.70, 0.53 | | |
+| setup and hold slack, fast corner (ns) | at least 0 | 2.15, 0.13 | | |
+| capture paths (Gray count to a column's capture), setup and hold slack, slow corner (ns) | at least 0 | 7.88, 0.89 | | |
+| the same, fast corner (ns) | at least 0 | 9.25, 0.24 | | |
 | crosstalk, largest move of a column's CDS interval with a second column on the ramp (LSB) | at most 1 | 3.13 * | 2.95 * | 3.16 * |
 | full-scale code with the other column flipping at 50 mV, and alone with it quiet | | 1010, 1007 | 1008, 1006 | 1013, 1010 |
 | 50 mV column's move, its reset flip second (LSB) | | +0.06 | +0.13 | +0.00 |
@@ -182,7 +182,7 @@ and signal conversion (1200).
 Two commands set up everything on a fresh machine. The first builds the comparator's layout and the Verilator
 models, calibrates the whole macro from reset at typical on transistors, converts one 50 mV swing and prints the
 trim word, the calibration time and the code. In the CI run named above, which shared the machine with the
-other benches, the same selfcal bench took 49 minutes. The second runs every test and the sign-off
+other benches, the same selfcal bench took 52 minutes. The second runs every test and the sign-off
 of both configurations.
 
     make convert
@@ -267,13 +267,13 @@ slope window that the column bench now uses (doc/design_failures.rst).
 
 | bench | what it runs | time at each corner |
 |---|---|---|
-| selfcal | whole macro with picramp_ctrl in d_cosim: calibration, then one conversion (166 us) | 49 min (tt only) |
-| column | the model's parameters from the block benches (shared, about 16 min), its calibration, then five conversions with picramp_conv_cosim and the trim as pins | 45 to 46 min |
-| crosstalk | the shared model parameters and their calibration, then three two-column decks side by side with picramp_pair_cosim | 43 to 44 min |
-| model | the shared model parameters, then its calibration, 30 noisy calibrations and a sweep from -1 to 600 mV, 128 conversions an LSB, in Verilator | 20 to 23 min |
-| ramp | the shared model parameters and calibration, then the ramp measurements | 16 to 19 min |
-| flow | picramp_ctrl through the OpenROAD flow, then timing at the slow and fast corners | 3.9 min (once) |
-| power | one whole conversion | 4.7 min (tt only) |
+| selfcal | whole macro with picramp_ctrl in d_cosim: calibration, then one conversion (166 us) | 52 min (tt only) |
+| column | the model's parameters from the block benches (shared, about 16 min), its calibration, then five conversions with picramp_conv_cosim and the trim as pins | 49 to 52 min |
+| crosstalk | the shared model parameters and their calibration, then three two-column decks side by side with picramp_pair_cosim | 47 to 49 min |
+| model | the shared model parameters, then its calibration, 30 noisy calibrations and a sweep from -1 to 600 mV, 128 conversions an LSB, in Verilator | 19 to 23 min |
+| ramp | the shared model parameters and calibration, then the ramp measurements | 15 to 19 min |
+| flow | picramp_ctrl through the OpenROAD flow, then timing at the slow and fast corners | 4.2 min (once) |
+| power | one whole conversion | 4.6 min (tt only) |
 | offset | one mismatch sample, 30 at tt | 4 to 7 s each |
 | trimstep | one mismatch sample of the unit currents, the landing and the target word, 30 at each corner | 3 to 7 s each |
 | noise, supply | the sink's calibrated word, then .noise and .ac of the comparator and of the ramp's start level and sink | 1 to 2.3 min each |
@@ -282,11 +282,13 @@ slope window that the column bench now uses (doc/design_failures.rst).
 | comparator noise (signoff/picramp_comparator.toml) | .noise of the drawn core alone | under 5 s |
 
 Each is the wall time of one run in the CI run named above, single-threaded except for the crosstalk bench's three
-decks (from the first to the last file that the run wrote, the shared extraction's copied files included), while the other runs shared the machine's 8 cores. The column's rows took 48.9 minutes, bounded
-by selfcal (49 minutes, one sequential run that cannot be split) and the column and crosstalk benches (43 to 46
-minutes, of which about 16 went to the shared extraction), and the planted faults 36.7 minutes, most of it the
-model fault's three model runs (INL 6.53 LSB at ff_hot, caught). The logic faults raise the logic bench's failures
-from 0 to 44 (gray_capture_xor_dropped) and 23 (start_accepted_in_any_phase). CI misses its
+decks (from the first to the last file that the run wrote, the shared extraction's copied files included), while the other runs shared the machine's 8 cores. The column's
+rows took 52.4 minutes, bounded by selfcal (52 minutes, one sequential run that cannot be split) and the column
+and crosstalk benches (47 to 52 minutes, of which about 16 went to the shared extraction), and the planted faults
+44.4 minutes, most of it the model fault's three model runs (INL 6.53 LSB at ff_hot, caught). The logic faults
+raise the logic bench's failures from 0 to 44 (gray_capture_xor_dropped) and 23 (start_accepted_in_any_phase).
+An earlier CI run of this work (6a5b390, before the unit decoder became a module of its own) took 89 minutes with
+the same analog figures. CI misses its
 30-minute aim by about three times. The searched unit is one device, like the hand design's, so the ramp's device
 count and the transients' time stayed where they were; a unit of two or three devices in series would have added
 127 devices a stage.

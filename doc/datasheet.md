@@ -204,7 +204,7 @@ The column synchronises its comparator on the rising edge and samples it on the 
 the count at the first rising edge that sees the flip, with one bit that says whether the flip came in the
 earlier half of that count, so the calibration keeps its half-count resolution. A falling-edge capture would
 hold the same count, because the count only moves on rising edges. In the flow bench of that run the capture
-paths have 7.86 ns of setup slack at the slow corner and 0.24 ns of hold slack at the fast corner, so the count
+paths have 7.88 ns of setup slack at the slow corner and 0.24 ns of hold slack at the fast corner, so the count
 may reach a far column up to about 7 ns late before a capture needs a retiming flip-flop.
 
 The ramp is shared as well, and each column loads it. The crosstalk bench puts two columns on one bias, ramp and
