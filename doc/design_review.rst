@@ -338,8 +338,8 @@ extracted and the bias and ramp on their schematics.
      - medium
      - One sequencer broadcasts an 11-bit Gray count from flip-flops. Each column samples its comparator on both
        edges and captures the count on the rising one, with one bit for a flip in the earlier half, because the
-       count does not move between a falling edge and the next rising one. The half code is bit-identical to
-       the single-column control's.
+       count does not move between a falling edge and the next rising one. Pixel codes, and the half code in
+       calibration mode, are bit-identical to the single-column control's.
      - control test (make test-rtl): flips in either half of a count, targets either side of the threshold on
        picramp_ctrl rebuilt on the shared counter; logic bench's landing run (word 64 at 998.65 and 997.85
        counts); planted fault gray_capture_xor_dropped.
@@ -435,11 +435,13 @@ The shared counter, its capture and the two-column bench were read against the p
      - Covered by
    * - With the flipped column's gate_b following the ramp 0.4 V past its crossing, its pair device (10.4 um2 a
        side at the searched sizes) loads the ramp by about 30 fF more by full scale, and a full-scale conversion
-       reads 3.1 LSB high when the other column flips 800 counts earlier (tt and ff_hot).
+       reads 3.13, 2.95 and 3.16 LSB high at tt, ss_cold and ff_hot when the other column flips 800 counts
+       earlier (CI run of 94ef276, extracted comparators, bias and ramp on schematic).
      - high
      - Open. A first stage turned off after its flip read 0.87 LSB at tt in an experiment on a copy of the
-       netlist, with a 3.4 fC kick of its own. The comparator and its layout need the switch, and the search a
-       gate-load constraint.
+       netlist with an ideal latch, with a 3.4 fC kick of its own, and 1.80 LSB with one tail unit left on. The
+       comparator and its layout need the switch with its kick cancelled, and the search a gate-load
+       constraint.
      - crosstalk bench (crosstalk row, open in signoff/pending); doc/design_failures.rst.
    * - A reference deck with the other column removed reads a second column's static load, which slows the ramp
        by 0.9% and which calibration takes out on a chip, as 9 to 11 LSB of crosstalk.

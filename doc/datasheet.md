@@ -207,8 +207,8 @@ hold the same count, because the count only moves on rising edges. In the flow b
 paths have 7.88 ns of setup slack at the slow corner and 0.24 ns of hold slack at the fast corner, so the count
 may reach a far column up to about 7 ns late before a capture needs a retiming flip-flop.
 
-The ramp is shared as well, and each column loads it. The crosstalk bench puts two columns on one bias, ramp and
-sequencer, converts full scale on one and 50 mV on the other and then the other way round, and compares each
+The ramp is shared as well, and each column loads it. The crosstalk bench puts two columns (comparators
+extracted, bias and ramp on schematic) on one bias, ramp and sequencer, converts full scale on one and 50 mV on the other and then the other way round, and compares each
 column with the same deck in which the other column stays quiet (CI run named in the README).
 
 | figure | tt | ss_cold | ff_hot |
