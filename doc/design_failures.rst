@@ -466,3 +466,11 @@ driven by the sink alone during the run, keeps it however slowly it comes. Cance
 with a small capacitor from the switch's gate line to gate_b that injects the opposite charge as it switches, is
 the next thing to try over the corners. Both are experiments on a copy with an ideal latch, not product
 circuits, and the row stays open until the comparator and its layout carry the switch and the capture drives it.
+
+Gray-to-binary chain failed setup at the slow corner
+----------------------------------------------------
+The column's first Gray-to-binary conversion was a chain, each bit the XOR of its Gray bit and the binary bit
+above it, so ten XORs stood in front of the code's subtractor. The flow bench read -0.43 ns of setup slack at the
+slow corner (ss, 100 C, 1.60 V) with the 5% derate. Each binary bit is now its own reduction of the Gray bits
+above it, which synthesis builds as shallow trees, and the routed control keeps 0.70 ns of setup slack there
+(flow bench in the CI run of 94ef276).
