@@ -39,13 +39,13 @@ XPsync sync comp vccd vccd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 XNsync sync comp vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ flip-flop input stand-in
 
 .control
-save v(xcomparator.gate_a) v(xcomparator.gate_b) v(xcomparator.drain_a) v(xcomparator.drain_b) v(xcomparator.xpreamp.tail) v(comp) v(vpix) v(ramp) v(vdda) v(vccd)
+save v(xcomparator.gate_a) v(xcomparator.gate_b) v(xcomparator.xpreamp.pair_a) v(xcomparator.xpreamp.pair_b) v(xcomparator.xpreamp.tail) v(comp) v(vpix) v(ramp) v(vdda) v(vccd)
 tran 2n 17u 0 2n
 let difference = v(xcomparator.gate_b) - v(xcomparator.gate_a)
 let half = v(vccd) / 2
 let tail_vsd = v(vdda) - v(xcomparator.xpreamp.tail)
-let pair_vsd_a = v(xcomparator.xpreamp.tail) - v(xcomparator.drain_a)
-let pair_vsd_b = v(xcomparator.xpreamp.tail) - v(xcomparator.drain_b)
+let pair_vsd_a = v(xcomparator.xpreamp.tail) - v(xcomparator.xpreamp.pair_a)
+let pair_vsd_b = v(xcomparator.xpreamp.tail) - v(xcomparator.xpreamp.pair_b)
 
 * Auto-zero point, after the switches have opened
 meas tran tail_vsd_az_v find tail_vsd at = 0.9u
