@@ -465,3 +465,20 @@ The shared counter, its capture and the two-column bench were read against the p
        sources that the extraction reads, and the others wait and copy its files.
      - tests/test_extraction_key.py; the README's bench times from the CI run.
 
+
+Review of the hot, low-supply corner and the trim's range
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 40 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The datasheet held the trim word's three-sigma range at every corner, and the reference's room above
+       5 uA, counted after the benches' 10 Mohm shunt.
+     - low
+     - Both statements name where they hold.
+     - trimstep bench; signoff/pending (trim_span).

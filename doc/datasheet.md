@@ -114,8 +114,11 @@ the trim spans about 32% of the slope in steps of 0.25%, narrower than the speci
 The ramp's slope against the trim word is a straight line of 127 equal steps, each about 0.25% of the slope at
 its corner. The 128 words span about 32% of the slope. Calibration finds the word where the line crosses
 50 mV/us, near 62 at tt, 106 at ss_cold and 14 at ff_hot, and three sigma of the sink's mismatch keeps the word
-between 4 and 118 at every corner (trim word range above). That leaves little room for an error of the reference
-current (below).
+between 4 and 118 at tt, ss_cold and ff_hot (trim word range above). That does not hold over the whole supply
+and temperature range. At ss, 1.62 V, 85 C with high R and C three sigma of the word reaches the top of the trim,
+and at ff, 1.98 V, -20 C with low R and C it reaches the bottom, so calibration can run out of range there. The
+cause is the trim's span, which is narrower than specified. The same span leaves little room for an error of the
+reference current (below).
 
 ![ramp slope against trim word](picramp_trim_slope.png)
 
@@ -173,9 +176,11 @@ violation.
 - Reference: a 5 uA current into iref. The benches drive it from an ideal source with 10 Mohm and 1 pF, and
   its own noise and drift are not in the figures above. The sink and vtop scale with it, and the trim range takes
   up its error: three sigma of the sink's mismatch leaves about 9 words of 1.34 nA at the top of the range at
-  ss_cold and about 5 words of 1.15 nA at the bottom at ff_hot (trimstep bench), so iref may sit only about 2%
-  below 5 uA at ss_cold and 1% above it at ff_hot before the calibration runs out of range. This is the price of
-  the searched unit's narrower span (README).
+  ss_cold and about 5 words of 1.15 nA at the bottom at ff_hot (trimstep bench). Counted from the current that
+  reaches the pin through the benches' 10 Mohm source, which at the pin's level takes roughly 1.3% of the 5 uA,
+  iref may sit only about 2% below it at ss_cold before the calibration runs out of range. With exactly 5 uA
+  into the pin, little or no room is left above 5 uA at ff_hot. This is the price of the searched unit's
+  narrower span (README).
 - Pixel: the benches drive vpix through 5 kohm and a 2 pF column line. vpix may run from 0 V to 1.2 V, with a
   swing of up to 0.5 V below the reset level. The reset level must be steady from start until the reset
   conversion ends.
