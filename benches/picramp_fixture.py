@@ -1,8 +1,9 @@
 """Sources around the macro and the column: supplies, reference, pixel line, calibration level and clock."""
 
+import math
 import pathlib
 
-from picramp_sequence import PERIOD, PIXEL_TRANSFER
+from picramp_sequence import PERIOD, PIXEL_TRANSFER, START_LATENCY
 
 # Conversions of the column decks, one every SPACING from FIRST_START
 RESET_RELEASE_S = 1e-6
@@ -10,6 +11,19 @@ FIRST_START = 3e-6
 SPACING = 19.0e-6
 
 CODE_BITS = [f"v(code{bit})" for bit in range(10)]
+
+# The clock's rising edges cross half of vccd at CLOCK_EDGE plus whole periods. An output of the control
+# starts its 200 ps edge OUTPUT_DELAY after that: half the clock edge to the bridge's threshold, the bridge's
+# 10 ps and the d_cosim model's 300 ps.
+CLOCK_EDGE = 5.1e-9
+OUTPUT_DELAY = 0.31e-9
+EDGE = 200e-12
+
+
+def first_edge(start):
+    """Rising clock edge on which precharge 0 begins for a start pulse that rises at start."""
+    periods = math.floor((start - CLOCK_EDGE) / PERIOD) + 1
+    return CLOCK_EDGE + (periods + START_LATENCY - 1) * PERIOD
 
 
 def sources(pixel, reset_release_s, start):

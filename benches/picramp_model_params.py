@@ -1,11 +1,8 @@
 """Parameters of the real-number model from the column's block benches at one corner."""
 
-import fcntl
-import hashlib
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 
 import numpy as np
@@ -28,9 +25,8 @@ CONVERSIONS = [
     (0.5, 0.05, "50mv"),
     (0.5, 0.25, "250mv"),
 ]
-CONVERSION_VECTORS = ["v(start)", "v(run)", "v(az)", "v(comp)", "v(xcolumn.ramp)",
-                      "v(xcolumn.xcomparator.gate_a)", "v(xcolumn.xcomparator.gate_b)",
-                      "v(xcolumn.xcomparator.bottom)", "v(done)"]
+CONVERSION_VECTORS = ["v(run)", "v(az)", "v(comp)", "v(ramp)", "v(xcomparator.gate_a)", "v(xcomparator.gate_b)",
+                      "v(xcomparator.bottom)"]
 NOISE_FIGURES = ["cds_uv", "ramp_start_uv", "ramp_sink_uv", "ramp_sink_fs_uv"]
 
 # Held levels of benches/hold.sp, which auto-zeroes each one with vpix at 1.0 V
@@ -152,9 +148,100 @@ def sink_currents(header, netlist, workdir, reference_level):
 
 # comparator and conversion ratio
 
-def comparator_conversions(root, workdir, header, netlist, trim, vccd):
-    deck = fixture.write_deck(root, workdir, header, netlist, trim, CONVERSIONS, "model_comparator",
-                              CONVERSION_VECTORS)
+def control_wave(high_phases, idle_high):
+    """PWL points of one sequencer output over the deck's conversions, with its edges where the column deck's
+    d_cosim model puts them."""
+    points = [(0.0, idle_high)]
+    level = idle_high
+    for index in range(len(CONVERSIONS)):
+        edge = fixture.first_edge(fixture.FIRST_START + index * fixture.SPACING)
+        for phase, counts in sequence.PHASES + [("IDLE", 0)]:
+            target = phase in high_phases
+            if target != level:
+                begin = edge + fixture.OUTPUT_DELAY
+                points += [(begin, level), (begin + fixture.EDGE, target)]
+                level = target
+            edge += counts * sequence.PERIOD
+    return " ".join(f"{time:.12g} {{vccd}}" if high else f"{time:.12g} 0" for time, high in points)
+
+
+def comparator_deck(root, workdir, header, netlist, sink_current, name):
+    """Comparator core and bias against a bench ramp: the ramp block's capacitor, its precharge gate and the
+    gate's drivers, discharged by a bench current source that run switches. The control lines follow
+    picramp_conv's pixel-mode sequence as the column deck's d_cosim model drives them."""
+    if not (np.isfinite(sink_current) and sink_current > 0):
+        raise ParameterError(f"bench sink current {sink_current!r} is not positive")
+    stop = fixture.FIRST_START + len(CONVERSIONS) * fixture.SPACING
+    lines = []
+    for line, high_phases, idle_high in (("pre", ("IDLE", "PRECHARGE0", "PRECHARGE1", "PRECHARGE2"), True),
+                                         ("run", ("DROP", "LEADIN", "RESET_CONV", "SIGNAL_CONV"), False),
+                                         ("az", ("AUTOZERO",), False),
+                                         ("track", ("IDLE", "PRECHARGE0"), True)):
+        lines.append(f"V{line} {line}_drive 0 pwl({control_wave(high_phases, idle_high)})\n"
+                     f"R{line} {line}_drive {line} 1k")
+    capacitors = "\n".join(f"xc{unit} ramp vssa sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85" for unit in range(1, 9))
+    deck = f"""picramp comparator conversions against a bench ramp
+.include {header}
+.include {netlist}
+
+* supplies and reference
+Vdda vdda 0 {{vdd}}
+Vccd vccd 0 {{vccd}}
+Vssa vssa 0 0
+Vssd vssd 0 0
+Iref 0 iref 5u
+Rref iref 0 10meg
+Cref iref 0 1p
+
+* pixel column and calibration level
+Vpixel pixel 0 pwl({fixture.pixel_wave(CONVERSIONS)})
+Rpixel pixel vpix 5k
+Cpixel vpix 0 2p
+Vcal cal_drive 0 0.5
+Rcal cal_drive vcal 5k
+Ccal vcal 0 2p
+
+* sequencer outputs, each behind a small buffer's drive
+{chr(10).join(lines)}
+Vsel_pix sel_pix_drive 0 {{vccd}}
+Rsel_pix sel_pix_drive sel_pix 1k
+Rsel_cal sel_cal vssd 1k
+Rsel_gnd sel_gnd vssd 1k
+
+Xbias iref track vbn vbnc vbp vbpc vtop vdda vssa vccd vssd picramp_bias
+Xcomparator vpix vcal ramp sel_pix sel_cal sel_gnd az vbp comp vdda vssa vccd vssd picramp_comparator
+Xwires ramp vtop vbn vbnc vbp vbpc comp pre run az track sel_pix sel_cal sel_gnd vssa picramp_column_wires
+Ccomp_pin comp vssd 2f
+
+* bench ramp
+{capacitors}
+xpp ramp preb vtop vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpn ramp preon vtop vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xipren preb pre vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xiprep preb pre vccd vccd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbpren preon preb vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbprep preon preb vccd vccd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Bsink ramp vssa i={sink_current:.6g} * v(run) / {{vccd}}
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {" ".join(CONVERSION_VECTORS)}
+tran 2n {stop:.9g} 0 2n
+wrdata {workdir}/{name}.dat {" ".join(CONVERSION_VECTORS)}
+quit
+.endc
+.end
+"""
+    path = pathlib.Path(workdir) / f"{name}.sp"
+    path.write_text(deck)
+    return path
+
+
+def comparator_conversions(workdir, header, netlist, sink_current, vccd):
+    deck = comparator_deck(pathlib.Path.cwd(), workdir, header, netlist, sink_current, "model_comparator")
     log = pathlib.Path(workdir) / "model_comparator.log"
     result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=workdir,
                             stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
@@ -165,14 +252,13 @@ def comparator_conversions(root, workdir, header, netlist, trim, vccd):
 
 def analyse_conversions(wave, vccd):
     time = wave["time"]
-    ramp = wave["v(xcolumn.ramp)"]
-    gate_a = wave["v(xcolumn.xcomparator.gate_a)"]
-    gate_b = wave["v(xcolumn.xcomparator.gate_b)"]
-    bottom = wave["v(xcolumn.xcomparator.bottom)"]
+    ramp = wave["v(ramp)"]
+    gate_a = wave["v(xcomparator.gate_a)"]
+    gate_b = wave["v(xcomparator.gate_b)"]
+    bottom = wave["v(xcomparator.bottom)"]
     results = {}
     for index, (_, _, suffix) in enumerate(CONVERSIONS):
-        start = measure.first_crossing(time, wave["v(start)"], vccd / 2, 1,
-                                       fixture.FIRST_START + index * fixture.SPACING - 1e-6)
+        start = fixture.FIRST_START + index * fixture.SPACING
         end = start + (sequence.START_LATENCY + sequence.CONVERSION + 20) * sequence.PERIOD
         runs = measure.crossings(time, wave["v(run)"], vccd / 2, 1)
         runs = runs[(runs > start) & (runs < end)]
@@ -305,48 +391,9 @@ def noise_figures(root, workdir, header, netlist):
 
 # all of it
 
-def nominal_word(zero, unit, reference_current):
-    """Word whose sink current at the reference level is nearest reference_current."""
-    return int(np.clip(round((reference_current - zero) / unit), 0, UNITS))
-
-
 def extract(root, workdir, header, netlist, vccd, corner):
-    """model.params for this corner in workdir, with the block benches' files beside it; returns its path.
-
-    The column, crosstalk, model and ramp benches all need the same parameters at a corner. The first bench to ask
-    runs the block benches under build/model_params, and the others wait for it and copy its files. The folder's
-    name is a digest of the corner's header and netlist and of every source that the extraction reads, so a
-    changed circuit, deck or logic never reuses an old result."""
-    root, workdir = pathlib.Path(root), pathlib.Path(workdir)
-    folder = root / "build" / "model_params" / f"{corner}-{extraction_key(root, header, netlist, vccd, corner)}"
-    folder.mkdir(parents=True, exist_ok=True)
-    complete = folder / "complete"
-    with open(folder / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not complete.exists():
-            scratch = folder / "run"
-            shutil.rmtree(scratch, ignore_errors=True)
-            scratch.mkdir()
-            run_extraction(root, scratch, header, netlist, vccd, corner)
-            complete.write_text(f"{corner}\n")
-    shutil.copytree(folder / "run", workdir, dirs_exist_ok=True)
-    return workdir / "model.params"
-
-
-def extraction_key(root, header, netlist, vccd, corner):
-    """Digest of what the extraction reads. The netlist's comment lines name the bench that asked, so they are
-    left out."""
-    digest = hashlib.sha256(f"{corner} {vccd!r}\n".encode())
-    digest.update(pathlib.Path(header).read_bytes())
-    for line in pathlib.Path(netlist).read_text().splitlines():
-        if not line.startswith("*"):
-            digest.update(line.encode() + b"\n")
-    sources = []
-    for pattern in ("benches/**/*", "spice/**/*", "rtl/**/*", "model/**/*", "build/cosim/*.so"):
-        sources += [path for path in root.glob(pattern) if path.is_file() and "__pycache__" not in path.parts]
-    for path in sorted(sources):
-        digest.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes())
-    return digest.hexdigest()[:16]
+    """Runs the block benches in workdir and writes model.params there; returns its path."""
+    return run_extraction(root, workdir, header, netlist, vccd, corner)
 
 
 def run_extraction(root, workdir, header, netlist, vccd, corner):
@@ -384,8 +431,8 @@ def run_extraction(root, workdir, header, netlist, vccd, corner):
                                    start - trim_bench.LOWER_DROP_V)
     record("ramp_cap_f", capacitance, f"fall_trim{NOMINAL_WORD:03d}: 0.5 V fall time against the model_sink sweep")
 
-    word = nominal_word(zero, unit, SLOPE_TARGET_V_PER_S * capacitance)
-    conversions = comparator_conversions(root, workdir, header, netlist, word, vccd)
+    sink_current = SLOPE_TARGET_V_PER_S * capacitance
+    conversions = comparator_conversions(workdir, header, netlist, sink_current, vccd)
     hold_swings, hold_rates = hold_figures(block_run(root, workdir, header, netlist, "hold"))
     comparator = comparator_parameters(conversions, hold_swings, hold_rates)
     for name, value in comparator.items():
@@ -394,9 +441,9 @@ def run_extraction(root, workdir, header, netlist, vccd, corner):
         elif name.startswith("leak"):
             source = "model_hold: gate_a less gate_b drift over gate B's gain from the ramp"
         elif re.fullmatch(r"ratio\d", name) or name == "offset_v":
-            source = f"model_comparator: three conversions at word {word}, held drift taken out"
+            source = "model_comparator: three conversions against the bench ramp, held drift taken out"
         else:
-            source = f"model_comparator: three conversions at word {word}"
+            source = "model_comparator: three conversions against the bench ramp"
         record(name, value, source)
 
     noise = noise_figures(root, workdir, header, netlist)

@@ -14,6 +14,11 @@ SIGNAL_WINDOW = 1200
 CONVERSION = (PRECHARGE_0 + DROP + AUTO_ZERO + LEAD_IN + PRECHARGE_1 + RESET_WINDOW + PRECHARGE_2
               + SIGNAL_WINDOW)
 
+# Phases in order, with the sequencer's names
+PHASES = [("PRECHARGE0", PRECHARGE_0), ("DROP", DROP), ("AUTOZERO", AUTO_ZERO), ("LEADIN", LEAD_IN),
+          ("PRECHARGE1", PRECHARGE_1), ("RESET_CONV", RESET_WINDOW), ("PRECHARGE2", PRECHARGE_2),
+          ("SIGNAL_CONV", SIGNAL_WINDOW)]
+
 # Precharge 0 begins on the third rising clock edge after start rises.
 START_LATENCY = 3
 

@@ -6,8 +6,10 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 
+import picramp_fixture as fixture  # noqa: E402
 import picramp_measure as measure  # noqa: E402
 import picramp_model_params as params  # noqa: E402
+import picramp_sequence as sequence  # noqa: E402
 
 
 # ramp capacitance
@@ -188,9 +190,57 @@ def test_parameter_that_is_not_a_number_fails():
 
 # nominal word
 
-def test_nominal_word_is_the_nearest_current():
-    assert params.nominal_word(400e-9, 2e-9, 400e-9 + 2e-9 * 70) == 70
-    assert params.nominal_word(400e-9, 2e-9, 400e-9 + 2e-9 * 70.4) == 70
-    assert params.nominal_word(400e-9, 2e-9, 400e-9 + 2e-9 * 70.6) == 71
-    assert params.nominal_word(400e-9, 2e-9, 300e-9) == 0
-    assert params.nominal_word(400e-9, 2e-9, 1e-6) == 127
+
+# bench ramp sequence
+
+
+def rising_edges(wave, vccd=1.8):
+    tokens = wave.replace("{vccd}", str(vccd)).split()
+    times = np.array([float(value) for value in tokens[0::2]])
+    levels = np.array([float(value) for value in tokens[1::2]])
+    return measure.crossings(times, levels, vccd / 2, 1), measure.crossings(times, levels, vccd / 2, -1)
+
+
+def test_first_edge_is_the_third_clock_edge():
+    assert fixture.first_edge(3e-6) == pytest.approx(3.0251e-6, abs=1e-13)
+    assert fixture.first_edge(3.0052e-6) == pytest.approx(3.0351e-6, abs=1e-13)
+
+
+def test_run_rises_where_the_column_deck_puts_it():
+    up, down = rising_edges(params.control_wave(("DROP", "LEADIN", "RESET_CONV", "SIGNAL_CONV"), False))
+    assert up.size == 4 * len(params.CONVERSIONS) and down.size == up.size
+    begin = fixture.first_edge(fixture.FIRST_START) + fixture.OUTPUT_DELAY + fixture.EDGE / 2
+    # The column deck's d_cosim model raised run at 4.02560 us and ended auto-zero at 5.16558 us at tt
+    assert up[0] == pytest.approx(begin + sequence.PRECHARGE_0 * sequence.PERIOD, abs=1e-12)
+    assert up[0] == pytest.approx(4.0256e-6, abs=0.1e-9)
+    assert down[0] - up[0] == pytest.approx(sequence.DROP * sequence.PERIOD, abs=1e-12)
+    assert up[2] - down[1] == pytest.approx(sequence.PRECHARGE_1 * sequence.PERIOD, abs=1e-12)
+    assert down[3] - up[3] == pytest.approx(sequence.SIGNAL_WINDOW * sequence.PERIOD, abs=1e-12)
+    assert up[4] - up[0] == pytest.approx(fixture.SPACING, abs=1e-12)
+
+
+def test_auto_zero_ends_as_the_lead_in_starts():
+    az_up, az_down = rising_edges(params.control_wave(("AUTOZERO",), False))
+    run_up, _ = rising_edges(params.control_wave(("DROP", "LEADIN", "RESET_CONV", "SIGNAL_CONV"), False))
+    assert az_up.size == len(params.CONVERSIONS)
+    assert az_down[0] == pytest.approx(run_up[1], abs=1e-12)
+    assert az_down[0] == pytest.approx(5.1656e-6, abs=0.1e-9)
+
+
+def sampled(wave, grid, vccd=1.8):
+    tokens = wave.replace("{vccd}", str(vccd)).split()
+    return np.interp(grid, [float(value) for value in tokens[0::2]], [float(value) for value in tokens[1::2]])
+
+
+def test_precharge_and_run_never_overlap():
+    grid = np.arange(0.0, fixture.FIRST_START + len(params.CONVERSIONS) * fixture.SPACING, 1e-9)
+    pre = sampled(params.control_wave(("IDLE", "PRECHARGE0", "PRECHARGE1", "PRECHARGE2"), True), grid)
+    run = sampled(params.control_wave(("DROP", "LEADIN", "RESET_CONV", "SIGNAL_CONV"), False), grid)
+    assert not np.any((pre > 0.9) & (run > 0.9))
+    assert np.any(pre > 0.9) and np.any(run > 0.9)
+
+
+@pytest.mark.parametrize("current", [0.0, -5e-7, float("nan")])
+def test_bench_ramp_needs_a_sink_current(tmp_path, current):
+    with pytest.raises(params.ParameterError):
+        params.comparator_deck(tmp_path, tmp_path, "header.spice", "cells.spice", current, "model_comparator")

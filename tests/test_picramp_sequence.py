@@ -76,3 +76,13 @@ def test_benches_import_without_a_cycle():
 
     for name in sorted(graph):
         visit(name, [])
+
+
+def test_phases_follow_the_sequencer_order():
+    names = [name for name, _ in sequence.PHASES]
+    assert names == ["PRECHARGE0", "DROP", "AUTOZERO", "LEADIN", "PRECHARGE1", "RESET_CONV", "PRECHARGE2",
+                     "SIGNAL_CONV"]
+    assert sum(counts for _, counts in sequence.PHASES) == sequence.CONVERSION
+    text = SEQUENCER.read_text()
+    positions = [text.index(f"{name}:") for name in names]
+    assert positions == sorted(positions)
