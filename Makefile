@@ -32,14 +32,19 @@ convert: setup cosim layout
 		|| { tail -20 build/convert.log; exit 1; }
 	@grep -E "^selfcal tt:" build/convert.log | tr ',' '\n' | grep -E "trim_word|cal_time_us|code_50mv"
 
-# Each block's shortest benches at the crossings outside the three corners, one thread each; not in CI
-CROSSINGS := ss_cold_typical_rc,ff_hot_low_supply,ss_cold_low_rc,ff_hot_high_rc
+# Each block's shortest benches at the crossings outside the three corners, and the column, ramp and model
+# benches hot at 1.62 V with the slow PMOS, one thread each; not in CI
+CROSSINGS := ss_cold_typical_rc,ff_hot_low_supply,ss_cold_low_rc,ff_hot_high_rc,fs_hot_low_supply_high_rc,fs_hot_low_supply_low_rc
+COLUMN_CROSSINGS := fs_hot_low_supply_high_rc,fs_hot_low_supply_low_rc
 
 crossings: cosim layout
 	mkdir -p build
 	status=0; signoff sim -j 4 signoff/picramp_crossings.toml startup azloop headroom noise offset trimstep \
 		power --corner $(CROSSINGS) --samples 0 --out build/crossings > build/crossings.log || status=$$?; \
-	cat build/crossings.log; exit $$status
+	cat build/crossings.log; \
+	signoff sim -j 6 signoff/picramp_crossings.toml column ramp model --corner $(COLUMN_CROSSINGS) \
+		--samples 0 --out build/crossings_column > build/crossings_column.log || status=$$?; \
+	cat build/crossings_column.log; exit $$status
 
 cosim: $(COSIM_DIR)/picramp_ctrl_cosim.so $(COSIM_DIR)/picramp_conv_cosim.so $(COSIM_DIR)/picramp_pair_cosim.so
 

@@ -48,14 +48,21 @@ XNaz_b gate_b az_p drain_b vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 ${tail}
 
 * Input pair, two fingers a side in ABBA order
-XPa0 drain_a gate_a tail vdda ${pair_device} ${pair}
-XPb0 drain_b gate_b tail vdda ${pair_device} ${pair}
-XPb1 drain_b gate_b tail vdda ${pair_device} ${pair}
-XPa1 drain_a gate_a tail vdda ${pair_device} ${pair}
+XPa0 pair_a gate_a tail vdda ${pair_device} ${pair}
+XPb0 pair_b gate_b tail vdda ${pair_device} ${pair}
+XPb1 pair_b gate_b tail vdda ${pair_device} ${pair}
+XPa1 pair_a gate_a tail vdda ${pair_device} ${pair}
+
+* Level shift and output bypass, as in the product
+XPshift_a drain_a vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPshift_b drain_b vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRshift_a drain_a pair_a vssa sky130_fd_pr__res_high_po_0p35 l=200
+XRshift_b drain_b pair_b vssa sky130_fd_pr__res_high_po_0p35 l=200
+XCshift_b drain_b pair_b sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * Mirror load
-XNa drain_a drain_a vssa vssa sky130_fd_pr__nfet_01v8_lvt ${mirror}
-XNb drain_b drain_a vssa vssa sky130_fd_pr__nfet_01v8_lvt ${mirror}
+XNa pair_a drain_a vssa vssa sky130_fd_pr__nfet_01v8_lvt ${mirror}
+XNb pair_b drain_a vssa vssa sky130_fd_pr__nfet_01v8_lvt ${mirror}
 .ends picramp_preamp
 
 .subckt picramp_stage2 drain_b vbp comp vdda vssa vccd vssd

@@ -49,13 +49,13 @@ XNsync sync comp vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 
 .control
 set num_threads=1
-save v(gate_a) v(gate_b) v(drain_a) v(drain_b) v(xpreamp.tail) v(comp) v(vdda) v(vccd)
+save v(gate_a) v(gate_b) v(xpreamp.pair_a) v(xpreamp.pair_b) v(xpreamp.tail) v(comp) v(vdda) v(vccd)
 tran 2n 20.5u 0 2n
 let difference = v(gate_b) - v(gate_a)
 let half = v(vccd) / 2
 let tail_vsd = v(vdda) - v(xpreamp.tail)
-let pair_vsd_a = v(xpreamp.tail) - v(drain_a)
-let pair_vsd_b = v(xpreamp.tail) - v(drain_b)
+let pair_vsd_a = v(xpreamp.tail) - v(xpreamp.pair_a)
+let pair_vsd_b = v(xpreamp.tail) - v(xpreamp.pair_b)
 
 * Auto-zero point, after the switches have opened
 meas tran tail_vsd_az find tail_vsd at = 0.9u
