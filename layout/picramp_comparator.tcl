@@ -14,12 +14,18 @@ set tail_units 8
 set load_w 4.0
 set load_l 1.0
 set load_units 3
+set shift_w 4.0
+set shift_l 1.0
 set gain_w 10.08
 set gain_l 1.51
 set gain_fingers 2
 set cload_side 4.18
 set cin_side 9.85
 set cramp_side 9.72
+set bypass_side 8.0
+set shift_res_w 0.35
+set shift_res_l 50
+set shift_res_segments 4
 
 set pix_nw 1.0
 set pix_nl 0.15
@@ -48,13 +54,16 @@ set out_dir build/layout
 # Three buses cross every pair and mirror finger, so a finger must be wide enough for three via rows.
 set mirror_fw [expr {$mirror_w / $mirror_fingers}]
 set gain_fw [expr {$gain_w / $gain_fingers}]
-foreach {label width} [list pair $pair_w mirror $mirror_fw gain $gain_fw tail $tail_w load $load_w] {
+foreach {label width} [list pair $pair_w mirror $mirror_fw gain $gain_fw tail $tail_w load $load_w shift $shift_w] {
     if {$width < 1.36} {
         error "$label finger width $width um is below the 1.36 um that three bus rows need"
     }
 }
 if {$pair_fingers % 2 || $mirror_fingers % 2 || $gain_fingers < 1} {
     error "pair and mirror need an even finger count a side"
+}
+if {$shift_res_segments % 2} {
+    error "the level shift needs an even segment count a side"
 }
 
 # Units
@@ -130,6 +139,13 @@ proc tap {kind x1 x2 y} {
     rect li [expr {$x1 + 0.04}] [expr {$y - 0.17}] [expr {$x2 - 0.04}] [expr {$y + 0.17}]
     rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
     rect m1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+}
+
+# Contact onto a guard ring's local interconnect
+proc ring_tie {x y} {
+    pad li $x $y 0.2 0.165
+    pad mcon $x $y 0.085 0.085
+    pad m1 $x $y 0.2 0.15
 }
 
 # Generator cells, placed with their origin on (x, y)
@@ -379,6 +395,11 @@ for {set k 0} {$k < $load_units} {incr k} {
 }
 set load_edge [expr {$load_start + ($load_units - 1) * $load_pitch + $load_l / 2.0 + 0.47}]
 
+# Level shift units at the ends of row P, drains outward
+set x_shift_b [expr {$load_start + ($load_units - 1) * $load_pitch + ($load_l + $shift_l) / 2.0 + 1.2}]
+device XPshift_b sky130_fd_pr__pfet_01v8 $shift_w $shift_l $x_shift_b $y_p
+set shift_edge [expr {$x_shift_b + $shift_l / 2.0 + 0.47}]
+
 # Mux, left of the auto-zero switch
 # The mux moves left when row P reaches past it, since the bottom node's wire runs under row P's left end
 set p_row_left [expr {-($tail_start + ($tail_left - 1) * $tail_pitch) - $tail_l / 2.0 - 0.47}]
@@ -391,6 +412,8 @@ device XNgnd sky130_fd_pr__nfet_01v8 $gnd_w $gnd_l $x_gnd $y_n
 device XNcal sky130_fd_pr__nfet_01v8_lvt $cal_w $cal_l $x_cal $y_n
 device XNpix sky130_fd_pr__nfet_01v8_lvt $pix_nw $pix_nl $x_pix $y_n
 device XPpix sky130_fd_pr__pfet_01v8_lvt $pix_pw $pix_pl $x_ppix $y_p
+set x_shift_a [expr {$x_ppix - ($pix_pl + $shift_l) / 2.0 - 1.2}]
+device XPshift_a sky130_fd_pr__pfet_01v8 $shift_w $shift_l $x_shift_a $y_p
 
 # Digital strip: switch drivers and the output inverter
 set x_inv0 [expr {$x_ppix - 3.0}]
@@ -435,8 +458,8 @@ rect nwell [expr {$x_left - 0.3}] [expr {$y_dp - $driver_pw / 2.0 - 0.5}] [expr 
 rect isosub [expr {$x_left - 0.3}] [expr {$y_vssd - 0.6}] [expr {$x_digital_right + 0.3}] [expr {$y_dp - $driver_pw / 2.0 - 0.8}]
 
 tap p $x_left $cload_right $y_vssa
-set x_well_left [expr {$x_ppix - $pix_pl / 2.0 - 1.2}]
-set x_well_right [expr {$load_edge + 0.5}]
+set x_well_left [expr {$x_shift_a - $shift_l / 2.0 - 1.2}]
+set x_well_right [expr {$shift_edge + 0.5}]
 tap n [expr {$x_well_left + 0.3}] [expr {$x_well_right - 0.3}] $y_vdda
 rect nwell $x_well_left [expr {$y_p - $row_p_half - 0.5}] $x_well_right [expr {$y_vdda + 0.55}]
 
@@ -487,9 +510,9 @@ foreach name $b_fingers {
     via1 [px $name b] $y_gate_b v h
 }
 
-# vdda: tail sources, pair dummies and load sources
+# vdda: tail sources, pair dummies, load and shift sources
 hwire m2 $y_p [px $tail_first l] [px $pair_left r]
-hwire m2 $y_p [px $pair_right l] [px [lindex $load_names end] r]
+hwire m2 $y_p [px $pair_right l] [px XPshift_b l]
 foreach name [list $pair_left $pair_right] {
     strip_via $name l $y_p
     strip_via $name r $y_p
@@ -500,20 +523,35 @@ foreach name $load_names {
     strip_via $name l $y_p
     strip_via $name r [expr {$y_p - $s_p}]
 }
+strip_via XPshift_b l $y_p
 set x_stage_wire [px [lindex $gain_active 0] l]
 hwire m2 [expr {$y_p - $s_p}] [expr {min($x_stage_wire, [px [lindex $load_names 0] r])}] \
     [expr {max($x_stage_wire, [px [lindex $load_names end] r])}]
 
-# vbp: tail and load gates
-hwire m2 $y_vbp [px $tail_first t] [px [lindex $load_names end] t]
-foreach name [concat $tail_names $load_names] {
+# vbp: tail, load and shift gates
+hwire m2 $y_vbp [px XPshift_a t] [px XPshift_b t]
+foreach name [concat $tail_names $load_names XPshift_a XPshift_b] {
     if {[py $name t] < $y_vbp - 0.01} {
         vwire m1 [px $name t] [py $name t] $y_vbp 0.26
     }
     via1 [px $name t] $y_vbp h h
 }
 
-# Mirror: drains, sources and the diode gate bar
+# Level shift units: side A's source and both drains
+# Side A's source faces the pixel switch, so it reaches the vdda rail through a met1 tie outside the unit.
+set y_shift_drain [expr {$y_vdda + 2.0}]
+set y_shift_pair [expr {$y_vdda + 2.7}]
+strip_via XPshift_a r $y_p
+set x_shift_a_tie [expr {[px XPshift_a l] - 0.52}]
+hwire m2 $y_p [px XPshift_a r] $x_shift_a_tie
+via1 $x_shift_a_tie $y_p v v
+vwire m1 $x_shift_a_tie $y_p $y_vdda
+foreach {name term} {XPshift_a l XPshift_b r} {
+    strip_via $name $term [expr {$y_p + $s_p}]
+    vwire m2 [px $name $term] [expr {$y_p + $s_p}] $y_shift_drain
+}
+
+# Mirror: drains, sources and the gate bar from drain_a
 set ma_fingers {}
 set mb_fingers {}
 foreach {name kind} $mirror_names {
@@ -542,7 +580,7 @@ set last_active [lindex $mirror_names end-3]
 hwire m1 [py $first_active t] [px $first_active t] [px $last_active t] 0.23
 set x_diode [px [lindex $ma_fingers 0] t]
 via1 $x_diode [py $first_active t] h v
-vwire m2 $x_diode [expr {$y_n + $s_n}] [py $first_active t]
+vwire m2 $x_diode [py $first_active t] $y_channel
 
 # Gain device: stage drains, vssa sources, gate bar from drain_b
 set gain_first [lindex $gain_names 0]
@@ -564,29 +602,49 @@ set x_gain_gate [px [lindex $gain_active 0] t]
 via1 $x_gain_gate [py [lindex $gain_active 0] t] h v
 vwire m2 $x_gain_gate [py [lindex $gain_active 0] t] $y_channel
 
-# drain_a and drain_b between the rows
-set x_drain_a [expr {$a_left + 0.6}]
-set x_drain_b [expr {$b_right - 0.6}]
-via2 $x_drain_a $y_p
-via2 $x_drain_a [expr {$y_n + $s_n}]
-vwire m3 $x_drain_a [expr {$y_n + $s_n}] $y_p 0.3
-via2 $x_drain_b [expr {$y_p - $s_p}]
-via2 $x_drain_b [expr {$y_n - $s_n}]
-vwire m3 $x_drain_b [expr {$y_n - $s_n}] [expr {$y_p - $s_p}] 0.3
+# pair_a and pair_b between the rows
+set x_pair_a [expr {$a_left + 0.6}]
+set x_pair_b [expr {$b_right - 0.6}]
+via2 $x_pair_a $y_p
+via2 $x_pair_a [expr {$y_n + $s_n}]
+vwire m3 $x_pair_a [expr {$y_n + $s_n}] $y_p 0.3
+via2 $x_pair_b [expr {$y_p - $s_p}]
+via2 $x_pair_b [expr {$y_n - $s_n}]
+vwire m3 $x_pair_b [expr {$y_n - $s_n}] [expr {$y_p - $s_p}] 0.3
 
-# Channel buses to the auto-zero switches and the gain gate
+# Channel buses: drain_a and drain_b to the switches and the mirror and gain gates, pair_a and pair_b out
+# gate_b's bus runs just above the channel, so pair_a's bus goes up to met4 to keep gate_b's load from side A
+# close to what gate_a sees. pair_b's stays on met2, where it couples less to gate_a.
 set x_az_a_via [expr {[px XNaz_a l] - 0.6}]
 set x_az_b_via [expr {[px XNaz_b r] + 0.6}]
+set y_pair [expr {($y_channel + $y_jog) / 2.0}]
+set x_shift_riser [expr {max(-$cin_outer, $cramp_outer) + 2.5}]
+set x_pair_riser [expr {$x_shift_riser + 0.8}]
 hwire m1 $y_n [px XNaz_a l] $x_az_a_via 0.23
 vwire m1 $x_az_a_via [expr {$y_n - 0.115}] $y_channel 0.26
 via1 $x_az_a_via $y_channel v h
-hwire m2 $y_channel $x_az_a_via $x_drain_a
-via2 $x_drain_a $y_channel
+hwire m2 $y_channel [expr {-$x_shift_riser}] $x_diode
 hwire m1 $y_n [px XNaz_b r] $x_az_b_via 0.23
 vwire m1 $x_az_b_via [expr {$y_n - 0.115}] $y_channel 0.26
 via1 $x_az_b_via $y_channel v h
-hwire m2 $y_channel $x_drain_b $x_gain_gate
-via2 $x_drain_b $y_channel
+hwire m2 $y_channel $x_az_b_via $x_gain_gate
+hwire m4 $y_pair [expr {-$x_pair_riser}] $x_pair_a 0.3
+via3 $x_pair_a $y_pair
+via3 [expr {-$x_pair_riser}] $y_pair
+hwire m2 $y_pair $x_pair_b $x_pair_riser
+via2 $x_pair_b $y_pair
+via2 $x_pair_riser $y_pair
+
+# Shift risers from the channel past row P to the shift buses
+foreach side {-1 1} {
+    set x_drain [expr {$side * $x_shift_riser}]
+    set x_pair [expr {$side * $x_pair_riser}]
+    via2 $x_drain $y_channel
+    vwire m3 $x_drain $y_channel $y_shift_drain 0.3
+    via2 $x_drain $y_shift_drain
+    vwire m3 $x_pair $y_pair $y_shift_pair 0.3
+    via2 $x_pair $y_shift_pair
+}
 
 # Gate straps: capacitor top plates, pair gate buses and the auto-zero switches, mirrored
 set x_gate_a_switch [expr {[px XNaz_a r] + 0.6}]
@@ -667,6 +725,111 @@ set y_ramp [expr {$y_vdda + 1.0}]
 vwire m3 $x_ramp_wire $y_ramp $y_bottom_cap 0.3
 hwire m3 $y_ramp $x_ramp_wire $x_right 0.3
 
+# Level shift resistors
+# Both strings share one generator cell under the coupling capacitors, in ABBA order with a dummy strip at
+# each edge. Side A's string enters and leaves on the left and side B's on the right, so each string runs
+# half its segments either way.
+set res_order {D}
+for {set k 0} {$k < $shift_res_segments / 2} {incr k} {
+    lappend res_order A B B A
+}
+lappend res_order D
+set res_strips [llength $res_order]
+set res_pitch [expr {$shift_res_w + 0.48}]
+set res_head [expr {$shift_res_l / 2.0}]
+set res_ring_x [expr {$res_head + 2.645}]
+set res_ring_y [expr {($res_strips - 1) / 2.0 * $res_pitch + 0.74}]
+set x_res [expr {($x_left + $x_right) / 2.0}]
+set y_res $y_cin
+place XRshift sky130_fd_pr__res_high_po_0p35 [list w $shift_res_w l $shift_res_l nx $res_strips] $x_res $y_res 90
+set strips(A) {}
+set strips(B) {}
+for {set k 0} {$k < $res_strips} {incr k} {
+    set strip_y($k) [expr {$y_res + ($k - ($res_strips - 1) / 2.0) * $res_pitch}]
+    set kind [lindex $res_order $k]
+    if {$kind ne "D"} {lappend strips($kind) $k}
+}
+
+# Dummy strips to the guard ring at both heads
+foreach k [list 0 [expr {$res_strips - 1}]] ring {-1 1} {
+    foreach side {-1 1} {
+        rect li [expr {$x_res + $side * ($res_head + 0.6)}] $strip_y($k) \
+            [expr {$x_res + $side * ($res_head + 1.4)}] [expr {$y_res + $ring * $res_ring_y}]
+    }
+}
+
+# Series links and string ends
+# Neighbouring strips join on met1 at the heads, the others on a met2 track over them.
+foreach {kind entry} {A -1 B 1} {
+    set chain $strips($kind)
+    set track [expr {$res_head + ($kind eq "A" ? 1.5 : 0.7)}]
+    for {set j 0} {$j < [llength $chain] - 1} {incr j} {
+        set lower [lindex $chain $j]
+        set upper [lindex $chain [expr {$j + 1}]]
+        set side [expr {$j % 2 ? $entry : -$entry}]
+        if {$upper - $lower == 1} {
+            rect m1 [expr {$x_res + $side * ($res_head + 1.3)}] [expr {$strip_y($lower) - 0.125}] \
+                [expr {$x_res + $side * ($res_head + 1.8)}] [expr {$strip_y($upper) + 0.125}]
+        } else {
+            set x_track [expr {$x_res + $side * $track}]
+            via1 $x_track $strip_y($lower) h v
+            via1 $x_track $strip_y($upper) h v
+            vwire m2 $x_track $strip_y($lower) $strip_y($upper)
+        }
+    }
+    set x_outer [expr {$x_res + $entry * ($res_head + 4.2)}]
+    set x_inner [expr {$x_res + $entry * ($res_head + 3.45)}]
+    foreach k [list [lindex $chain 0] [lindex $chain end]] x_riser [list $x_outer $x_inner] \
+        y_bus [list $y_shift_drain $y_shift_pair] x_bus [list $x_shift_riser $x_pair_riser] {
+        hwire m1 $strip_y($k) [expr {$x_res + $entry * ($res_head + 1.9)}] $x_riser 0.25
+        via1 $x_riser $strip_y($k) h v
+        vwire m2 $x_riser $strip_y($k) $y_bus
+        hwire m2 $y_bus $x_riser [expr {$entry * $x_bus}]
+    }
+    set res_ends($kind) [list $x_outer $x_inner]
+}
+
+# Grounded met2 frame round the coupling capacitors
+# Beyond the bottom plates, the top plates' fringe would reach the strips, which Magic does not extract, and
+# couple side B's strips to gate_a. Under the plates the strips see only the bottom node and the ramp, alike
+# on both sides, so the frame leaves that area open and the ramp gains little load.
+set x_shield [expr {$x_ramp_wire + 0.3}]
+set y_shield_low [expr {$y_res - $res_ring_y - 0.085}]
+set y_shield_high [expr {$y_res + $res_ring_y + 0.085}]
+rect m2 [expr {-$x_shield}] $y_shield_low $x_shield $y_shield_high
+foreach {x_cap side} [list $x_cin $cin_side $x_cramp $cramp_side] {
+    set half [expr {$side / 2.0 + 1.23}]
+    box values [i [expr {$x_cap - $half}]] [i $y_shield_low] [i [expr {$x_cap + $half}]] [i $y_shield_high]
+    erase m2
+}
+foreach x [list [expr {1.0 - $x_shield}] 0.0 [expr {$x_shield - 1.0}]] {
+    foreach ring {-1 1} {
+        set y [expr {$y_res + $ring * $res_ring_y}]
+        ring_tie $x $y
+        via1 $x $y h h
+    }
+}
+
+# Guard ring to the vssa rail down the right edge
+set x_vssa_strap [expr {$cload_right - 0.1}]
+set y_ring_low [expr {$y_res - $res_ring_y}]
+ring_tie [expr {$x_res + $res_ring_x}] $y_ring_low
+hwire m1 $y_ring_low [expr {$x_res + $res_ring_x}] $x_vssa_strap 0.3
+vwire m1 $x_vssa_strap $y_vssa $y_ring_low 0.4
+
+# Output bypass over the resistors' right end, right of the ramp's wire and beyond Cramp's coupling halo
+set x_bypass [expr {$x_ramp_wire + 0.8 + $bypass_side / 2.0 + 0.93}]
+place XCshift_b sky130_fd_pr__cap_mim_m3_1 [list w $bypass_side l $bypass_side] $x_bypass $y_res h
+lassign $res_ends(B) x_drain_b_end x_pair_b_end
+set y_bypass_pair [expr {$y_res + 1.0}]
+hwire m3 $y_bypass_pair [expr {$x_bypass + $bypass_side / 2.0 + 0.6}] $x_pair_b_end 0.5
+via2 $x_pair_b_end $y_bypass_pair v
+set y_bypass_drain [expr {$y_res - 2.5}]
+hwire m4 $y_bypass_drain [expr {$x_bypass + $bypass_side / 2.0 - 0.5}] $x_drain_b_end 0.5
+via3 $x_drain_b_end $y_bypass_drain
+via2 $x_drain_b_end $y_bypass_drain v
+pad m3 $x_drain_b_end $y_bypass_drain 0.25 0.25
+
 # Driver outputs up to the mux gates and the az_p bus
 route_up pix_n [px XPpix b] [py XPpix b] $y_track_high
 stack [px XPpix b] [py XPpix b] h
@@ -707,7 +870,7 @@ foreach port {sel_pix sel_cal sel_gnd az comp} {
 port_label vcal m3 [expr {$x_vcal_wire - 0.15}] 0.0 [expr {$x_vcal_wire + 0.15}] 0.4
 port_label vpix m3 [expr {$x_vpix_wire - 0.15}] 0.0 [expr {$x_vpix_wire + 0.15}] 0.4
 port_label ramp m3 [expr {$x_right - 0.4}] [expr {$y_ramp - 0.15}] [expr {$x_right + 0.15}] [expr {$y_ramp + 0.15}]
-set x_vbp_end [px [lindex $load_names end] t]
+set x_vbp_end [px XPshift_b t]
 port_label vbp m2 [expr {$x_vbp_end - 0.4}] [expr {$y_vbp - 0.13}] $x_vbp_end [expr {$y_vbp + 0.13}]
 port_label vdda m1 [expr {$x_well_right - 1.3}] [expr {$y_vdda - 0.2}] [expr {$x_well_right - 0.3}] [expr {$y_vdda + 0.2}]
 port_label vssa m1 [expr {$cload_right - 1.0}] [expr {$y_vssa - 0.2}] $cload_right [expr {$y_vssa + 0.2}]
