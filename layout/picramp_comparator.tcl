@@ -789,20 +789,26 @@ foreach {kind entry} {A -1 B 1} {
     set res_ends($kind) [list $x_outer $x_inner]
 }
 
-# Grounded met2 frame round the coupling capacitors
-# Beyond the bottom plates, the top plates' fringe would reach the strips, which Magic does not extract, and
-# couple side B's strips to gate_a. Under the plates the strips see only the bottom node and the ramp, alike
-# on both sides, so the frame leaves that area open and the ramp gains little load.
+# Grounded met2 shield under the coupling capacitors and the bypass
+# Magic leaves resistor poly out of every coupling, so the strips' field onto the bottom node, the ramp and the
+# bypass would go unextracted. The shield takes that field to vssa, where it is extracted as plate load. It runs
+# from the bottom node's wire to the strips' right end, and its notches keep it at least 0.4 um clear of the gate
+# straps at mirrored places, so Cin and Cramp keep the same surroundings.
 set x_shield [expr {$x_ramp_wire + 0.3}]
+set x_shield_right [expr {$x_res + $res_head + 0.25}]
 set y_shield_low [expr {$y_res - $res_ring_y - 0.085}]
 set y_shield_high [expr {$y_res + $res_ring_y + 0.085}]
-rect m2 [expr {-$x_shield}] $y_shield_low $x_shield $y_shield_high
-foreach {x_cap side} [list $x_cin $cin_side $x_cramp $cramp_side] {
-    set half [expr {$side / 2.0 + 1.23}]
-    box values [i [expr {$x_cap - $half}]] [i $y_shield_low] [i [expr {$x_cap + $half}]] [i $y_shield_high]
+rect m2 [expr {-$x_shield}] $y_shield_low $x_shield_right $y_shield_high
+set y_strap_end [expr {$y_cap_bottom + 1.0}]
+set y_notch [expr {$y_strap_end + 0.4}]
+foreach x_bus [list $x_gate_a $x_gate_b] {
+    box values [i [expr {$x_bus - 0.7}]] [i $y_shield_low] [i [expr {$x_bus + 0.7}]] [i $y_notch]
     erase m2
 }
-foreach x [list [expr {1.0 - $x_shield}] 0.0 [expr {$x_shield - 1.0}]] {
+
+# Ties to the guard ring
+set x_shield_tie [expr {$x_shield_right - 0.4}]
+foreach x [list [expr {1.0 - $x_shield}] 0.0 [expr {$x_shield - 1.0}] $x_shield_tie] {
     foreach ring {-1 1} {
         set y [expr {$y_res + $ring * $res_ring_y}]
         ring_tie $x $y
@@ -810,11 +816,11 @@ foreach x [list [expr {1.0 - $x_shield}] 0.0 [expr {$x_shield - 1.0}]] {
     }
 }
 
-# Guard ring to the vssa rail down the right edge
+# Guard ring and shield to the vssa rail down the right edge
 set x_vssa_strap [expr {$cload_right - 0.1}]
 set y_ring_low [expr {$y_res - $res_ring_y}]
 ring_tie [expr {$x_res + $res_ring_x}] $y_ring_low
-hwire m1 $y_ring_low [expr {$x_res + $res_ring_x}] $x_vssa_strap 0.3
+hwire m1 $y_ring_low $x_shield_tie $x_vssa_strap 0.3
 vwire m1 $x_vssa_strap $y_vssa $y_ring_low 0.4
 
 # Output bypass over the resistors' right end, right of the ramp's wire and beyond Cramp's coupling halo
