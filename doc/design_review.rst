@@ -458,12 +458,13 @@ The shared counter, its capture and the two-column bench were read against the p
      - medium
      - Both columns' captures are one model, picramp_pair_cosim.
      - pair smoke deck (make test-cosim); crosstalk bench.
-   * - The column, crosstalk, model and ramp benches each extracted the same model parameters at a corner, 16 to
-       18 minutes of CPU each.
+   * - The column, crosstalk, model and ramp benches each extracted the same model parameters at a corner from
+       three conversions of the whole column, 16 to 18 minutes of CPU each.
      - medium
-     - The first bench to ask extracts them into a folder named by a digest of the corner's netlist and of the
-       sources that the extraction reads, and the others wait and copy its files.
-     - tests/test_extraction_key.py; the README's bench times from the CI run.
+     - The comparator's parameters come from a block deck, the core and bias against a bench ramp, and each
+       bench runs the block benches in its own folder.
+     - model bench and model_agreement at every corner; tests/test_picramp_model_params.py; the README's bench
+       times from the CI run.
 
 
 Review of the hot, low-supply corner and the trim's range
@@ -477,6 +478,10 @@ Review of the hot, low-supply corner and the trim's range
      - Severity
      - Fix
      - Covered by
+   * - At fs, 1.62 V, 85 C the pair lost its gain at full scale and the ramp ran up to 0.95% fast.
+     - high
+     - Auto-zero leaves the gates 0.2 V above the pair's drains.
+     - column, ramp and model benches there (make crossings).
    * - The datasheet held the trim word's three-sigma range at every corner, and the reference's room above
        5 uA, counted after the benches' 10 Mohm shunt.
      - low

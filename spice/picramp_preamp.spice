@@ -25,7 +25,7 @@ XPa1 pair_a gate_a tail vdda sky130_fd_pr__pfet_01v8_lvt w=3.48 l=1.5 ad=1.0092 
 * the mirror's level, so the tail's room at ss_cold is unchanged.
 XPshift_a drain_a vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vbp unit, 1 uA through the shift
 XPshift_b drain_b vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vbp unit, 1 uA through the shift
-XRshift_a0 drain_a shift_a1 vssa sky130_fd_pr__res_high_po_0p35 l=50 $ four 50 kohm segments, 0.2 V at 1 uA
+XRshift_a0 drain_a shift_a1 vssa sky130_fd_pr__res_high_po_0p35 l=50 $ four segments, 0.2 V at 1 uA at tt and 0.18 to 0.24 V over the corners
 XRshift_a1 shift_a1 shift_a2 vssa sky130_fd_pr__res_high_po_0p35 l=50 $ segment
 XRshift_a2 shift_a2 shift_a3 vssa sky130_fd_pr__res_high_po_0p35 l=50 $ segment
 XRshift_a3 shift_a3 pair_a vssa sky130_fd_pr__res_high_po_0p35 l=50 $ segment
