@@ -2,8 +2,8 @@ Corners, mismatch and crossings
 ===============================
 
 The figures here come from `signoff sim signoff/picramp.toml BENCH --corner C` runs, with the comparator core
-extracted from its drawing and the bias and ramp on their schematics. The crossing table was run on the searched
-design that CI now runs (README). The mismatch and tracking tables were run on the circuits of commit 93765f6,
+extracted from its drawing and the bias and ramp on their schematics. The crossing tables were run on the design
+that CI now runs (README). The mismatch and tracking tables were run on the circuits of commit 93765f6,
 with the earlier sub-binary trim and the hand-sized comparator, and the section on the conversion ratio against
 the swing comes from the model bench on the circuits of commit 50bd61c. Those were not run again on the unary
 trim or the searched comparator. CI runs the three corners, the 30 samples of residual_offset at tt and those of
@@ -91,11 +91,13 @@ commit.
 Crossings
 ---------
 
-`make crossings` runs each block's shorter benches at four more corners of signoff/picramp_crossings.toml:
+`make crossings` runs each block's shorter benches at six more corners of signoff/picramp_crossings.toml:
 ss at 1.62 V and -20 C with typical resistors and capacitors, ff at 1.62 V and 85 C, ss at 1.62 V and -20 C with
-low resistors and capacitors, and ff at 1.98 V and 85 C with high ones. This table comes from one `make crossings`
-run (7.5 minutes, 4 jobs) on the searched design with its fixed part of 76 fingers, the circuits of the CI run
-that the README names. Every row that the crossings' configuration judges was met.
+low resistors and capacitors, ff at 1.98 V and 85 C with high ones, and fs at 1.62 V and 85 C with high and with
+low ones. At the two fs crossings it also runs the column, ramp and model benches, since the slow PMOS hot at low
+supply is where the first stage's pair has the least room at the full-scale crossing. This table comes from one
+`make crossings` run (40 minutes) on the extracted core with the level shift, commit ec4191c. Every row that the
+crossings' configuration judges was met.
 
 .. list-table::
    :header-rows: 1
@@ -106,80 +108,141 @@ that the README names. Every row that the crossings' configuration judges was me
      - ff, 1.62 V
      - ss, low RC
      - ff, high RC
+     - fs, 1.62 V, high RC
+     - fs, 1.62 V, low RC
    * - start-up settle (us)
      - at most 10
      - 4.19
      - 3.15
      - 4.17
-     - 4.19
+     - 4.20
+     - 3.36
+     - 3.32
    * - az loop phase margin (deg)
      - at least 55
-     - 79.6
-     - 85.6
-     - 79.3
-     - 88.6
+     - 88.0
+     - 94.2
+     - 87.0
+     - 104.9
+     - 95.6
+     - 90.7
    * - tail Vsd at auto-zero (V)
      - at least 0.15
-     - 0.256
-     - 0.611
-     - 0.256
-     - 0.917
+     - 0.247
+     - 0.600
+     - 0.247
+     - 0.906
+     - 0.603
+     - 0.603
    * - pair Vsd at the full-scale crossing (V)
      - at least 0.1
-     - 0.456
-     - 0.216
-     - 0.461
-     - 0.249
-   * - comparator delay (ns)
+     - 0.654
+     - 0.397
+     - 0.629
+     - 0.502
+     - 0.389
+     - 0.337
+   * - comparator delay, reset and full-scale crossings (ns)
      - at most 300
-     - 128
-     - 159
-     - 128
-     - 138
+     - 151, 145
+     - 143, 135
+     - 149, 143
+     - 136, 132
+     - 149, 141
+     - 152, 135
    * - noise, total at 50 mV (uV rms)
      - at most 350
-     - 220
-     - 277
-     - 234
-     - 244
+     - 224
+     - 285
+     - 238
+     - 257
+     - 256
+     - 285
    * - noise, total at full scale (uV rms)
      - at most 350
-     - 270
-     - 321
-     - 285
-     - 286
+     - 273
+     - 328
+     - 289
+     - 298
+     - 297
+     - 328
    * - calibrated word (trimstep, nominal)
      - 0 to 127
      - 58.8
      - 13.7
      - 15.2
      - 118.1
+     - 123.8
+     - 15.8
    * - residual offset, nominal (mV)
      - within 4
-     - -0.95
-     - -0.90
-     - -0.94
-     - -0.81
+     - -0.57
+     - -0.27
+     - -0.55
+     - +0.02
+     - -0.28
+     - -0.30
    * - trim landing, nominal (%)
      - at most 0.30
      - 0.200
      - 0.200
      - 0.214
      - 0.200
+     - 0.200
+     - 0.200
    * - analog power (uW)
      - at most 100
-     - 44.2
-     - 45.1
-     - 44.2
-     - 55.5
+     - 47.6
+     - 48.7
+     - 47.7
+     - 60.0
+     - 48.4
+     - 48.5
 
-One figure fails outside the three corners. With the passives against the transistors the calibrated word moves
-to 15 (ss, low RC) and 118 (ff, high RC). The trimstep bench gives a three-sigma spread of 9 to 12 words at the
-three corners, so at ff with high RC three sigma of the word reaches past 127, and at ss with low RC it comes
-within about 5 words of 0. The narrower span of the searched unit (32% of the slope, signoff/pending trim_span) is
-the cause. The tightest comparator crossing is ff at 1.62 V, where the pair keeps 0.216 V at the full-scale
-crossing and the total noise at full scale is 321 uV. The column, selfcal and ramp benches were not run at the
-crossings, and the crossings ran without mismatch samples.
+At the two fs crossings the column, ramp and model benches read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - fs, 1.62 V, 85 C, high RC
+     - fs, 1.62 V, 85 C, low RC
+   * - trim word from the model's calibration
+     - 0 to 127
+     - 125
+     - 16
+   * - ramp slope error at that word (%)
+     - within 0.5
+     - +0.201
+     - -0.048
+   * - codes for 50, 250 and 500 mV
+     - 98 to 102, 498 to 502, 998 to 1002
+     - 100, 500, 1000
+     - 100, 501, 1002
+   * - attenuation ratio error, worse of 50 mV and full scale (%)
+     - within 0.15
+     - +0.045
+     - +0.029
+   * - model code minus transistor code at 50 mV (LSB)
+     - within 2
+     - 0
+     - 0
+   * - INL, endpoint line, and against the ideal 0.5 mV per LSB (LSB)
+     - at most 1.5
+     - 0.34, 0.93
+     - 0.35, 1.11
+   * - DNL (LSB)
+     - at most 0.5
+     - 0.22
+     - 0.21
+
+The calibrated word moves to 15 to 16 with low passives and to 118 to 125 with high ones. The trimstep bench
+gives a three-sigma spread of 9 to 12 words at the three corners, so at ff, 1.98 V, 85 C and at fs, 1.62 V, 85 C
+with high RC three sigma of the word reaches past 127, and at ss and fs with low RC it comes within about 5 words
+of 0. The narrower span of the searched unit (32% of the slope, signoff/pending trim_span) is the cause. The
+selfcal bench was not run at the crossings, the column, ramp and model benches only at the fs ones, and the
+crossings ran without mismatch samples.
 
 Conversion ratio against the swing
 ----------------------------------

@@ -474,3 +474,59 @@ above it, so ten XORs stood in front of the code's subtractor. The flow bench re
 slow corner (ss, 100 C, 1.60 V) with the 5% derate. Each binary bit is now its own reduction of the Gray bits
 above it, which synthesis builds as shallow trees, and the routed control keeps 0.70 ns of setup slack there
 (flow bench in the CI run of 94ef276).
+
+Full-scale flip late hot at low supply with the slow PMOS
+---------------------------------------------------------
+At fs, 1.62 V, 85 C the searched comparator's low-Vt pair kept 0.17 V of Vsd at the full-scale crossing, and its
+full-scale flip came 232 ns after the crossing against 146 ns at the reset crossing (headroom bench on the
+extracted core of 8609a0f). With its body effect the pair's |Vt| there is about 0.44 V, no more than the 0.44 V
+by which the gates fall at full scale, so the pair reached the edge of triode and the first stage lost most of
+its gain at that common mode. Calibration reads only the full-scale point and put the extra delay into the
+slope. The column, ramp and model benches at that corner (signoff sim on the extracted core of 8609a0f, outside
+CI) read an attenuation ratio of +1.07 and +0.96% with high and low R and C, codes of 498 and 496 at 250 mV and
+1005 and 1001 at 500 mV, a ramp 0.59 and 0.95% fast, and INL 1.28 and 1.10 LSB (3.07 and 1.72 LSB against the
+ideal 0.5 mV per LSB). With high R and C the model's calibration also ran to the top of the trim, word 127. No
+bench had run that corner: the search pairs 1.62 V with -20 C, and the crossings ran ff but not fs hot at low
+supply, and only the block benches.
+
+Resizing the pair could not mend it. Operating-point runs of a pfet_01v8_lvt at 2 uA with its gate 0.44 V
+under its drain, from w/l 1/8 to 14/1.5 at fs, 1.62 V, 85 C, kept the same small margin, because in saturation
+the margin is |Vt| less the gate's drop whatever the current density, and a regular-Vt pair needs 1.17 V of Vsg
+at ss_cold, which would leave the tail nothing. The first stage now has a level shift in each side's mirror
+path: a vbp unit feeds 1 uA into a 200 kohm poly string from drain_a (and drain_b) down to the pair's drain,
+and the mirror's gate sits at the top of the string. Auto-zero still leaves the gates at the mirror's level, so
+the tail's room at ss_cold is unchanged, while the pair's drains sit 0.2 V lower. On the extracted core the pair
+keeps 0.39 and 0.34 V at that crossing, the full-scale flip comes 8 and 17 ns before the reset flip's delay
+instead of 86 ns after it, and the column, ramp and model benches read the ramp 0.20% fast and 0.05% slow, the
+codes 100, 500 and 1000 and 100, 501 and 1002, and INL 0.34 and 0.35 LSB (make crossings on ec4191c,
+doc/corners.rst).
+
+A wider mirror for the level shift cost phase margin
+----------------------------------------------------
+The level shift's 1 uA adds half again to each mirror device's current, so the first version widened the
+mirror by 1.5 to keep its level. On the schematic the auto-zero loop's phase margin fell from 86 to 89 degrees
+to 60 to 69 with strings of 100 to 200 kohm (azloop bench at tt, ss_cold, ff_hot and the fs and ff crossings at
+1.62 V), and the delays grew by 14 to 21 ns. The mirror keeps its searched size, which raises the gates' auto-zero level by about 12 mV and costs
+the tail 9 mV of its room at ss_cold (0.247 V against the row's 0.15 V).
+
+The level shift let a vdda ripple through
+-----------------------------------------
+With the level shift alone, a 1 mV vdda ripple moved a full-scale result by 85.0 uV at ss_cold and 44.6 uV at
+tt, against 54.8 and 25.1 uV without it (supply bench on the schematic), almost all of it near 10 MHz. Side B's
+string sits between the pair's high-impedance drain and the output, and the capacitance on the pair's side of it
+added a pole to the path that cancels the ripple. A capacitor of about 130 fF across side B's string only (MIM,
+8 by 8 um) ties the two ends together above a few MHz. On the schematic it brought the ripple to 43.2 and 22.9 uV,
+and on the extracted core to 25.0, 30.4 and 26.7 uV at tt, ss_cold and ff_hot (signoff sim of the supply bench on
+ec4191c, outside CI). A capacitor across side A's string instead made it worse, 116 uV at ss_cold on the
+schematic. The bypass also lifts the auto-zero loop's phase margin to 87 to 105 degrees over the corners and
+crossings.
+
+Model parameters from the whole column set CI's time
+----------------------------------------------------
+The model's comparator parameters came from three conversions of the whole column with the control in d_cosim,
+23 minutes of one core at tt, and the model bench took 32.6 minutes, which made the model-moving planted fault
+the longest part of CI. The clock's edges and the ramp's 127 units set that time, and neither bears on the
+comparator's offset, delays or conversion ratios. The block deck that replaced it, the core and bias against a
+bench ramp with the sequencer's lines as PWL sources, took 18 s on the same core, moved the ratios by at most
+0.005%, the delays by at most 0.8 ns and the offset by 3 uV, and left the calibrated words at 62, 106 and 14
+(model bench at each corner on the core of 8609a0f, outside CI).

@@ -111,10 +111,18 @@ trim_landing row at every corner. The fixed part is 76 fingers, one fewer than t
 trimstep's 30 samples, which also carry the bias chain's spread, put ff_hot's word 0.3 below 0 at three sigma
 with 77.
 
-vtop's follower takes its drain from a native cascode whose gate holds a sample of vdda. On the searched
-comparator a vdda ripple moves a full-scale result by up to 58 uV per mV at ss_cold, where the hand comparator
-read 43 uV, so the supply_ripple_vdda row (50 uV per mV) is open in signoff/pending. The 127 unit lines are the
-decoder's outputs on vccd, so a vccd ripple reaches the sink's switch gates.
+The comparator's first stage is the searched low-Vt PMOS pair (w=3.48 l=1.5, two fingers a side) on eight tail
+units and an NMOS mirror. Each side's mirror path runs through a level shift, a vbp unit feeding 1 uA into a
+200 kohm poly string, so auto-zero leaves the gates 0.2 V above the pair's drains. The pair then stays saturated
+when the gates fall by 0.44 V at the full-scale crossing, hot at 1.62 V with the slow PMOS included, where without
+the shift the flip came 86 ns late and calibration ran the ramp up to 0.95% fast (doc/design_failures.rst). A
+130 fF MIM across side B's string keeps the string out of the auto-zero loop and out of a vdda ripple's path. The
+shift and the bypass are sized by hand on the headroom, azloop and supply benches, not by the search, whose
+template carries them at these sizes.
+
+vtop's follower takes its drain from a native cascode whose gate holds a sample of vdda, so a vdda ripple reaches
+the result mostly through the comparator, by at most 30.4 uV per mV at ss_cold (project row 50). The
+127 unit lines are the decoder's outputs on vccd, so a vccd ripple reaches the sink's switch gates.
 
 The attenuation ratio is met at every corner. The column bench reads it from the flip times and the ramp's slope,
 with the slope window ending 300 ns before the flip, because the comparator kicks the ramp through Cramp as it
@@ -142,15 +150,16 @@ signoff/pending. An experiment on a copy of the netlist, with the first stage tu
 0.87 LSB at tt (doc/design_failures.rst); the comparator does not carry that switch yet. The datasheet's tiling
 section gives the per-column load, kick and auto-zero lift, and what they mean for a row.
 
-The model's figures come from the model bench, which extracts the model's parameters from the block benches at
-its corner (benches/picramp_model_params.py), calibrates with the model's noise off, then 30 times with the noise
-on, and sweeps the whole code range at 128 conversions a code with the noise on, in Verilator. The column, crosstalk
-and ramp benches take their trim word from the same calibration at their corner (words 62, 106 and 14), and at tt the
-macro's own start-up calibration on transistors (selfcal bench) lands on the same word. The four benches share
-one extraction a corner: the first to ask runs the block benches under build/model_params, in a folder named by
-a digest of the netlist and of the sources that the extraction reads, and the others wait for it and copy its
-files. The logic's rows stand at
-one corner, since the control is judged by its own simulators (logic bench, Icarus) and by the flow's own slow
+The model's figures come from the model bench, which extracts the model's parameters from block benches at its
+corner (benches/picramp_model_params.py): the ramp and bias alone for the sink and the ramp's capacitance, start
+level and precharge, the comparator core and bias against a bench ramp (the ramp block's capacitor and precharge
+gate, discharged by a bench current source of 50 mV/us times that capacitance, with the sequencer's lines as PWL
+sources) for the offset, delays and conversion ratios, the hold bench for the held gates' drift, and the noise
+bench. It then calibrates with the model's noise off, then 30 times with the noise on, and sweeps the whole code
+range at 128 conversions a code with the noise on, in Verilator. The column, crosstalk and ramp benches run the
+same block benches in their own folders and take their trim word from the same calibration at their corner
+(words 62, 106 and 14), and at tt the macro's own start-up calibration on transistors (selfcal bench) lands on the same
+word. The logic's rows stand at one corner, since the control is judged by its own simulators (logic bench, Icarus) and by the flow's own slow
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5% derate (flow bench).
 
 ![comparator core layout](doc/picramp_comparator_layout.png)

@@ -5,8 +5,10 @@ columns shares, as a hard macro in SKY130 at 1.8 V. It converts the correlated d
 up to 0.5 V, to a 10-bit code at 0.5 mV per LSB, in 18.10 us at a 100 MHz clock. At start-up it trims its own
 ramp slope, so a 0.5 V swing gives code 1000 at any process corner, supply and temperature in range.
 
-The comparator is auto-zeroed on the pixel's reset level through 200 fF coupling capacitors. The reset and
-signal levels are both converted against the same falling ramp, and the control subtracts the two counts. The
+The comparator is auto-zeroed on the pixel's reset level through 200 fF coupling capacitors. Its first stage is a
+low-Vt PMOS pair on an NMOS mirror, and auto-zero leaves the gates 0.2 V above the pair's drains, so the pair
+stays saturated when the gates fall by the full swing, hot and at 1.62 V included. The reset and signal levels are
+both converted against the same falling ramp, and the control subtracts the two counts. The
 ramp is a 10 pF MIM capacitor, precharged to vtop and discharged by a cascoded NMOS sink with a 7-bit trim,
 which the control decodes into 127 equal units of about 0.25% of the slope.
 
