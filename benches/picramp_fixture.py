@@ -26,10 +26,9 @@ def first_edge(start):
     return CLOCK_EDGE + (periods + START_LATENCY - 1) * PERIOD
 
 
-def sources(pixel, reset_release_s, start):
-    """pixel is the value of the pixel source, or None where the deck drives its own pixel lines, and start
-    the lines that drive the start pin."""
-    edge = reset_release_s + 200e-12
+def analog_sources(pixel):
+    """Supplies, reference, pixel column and calibration level; pixel is the value of the pixel source, or None
+    where the deck drives its own pixel lines."""
     pixel_lines = "" if pixel is None else f"Vpixel pixel 0 {pixel}\nRpixel pixel vpix 5k\nCpixel vpix 0 2p\n"
     return f"""* supplies
 Vdda vdda 0 {{vdd}}
@@ -46,7 +45,13 @@ Cref iref 0 1p
 {pixel_lines}Vcal cal_drive 0 0.5
 Rcal cal_drive vcal 5k
 Ccal vcal 0 2p
+"""
 
+
+def sources(pixel, reset_release_s, start):
+    """The analog sources, then the clock, reset and start; start holds the lines that drive the start pin."""
+    edge = reset_release_s + 200e-12
+    return analog_sources(pixel) + f"""
 * clock, reset and start
 Vclock clock_drive 0 pulse(0 {{vccd}} 5n 200p 200p 4.8n 10n)
 Rclock clock_drive clk 1k

@@ -184,23 +184,7 @@ def comparator_deck(root, workdir, header, netlist, sink_current, name):
 .include {header}
 .include {netlist}
 
-* supplies and reference
-Vdda vdda 0 {{vdd}}
-Vccd vccd 0 {{vccd}}
-Vssa vssa 0 0
-Vssd vssd 0 0
-Iref 0 iref 5u
-Rref iref 0 10meg
-Cref iref 0 1p
-
-* pixel column and calibration level
-Vpixel pixel 0 pwl({fixture.pixel_wave(CONVERSIONS)})
-Rpixel pixel vpix 5k
-Cpixel vpix 0 2p
-Vcal cal_drive 0 0.5
-Rcal cal_drive vcal 5k
-Ccal vcal 0 2p
-
+{fixture.analog_sources(f"pwl({fixture.pixel_wave(CONVERSIONS)})")}
 * sequencer outputs, each behind a small buffer's drive
 {chr(10).join(lines)}
 Vsel_pix sel_pix_drive 0 {{vccd}}

@@ -298,6 +298,16 @@ set y_gate_b [expr {$y_p - $pair_pad - 0.6}]
 set y_vbp [expr {max($y_p + $tail_pad, $y_gate_a + 0.9)}]
 set y_vdda [expr {$y_vbp + 1.0}]
 
+# Common-centroid order of a matched pair: a dummy, A B B A for each two fingers a side, a dummy
+proc centroid_order {fingers} {
+    set order {D}
+    for {set k 0} {$k < $fingers / 2} {incr k} {
+        lappend order A B B A
+    }
+    lappend order D
+    return $order
+}
+
 # Finger row centred on x = 0
 proc place_row {prefix model width length y pitch order} {
     set slots [llength $order]
@@ -319,11 +329,7 @@ proc place_row {prefix model width length y pitch order} {
 set pair_pitch [expr {$pair_l + 1.2}]
 set tail_pitch [expr {$tail_l + 1.2}]
 set load_pitch [expr {$load_l + 1.2}]
-set pair_order {D}
-for {set k 0} {$k < $pair_fingers / 2} {incr k} {
-    lappend pair_order A B B A
-}
-lappend pair_order D
+set pair_order [centroid_order $pair_fingers]
 set pair_slots [llength $pair_order]
 set pair_names [place_row XP $pair_device $pair_w $pair_l $y_p $pair_pitch $pair_order]
 set pair_edge [expr {($pair_slots - 1) / 2.0 * $pair_pitch + $pair_l / 2.0 + 0.47}]
@@ -346,11 +352,7 @@ set tail_edge [expr {$tail_start + ($tail_units - $tail_left - 1) * $tail_pitch 
 
 # Row N: mux, auto-zero switches, mirror and gain device
 set gain_pitch [expr {$gain_l + 1.2}]
-set mirror_order {D}
-for {set k 0} {$k < $mirror_fingers / 2} {incr k} {
-    lappend mirror_order A B B A
-}
-lappend mirror_order D
+set mirror_order [centroid_order $mirror_fingers]
 set mirror_slots [llength $mirror_order]
 set mirror_pitch [expr {$mirror_l + 1.2}]
 set mirror_names [place_row XN sky130_fd_pr__nfet_01v8_lvt $mirror_fw $mirror_l $y_n $mirror_pitch $mirror_order]
@@ -729,11 +731,7 @@ hwire m3 $y_ramp $x_ramp_wire $x_right 0.3
 # Both strings share one generator cell under the coupling capacitors, in ABBA order with a dummy strip at
 # each edge. Side A's string enters and leaves on the left and side B's on the right, so each string runs
 # half its segments either way.
-set res_order {D}
-for {set k 0} {$k < $shift_res_segments / 2} {incr k} {
-    lappend res_order A B B A
-}
-lappend res_order D
+set res_order [centroid_order $shift_res_segments]
 set res_strips [llength $res_order]
 set res_pitch [expr {$shift_res_w + 0.48}]
 set res_head [expr {$shift_res_l / 2.0}]
