@@ -530,3 +530,13 @@ comparator's offset, delays or conversion ratios. The block deck that replaced i
 bench ramp with the sequencer's lines as PWL sources, took 18 s on the same core, moved the ratios by at most
 0.005%, the delays by at most 0.8 ns and the offset by 3 uV, and left the calibrated words at 62, 106 and 14
 (model bench at each corner on the core of 8609a0f, outside CI).
+
+Level-shift strips under the coupling capacitors went unextracted
+-----------------------------------------------------------------
+The first drawing of the level shift put both resistor strings across the top of the core, under Cin, Cramp and
+the side B bypass. Magic's sky130A rules leave resistor poly out of every coupling calculation, so the extracted
+netlist held nothing between the strips, which carry the first stage's drains and its output, and the bottom
+plates, which are the pixel's bottom node and the shared ramp. By the kit's metal-to-poly figures that is about
+1 fF a side. A grounded met2 shield now lies between the strips and the plates, with the same shape under Cin and
+Cramp. The coupling from the plates goes to vssa and is extracted, which adds about 8 fF to the ramp and to the
+bottom node and 0.03 fF to each gate (signoff extract of the drawn core before and after).

@@ -37,55 +37,57 @@ transistors at each corner, and taken through the stock OpenROAD flow. The datas
 
 ## Results
 
-The figures come from the CI check (`.ci/run`) on a clean clone of commit 94ef276, which took 100 minutes on
+The figures come from the CI check (`.ci/run`) on a clean clone of commit 0a52105, which took 65 minutes on
 this machine. It ended SIGNOFF PASS for the drawn comparator (signoff/picramp_comparator.toml) and SIGNOFF OPEN
-for the column (signoff/picramp.toml), where supply_ripple_vdda and crosstalk are open and all four planted faults
-are caught.
+for the column (signoff/picramp.toml), where crosstalk is the one open row and all four planted faults are
+caught. The commits after 0a52105 change the docs and plots, and the form of the layout script and of the bench
+code: the script writes a GDS that KLayout's LayoutDiff finds identical, the block deck differs in a comment, and
+the model bench at tt gives the same parameters and figures.
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R
 and C). Every transistor bench simulates the comparator core extracted from its drawing (capacitance only) with
 the bias and ramp on their schematics. The model's rows come from the control RTL against the real-number model
-whose parameters the same bench extracted from those transistors at that corner. A figure that misses its limit
+whose parameters the same bench extracted from block benches at that corner. A figure that misses its limit
 is marked with a star and stands in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| selfcal_code_50mv (whole macro, calibrated from reset) | 98 to 102 | 100 | | |
-| code_50mv | 98 to 102 | 100 | 100 | 101 |
-| code_250mv | 498 to 502 | 500 | 500 | 500 |
-| code_500mv | 998 to 1002 | 999 | 998 | 1001 |
-| code_50mv_top (reset level 1.2 V) | 98 to 102 | 100 | 100 | 101 |
+| selfcal_code_50mv (whole macro, calibrated from reset) | 98 to 102 | 101 | | |
+| code_50mv | 98 to 102 | 100 | 100 | 100 |
+| code_250mv | 498 to 502 | 500 | 500 | 501 |
+| code_500mv | 998 to 1002 | 1000 | 999 | 1001 |
+| code_50mv_top (reset level 1.2 V) | 98 to 102 | 100 | 100 | 100 |
 | code_50mv_bottom (signal level 0 V) | 98 to 102 | 100 | 100 | 100 |
-| reset_window, reset count after a full-scale conversion | at most 106 | 77 | 77 | 77 |
-| precharge_match (uV) | within 50 | -4.6 | -1.8 | -8.7 |
-| attenuation_ratio (%), worse of 50 mV and full scale | within 0.15 | +0.042 | +0.040 | +0.056 |
+| reset_window, reset count of the second of two conversions | at most 106 | 78 | 79 | 78 |
+| precharge_match (uV) | within 50 | -4.6 | -1.7 | -9.5 |
+| attenuation_ratio (%), worse of 50 mV and full scale | within 0.15 | +0.064 | +0.046 | +0.088 |
 | ramp_slope (%) | within 0.5 | +0.158 | +0.206 | +0.048 |
 | trim word from the model's calibration | | 62 | 106 | 14 |
-| calibration on transistors, whole macro: word and time (us) | | 62, 129.5 | | |
+| calibration on transistors, whole macro: word and time (us) | | 62, 129.7 | | |
 | trim_landing (%), largest landing error either side of the target over 30 mismatch samples, bias and ramp on schematic | at most 0.30 | 0.200 | 0.200 | 0.200 |
 | largest trim step over 30 samples (% of the calibrated slope) | | 0.270 | 0.261 | 0.277 |
 | trim_word_range, mean less and plus 3 sigma over 30 samples, bias and ramp on schematic (word) | 0 to 127 | 50.8 to 71.9 | 92.9 to 117.6 | 4.6 to 23.1 |
-| off switches' leakage at word 0 (pA) | | 10.0 | 0.1 | 404 to 480 |
-| noise row: comparator and kT/C, column (uV rms) | at most 350 | 221.6 | 191.8 | 258.2 |
-| noise row on the comparator alone, its own configuration (uV rms) | at most 350 | 221.4 | 191.6 | 258.1 |
+| off switches' leakage at word 0 (pA) | | 9.0 to 11.0 | 0.1 | 404 to 480 |
+| noise row: comparator and kT/C, column (uV rms) | at most 350 | 227.4 | 196.3 | 267.2 |
+| noise row on the comparator alone, its own configuration (uV rms) | at most 350 | 227.0 | 196.0 | 266.6 |
 | ramp start-level term (uV rms) | | 45.3 | 39.8 | 52.4 |
 | ramp sink term, 50 mV and full scale (uV rms) | | 74, 172 | 72, 166 | 74, 178 |
 | sink's calibrated word in the noise bench | | 61 | 104 | 13 |
-| noise_total, 50 mV (uV rms) | at most 350 | 237.9 | 208.8 | 273.6 |
-| noise_total_fs, full scale (uV rms) | at most 350 | 284.3 | 256.7 | 318.0 |
-| residual_offset, mean less and plus 3 sigma over 30 samples (mV) | within 4 | -1.50 to -0.26 | | |
-| az_phase_margin (deg) | at least 55 | 87.6 | 80.0 | 89.0 |
-| first_stage_tail_headroom (V) | at least 0.15 | 0.576 | 0.256 | 0.917 |
-| first_stage_pair_headroom (V) | at least 0.1 | 0.359 | 0.452 | 0.257 |
-| comparator_delay (ns) | at most 300 | 126 | 128 | 133 |
-| bias_startup, every unit on (us) | at most 10 | 3.79 | 4.20 | 3.23 |
-| analog_power (uW) | at most 100 | 49.7 | | |
-| supply_ripple_vdda, full-scale move for 1 mV on vdda (uV) | at most 50 | 30.8 | 58.4 * | 27.1 |
+| noise_total, 50 mV (uV rms) | at most 350 | 243.3 | 213.0 | 282.2 |
+| noise_total_fs, full scale (uV rms) | at most 350 | 288.9 | 260.1 | 325.4 |
+| residual_offset, mean less and plus 3 sigma over 30 samples (mV) | within 4 | -1.23 to +0.50 | | |
+| az_phase_margin (deg) | at least 55 | 91.3 | 88.7 | 94.7 |
+| first_stage_tail_headroom (V) | at least 0.15 | 0.566 | 0.247 | 0.907 |
+| first_stage_pair_headroom (V) | at least 0.1 | 0.569 | 0.677 | 0.445 |
+| comparator_delay, full scale (ns), and at the reset crossing | at most 300 | 141, 146 | 146, 152 | 135, 141 |
+| bias_startup, every unit on (us) | at most 10 | 3.80 | 4.20 | 3.23 |
+| analog_power (uW) | at most 100 | 53.4 | | |
+| supply_ripple_vdda, full-scale move for 1 mV on vdda (uV) | at most 50 | 25.0 | 30.4 | 26.7 |
 | supply_ripple_vccd, the same for vccd (uV) | at most 350 | 50.0 | 72.0 | 14.0 |
-| calibration_time, model from reset release (us) | at most 150 | 129.4 | 129.3 | 126.8 |
-| words of 30 noisy calibrations (model), against the quiet word | | 61 to 62 (2 moved) | 105 to 106 (5 moved) | 14 to 15 (8 moved) |
-| inl, model after calibration, noise on (LSB) | at most 1.5 | 0.29 | 0.21 | 0.30 |
-| dnl, model after calibration, noise on (LSB) | at most 0.5 | 0.24 | 0.21 | 0.23 |
-| model_agreement, model code minus transistor code at 50 mV (LSB) | within 2 | 0 | 0 | 1 |
+| calibration_time, model from reset release (us) | at most 150 | 129.5 | 129.4 | 126.8 |
+| words of 30 noisy calibrations (model), against the quiet word | | 61 to 62 (2 moved) | 105 to 106 (5 moved) | 14 to 15 (7 moved) |
+| inl, model after calibration, noise on (LSB) | at most 1.5 | 0.23 | 0.18 | 0.31 |
+| dnl, model after calibration, noise on (LSB) | at most 0.5 | 0.27 | 0.19 | 0.23 |
+| model_agreement, model code minus transistor code at 50 mV (LSB) | within 2 | 0 | 0 | 0 |
 | logic_bench, failures over 147 cases | 0 | 0 | | |
 | logic_reset, unknown output bits in reset | 0 | 0 | | |
 | flow_violations, routed picramp_ctrl | 0 | 0 | | |
@@ -93,13 +95,17 @@ is marked with a star and stands in signoff/pending.
 | setup and hold slack, fast corner (ns) | at least 0 | 2.15, 0.13 | | |
 | capture paths (Gray count to a column's capture), setup and hold slack, slow corner (ns) | at least 0 | 7.88, 0.89 | | |
 | the same, fast corner (ns) | at least 0 | 9.25, 0.24 | | |
-| crosstalk, largest move of a column's CDS interval with a second column on the ramp (LSB) | at most 1 | 3.13 * | 2.95 * | 3.16 * |
-| full-scale code with the other column flipping at 50 mV, and alone with it quiet | | 1010, 1007 | 1008, 1006 | 1013, 1010 |
-| 50 mV column's move, its reset flip second (LSB) | | +0.06 | +0.13 | +0.00 |
-| other column's load growth after its flip, first 2 us (fF), and its decision's kick (fC) | | 15.0, 0.57 | 15.9, 0.64 | 13.7, 0.48 |
-| a second column's static load on the ramp (fF) | | 80 | 86 | 81 |
-| held ramp's lift at auto-zero a column, first conversion after reset and later (mV) | | 0.39, 0.00 | -1.39, -0.06 | 8.42, 0.24 |
-| reset flip count in the first conversion after reset, two columns (counts) | | 75 | 82 | 43 |
+| crosstalk, largest move of a column's CDS interval with a second column on the ramp (LSB) | at most 1 | 3.29 * | 3.09 * | 3.38 * |
+| full-scale code with the other column flipping at 50 mV, and alone with it quiet | | 1012, 1009 | 1010, 1007 | 1015, 1011 |
+| 50 mV column's move, its reset flip second (LSB) | | +0.12 | +0.16 | +0.08 |
+| other column's load growth after its flip, first 2 us (fF), and its decision's kick (fC) | | 18.7, 1.01 | 20.2, 1.18 | 16.0, 0.79 |
+| a second column's static load on the ramp (fF) | | 99 | 105 | 101 |
+| held ramp's lift at auto-zero a column, first conversion after reset and later (mV) | | 0.55, 0.00 | -1.21, -0.05 | 8.55, 0.24 |
+| reset flip count in the first conversion after reset, two columns (counts) | | 75 | 83 | 42 |
+
+At fs, 1.62 V, 85 C, outside the three corners, the column, ramp and model benches read the ramp 0.20% fast and
+0.05% slow with high and low R and C, the codes 100, 500 and 1000 and 100, 501 and 1002, and INL 0.34 and
+0.35 LSB (make crossings, doc/corners.rst).
 
 The ramp's trim is 127 equal units of w=0.774 l=20, sized by the search, each on its own switch and line, so
 each word turns one more unit on and none off and a step's error is one unit's own mismatch. A unit carries
@@ -191,7 +197,7 @@ and signal conversion (1200).
 Two commands set up everything on a fresh machine. The first builds the comparator's layout and the Verilator
 models, calibrates the whole macro from reset at typical on transistors, converts one 50 mV swing and prints the
 trim word, the calibration time and the code. In the CI run named above, which shared the machine with the
-other benches, the same selfcal bench took 52 minutes. The second runs every test and the sign-off
+other benches, the same selfcal bench took 50 minutes. The second runs every test and the sign-off
 of both configurations.
 
     make convert
@@ -239,23 +245,24 @@ room at ss_cold. The hand sink's largest landing error reached 0.33% at ff, 1.62
 large against the fixed part; the winner's unit is narrower (w=0.774 l=20) on 77 fixed fingers. Both winners are
 in spice/ and the drawn core, rounded to 10 nm.
 
-On the rows, the hand design is the CI run of 738d98e (Cin and Cramp at 250 fF) and the searched design the CI
-run named above (200 fF). The hand design's attenuation figures are read again from that run's waveforms with the
-slope window that the column bench now uses (doc/design_failures.rst).
+On the rows, the hand design is the CI run of 738d98e (Cin and Cramp at 250 fF), the searched design the CI run
+of 94ef276 (200 fF), and the searched design with the level shift the CI run named above. The hand design's
+attenuation figures are read again from that run's waveforms with the slope window that the column bench now
+uses (doc/design_failures.rst).
 
-| row (worst of tt, ss_cold, ff_hot) | limit | hand design | searched design |
-|---|---|---|---|
-| attenuation_ratio (%) | within 0.15 | -0.185 (missed) | +0.056 |
-| trim_landing (%) | at most 0.30 | 0.252 | 0.200 |
-| largest trim step (% of the slope) | | 0.340 | 0.277 |
-| trim_word_range, three sigma (word) | 0 to 127 | 19.4 to 106.2 | 4.6 to 117.6 |
-| trim span (% of the slope) | plus or minus 20 | 39.7 | about 32 (open) |
-| noise row (uV rms) | at most 350 | 224.6 | 258.2 |
-| noise_total_fs (uV rms) | at most 350 | 291.2 | 318.0 |
-| first_stage_pair_headroom (V) | at least 0.1 | 0.194 | 0.257 |
-| comparator_delay (ns) | at most 300 | 143 | 133 |
-| supply_ripple_vdda (uV per mV) | at most 50 | 42.6 | 58.4 (open) |
-| analog_power (uW) | at most 100 | 45.9 | 49.5 |
+| row (worst of tt, ss_cold, ff_hot) | limit | hand design | searched design | with the level shift |
+|---|---|---|---|---|
+| attenuation_ratio (%) | within 0.15 | -0.185 (missed) | +0.056 | +0.088 |
+| trim_landing (%) | at most 0.30 | 0.252 | 0.200 | 0.200 |
+| largest trim step (% of the slope) | | 0.340 | 0.277 | 0.277 |
+| trim_word_range, three sigma (word) | 0 to 127 | 19.4 to 106.2 | 4.6 to 117.6 | 4.6 to 117.6 |
+| trim span (% of the slope) | plus or minus 20 | 39.7 | about 32 (open) | about 32 (open) |
+| noise row (uV rms) | at most 350 | 224.6 | 258.2 | 267.2 |
+| noise_total_fs (uV rms) | at most 350 | 291.2 | 318.0 | 325.4 |
+| first_stage_pair_headroom (V) | at least 0.1 | 0.194 | 0.257 | 0.445 |
+| comparator_delay (ns) | at most 300 | 143 | 133 | 146 |
+| supply_ripple_vdda (uV per mV) | at most 50 | 42.6 | 58.4 (open) | 30.4 |
+| analog_power (uW) | at most 100 | 45.9 | 49.5 | 53.4 |
 
 ## Files
 
@@ -274,30 +281,28 @@ slope window that the column bench now uses (doc/design_failures.rst).
 
 ## Bench run times
 
-| bench | what it runs | time at each corner |
+| bench | what it runs | wall time at each corner |
 |---|---|---|
-| selfcal | whole macro with picramp_ctrl in d_cosim: calibration, then one conversion (166 us) | 52 min (tt only) |
-| column | the model's parameters from the block benches (shared, about 16 min), its calibration, then five conversions with picramp_conv_cosim and the trim as pins | 49 to 52 min |
-| crosstalk | the shared model parameters and their calibration, then three two-column decks side by side with picramp_pair_cosim | 47 to 49 min |
-| model | the shared model parameters, then its calibration, 30 noisy calibrations and a sweep from -1 to 600 mV, 128 conversions an LSB, in Verilator | 19 to 23 min |
-| ramp | the shared model parameters and calibration, then the ramp measurements | 15 to 19 min |
-| flow | picramp_ctrl through the OpenROAD flow, then timing at the slow and fast corners | 4.2 min (once) |
-| power | one whole conversion | 4.6 min (tt only) |
+| selfcal | whole macro with picramp_ctrl in d_cosim: calibration, then one conversion (166 us) | 50.1 min (tt only) |
+| column | the model's parameters from the block benches, its calibration, then five conversions with picramp_conv_cosim and the trim as pins | 29.4 to 34.4 min |
+| crosstalk | the model's parameters and their calibration, then three two-column decks side by side with picramp_pair_cosim | 22.8 to 24.1 min |
+| model | the model's parameters, then its calibration, 30 noisy calibrations and a sweep from -1 to 600 mV, 128 conversions an LSB, in Verilator | 5.2 to 7.0 min |
+| ramp | the model's parameters and calibration, then the ramp measurements | 3.2 to 6.2 min |
+| power | one whole conversion | 5.0 min (tt only) |
+| flow | picramp_ctrl through the OpenROAD flow, then timing at the slow and fast corners | 3.6 min (once) |
+| noise, supply | the sink's calibrated word, then .noise and .ac of the comparator and of the ramp's start level and sink | 0.7 to 2.5 min each |
+| logic | the logic bench and the reset test in Icarus | 48 s (once) |
 | offset | one mismatch sample, 30 at tt | 4 to 7 s each |
-| trimstep | one mismatch sample of the unit currents, the landing and the target word, 30 at each corner | 3 to 7 s each |
-| noise, supply | the sink's calibrated word, then .noise and .ac of the comparator and of the ramp's start level and sink | 1 to 2.3 min each |
-| logic | the logic bench and the reset test in Icarus | 54 s (once) |
+| trimstep | one mismatch sample of the unit currents, the landing and the target word, 30 at each corner | 2 to 5 s each |
 | headroom, startup, azloop | one run each | under 10 s each |
 | comparator noise (signoff/picramp_comparator.toml) | .noise of the drawn core alone | under 5 s |
 
-Each is the wall time of one run in the CI run named above, single-threaded except for the crosstalk bench's three
-decks (from the first to the last file that the run wrote, the shared extraction's copied files included), while the other runs shared the machine's 8 cores. The column's
-rows took 52.4 minutes, bounded by selfcal (52 minutes, one sequential run that cannot be split) and the column
-and crosstalk benches (47 to 52 minutes, of which about 16 went to the shared extraction), and the planted faults
-44.4 minutes, most of it the model fault's three model runs (INL 6.53 LSB at ff_hot, caught). The logic faults
-raise the logic bench's failures from 0 to 44 (gray_capture_xor_dropped) and 23 (start_accepted_in_any_phase).
-An earlier CI run of this work (6a5b390, before the unit decoder became a module of its own) took 89 minutes with
-the same analog figures. CI misses its
-30-minute aim by about three times. The searched unit is one device, like the hand design's, so the ramp's device
-count and the transients' time stayed where they were; a unit of two or three devices in series would have added
-127 devices a stage.
+Each is the wall time of one run in the CI run named above (from the first to the last file that the run wrote),
+single-threaded except for the crosstalk bench's three decks, while the other runs shared the machine's 8 cores.
+CPU time was not recorded. Each column, crosstalk, model and ramp run first extracts the model's parameters,
+about 4.5 minutes at tt on an idle machine (a model bench run outside CI): the comparator's block deck 18 s, the
+sink's dc sweep about 1.5 minutes and the noise bench about 2.5. The whole CI run took 65 minutes: about 4 for the set-up, the tests and the drawn core's configuration,
+50.2 for the column's rows, bounded by selfcal (one sequential run that cannot be split), and 10.9 for the
+planted faults, most of it the model fault's three model runs (INL 6.36 LSB at ff_hot, caught). The logic faults
+raise the logic bench's failures from 0 to 45 (gray_capture_xor_dropped) and 23 (start_accepted_in_any_phase),
+and the side B auto-zero fault moves the residual offset to 20.3 mV. CI misses its 30-minute aim by about twice.

@@ -74,42 +74,46 @@ that corner. A star marks a figure that misses its limit.
 
 | parameter | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| code for a 50 mV swing (LSB) | 98 to 102 | 100 | 100 | 101 | extracted, trim from the model |
-| code for 50 mV after calibration on transistors (LSB) | 98 to 102 | 100 | | | extracted, whole macro |
-| code for a 250 mV swing (LSB) | 498 to 502 | 500 | 500 | 500 | extracted |
-| code for a 500 mV swing (LSB) | 998 to 1002 | 999 | 998 | 1001 | extracted |
-| code for 50 mV from a 1.2 V reset level (LSB) | 98 to 102 | 100 | 100 | 101 | extracted |
+| code for a 50 mV swing (LSB) | 98 to 102 | 100 | 100 | 100 | extracted, trim from the model |
+| code for 50 mV after calibration on transistors (LSB) | 98 to 102 | 101 | | | extracted, whole macro |
+| code for a 250 mV swing (LSB) | 498 to 502 | 500 | 500 | 501 | extracted |
+| code for a 500 mV swing (LSB) | 998 to 1002 | 1000 | 999 | 1001 | extracted |
+| code for 50 mV from a 1.2 V reset level (LSB) | 98 to 102 | 100 | 100 | 100 | extracted |
 | code for 50 mV down to 0 V (LSB) | 98 to 102 | 100 | 100 | 100 | extracted |
-| model code minus transistor code, 50 mV (LSB) | within 2 | 0 | 0 | 1 | model and extracted |
+| model code minus transistor code, 50 mV (LSB) | within 2 | 0 | 0 | 0 | model and extracted |
 | ramp slope error at the calibrated word (%) | within 0.5 | +0.158 | +0.206 | +0.048 | schematic, word from the model |
 | trim word after calibration | | 62 | 106 | 14 | model, noise off |
 | trim word after calibration, 30 runs with the noise on | | 61 to 62 | 105 to 106 | 14 to 15 | model |
 | trim word range over 30 samples, mean less and plus 3 sigma | 0 to 127 | 50.8 to 71.9 | 92.9 to 117.6 | 4.6 to 23.1 | schematic |
 | trim landing, largest error either side over 30 samples (%) | at most 0.30 | 0.200 | 0.200 | 0.200 | schematic |
 | trim step, largest over 30 samples (% of the calibrated slope) | | 0.270 | 0.261 | 0.277 | schematic |
-| calibration time from reset release (us) | at most 150 | 129.4 | 129.3 | 126.8 | model |
-| INL, endpoint line (LSB) | at most 1.5 | 0.29 | 0.21 | 0.30 | model, noise on |
-| DNL (LSB) | at most 0.5 | 0.24 | 0.21 | 0.23 | model, noise on |
-| INL against the ideal 0.5 mV per LSB (LSB) | | 0.64 | 0.82 | 1.21 | model, noise on |
-| gain error (%) | | -0.102 | -0.152 | -0.226 | model, noise on |
-| input-referred noise, comparator and kT/C (uV rms) | at most 350 | 221.6 | 191.8 | 258.2 | extracted, .noise estimate |
-| total noise of the CDS result, 50 mV (uV rms) | at most 350 | 237.9 | 208.8 | 273.6 | extracted, .noise estimate |
-| total noise of the CDS result, full scale (uV rms) | at most 350 | 284.3 | 256.7 | 318.0 | extracted, .noise estimate |
-| auto-zero loop phase margin (deg) | at least 55 | 87.6 | 80.0 | 89.0 | extracted |
-| comparator delay at 50 mV/us, full scale (ns) | at most 300 | 126 | 128 | 133 | extracted |
-| bias start-up after the supply ramp, every trim unit on (us) | at most 10 | 3.79 | 4.20 | 3.23 | extracted |
-| reset flip count after a full-scale conversion (periods) | at most 106 | 77 | 77 | 77 | extracted |
-| residual offset after auto-zero, mean less and plus 3 sigma of 30 samples (mV) | within 4 | -1.50 to -0.26 | | | extracted |
-| ramp start-level difference of the two conversions (uV) | within 50 | -4.6 | -1.8 | -8.7 | extracted |
-| attenuation ratio error (%) | within 0.15 | +0.042 | +0.040 | +0.056 | extracted |
-| analog power, one conversion (uW) | at most 100 | 49.7 | | | extracted |
-| move of a full-scale result for a 1 mV ripple on vdda (uV) | at most 50 | 30.8 | 58.4 * | 27.1 | extracted, .ac estimate |
+| calibration time from reset release (us) | at most 150 | 129.5 | 129.4 | 126.8 | model |
+| INL, endpoint line (LSB) | at most 1.5 | 0.23 | 0.18 | 0.31 | model, noise on |
+| DNL (LSB) | at most 0.5 | 0.27 | 0.19 | 0.23 | model, noise on |
+| INL against the ideal 0.5 mV per LSB (LSB) | | 0.56 | 0.83 | 0.21 | model, noise on |
+| gain error (%) | | -0.081 | -0.146 | +0.001 | model, noise on |
+| input-referred noise, comparator and kT/C (uV rms) | at most 350 | 227.4 | 196.3 | 267.2 | extracted, .noise estimate |
+| total noise of the CDS result, 50 mV (uV rms) | at most 350 | 243.3 | 213.0 | 282.2 | extracted, .noise estimate |
+| total noise of the CDS result, full scale (uV rms) | at most 350 | 288.9 | 260.1 | 325.4 | extracted, .noise estimate |
+| auto-zero loop phase margin (deg) | at least 55 | 91.3 | 88.7 | 94.7 | extracted |
+| comparator delay at 50 mV/us, full scale (ns) | at most 300 | 141 | 146 | 135 | extracted |
+| bias start-up after the supply ramp, every trim unit on (us) | at most 10 | 3.80 | 4.20 | 3.23 | extracted |
+| reset flip count of the second of two conversions (periods) | at most 106 | 78 | 79 | 78 | extracted |
+| residual offset after auto-zero, mean less and plus 3 sigma of 30 samples (mV) | within 4 | -1.23 to +0.50 | | | extracted |
+| ramp start-level difference of the two conversions (uV) | within 50 | -4.6 | -1.7 | -9.5 | extracted |
+| attenuation ratio error (%) | within 0.15 | +0.064 | +0.046 | +0.088 | extracted |
+| analog power, one conversion (uW) | at most 100 | 53.4 | | | extracted |
+| move of a full-scale result for a 1 mV ripple on vdda (uV) | at most 50 | 25.0 | 30.4 | 26.7 | extracted, .ac estimate |
 | the same for vccd (uV) | at most 350 | 50.0 | 72.0 | 14.0 | extracted, .ac estimate |
 
 CI runs the samples of the residual offset at tt, and those of the trim landing and the trim word range at every
-corner. A 1 mV ripple on vdda moves a full-scale result by up to 58 uV at ss_cold, past the project's 50 uV, and
-the trim spans about 32% of the slope in steps of 0.25%, narrower than the specified plus or minus 20% in steps of
-0.31%. Both stand open in the README. The model's gain error is that of its own noisy calibration.
+corner. The trim spans about 32% of the slope in steps of 0.25%, narrower than the specified plus or minus 20% in
+steps of 0.31%, and stands open in the README. The model's gain error is that of its own noisy calibration.
+
+Outside the three corners, doc/corners.rst gives each block's benches at six crossings of process, supply,
+temperature and passives (make crossings). Hot at 1.62 V with the slow PMOS (fs, 85 C), where the first stage
+has the least room at the full-scale crossing, the column, ramp and model benches read the ramp within 0.20% of
+50 mV/us, the codes for 50, 250 and 500 mV within 2 LSB, and INL 0.35 LSB or less with high and with low R and C.
 
 ![INL and DNL from the model](picramp_model_linearity.png)
 
@@ -135,40 +139,40 @@ with the swing.
 
 | term (uV rms, referred to vpix) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| comparator and kT/C | 221.6 | 191.8 | 258.2 |
+| comparator and kT/C | 227.4 | 196.3 | 267.2 |
 | ramp start level | 45.3 | 39.8 | 52.4 |
 | sink, 50 mV swing | 74 | 72 | 74 |
 | sink, full scale | 172 | 166 | 178 |
-| total, 50 mV swing | 237.9 | 208.8 | 273.6 |
-| total, full scale | 284.3 | 256.7 | 318.0 |
+| total, 50 mV swing | 243.3 | 213.0 | 282.2 |
+| total, full scale | 288.9 | 260.1 | 325.4 |
 
 ![noise by term and corner](picramp_noise_terms.png)
 
 ## Power and area
 
-At tt the macro draws 22.5 uA from vdda over a whole conversion, plus the 5 uA reference, 49.5 uW in all
+At tt the macro draws 24.7 uA from vdda over a whole conversion, plus the 5 uA reference, 53.4 uW in all
 (power bench, each block on its own ammeter):
 
 | block | power at tt (uW) |
 |---|---|
-| bias, with vtop's follower, which also charges the ramp at each precharge, and the sink's 2 uA chain | 21.9 |
-| comparator | 18.7 |
+| bias, with vtop's follower, which also charges the ramp at each precharge, and the sink's 2 uA chain | 22.0 |
+| comparator, with the first stage's two 1 uA level shifts | 22.4 |
 | ramp (its vdda pin carries only well and bulk current) | 0.0 |
 | 5 uA reference at vdda | 9.0 |
-| switch drivers, from vccd | 0.027 |
+| switch drivers, from vccd | 0.035 |
 
 The drawn comparator core (input mux, Cin, Cramp, both auto-zero switches, first and second stage) is 2624 um2
 and passes DRC and LVS. The bias, the ramp and the control are not drawn yet. The control alone, through the
-stock OpenROAD flow on sky130hd (flow bench of the same CI run), places 1,634 instances, tap cells included and
-fill cells not, 239 of them flip-flops (127 hold the unit lines), on a 34,260 um2 die and meets 100 MHz with a 5% derate at the slow and fast corners with no routing
-violation.
+stock OpenROAD flow on sky130hd (flow bench of the same CI run), places 1,753 instances, tap cells included and
+fill cells not, 253 of them flip-flops (127 hold the unit lines), on a 36,470 um2 die and meets 100 MHz with a 5%
+derate at the slow and fast corners with no routing violation.
 
 ![comparator core](picramp_comparator_layout.png)
 
 ## Integration
 
 - Supplies: vdda and vccd from 1.62 to 1.98 V. The noise figures assume quiet supplies. A 1 mV ripple on vdda
-  moves a full-scale result by up to 58 uV (worst over 1 kHz to 10 MHz at ss_cold; 16 to 19 uV at 100 kHz and
+  moves a full-scale result by up to 30 uV (worst over 1 kHz to 10 MHz at ss_cold; 16 to 20 uV at 100 kHz and
   1 MHz at every corner, supply bench), most of it through the comparator. vtop's follower takes its drain from a
   native cascode whose gate holds a sample of vdda taken with the follower's gate, so little of the ripple
   reaches the ramp's start level. A 1 mV ripple on vccd moves the result by up to 72 uV (41 uV at 1 MHz at
@@ -220,48 +224,50 @@ column with the same deck in which the other column stays quiet (CI run named in
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| crosstalk, largest move of a column's CDS interval (LSB), project row at most 1 | 3.13 * | 2.95 * | 3.16 * |
-| full-scale code with the other column flipping at 50 mV, and with it quiet | 1010, 1007 | 1008, 1006 | 1013, 1010 |
-| move of the 50 mV column, whose reset flip comes second (LSB) | +0.06 | +0.13 | +0.00 |
-| a second column's static load on the ramp (fF) | 80 | 86 | 81 |
-| other column's load growth in the first 2 us after its flip (fF) | 15.0 | 15.9 | 13.7 |
-| kick of the other column's decision on the ramp (fC) | 0.57 | 0.64 | 0.48 |
-| held ramp's lift at auto-zero a column, first conversion after reset (mV) | 0.39 | -1.39 | 8.42 |
-| the same in later conversions (mV) | 0.00 | -0.06 | 0.24 |
-| full-scale column's reset flip in the first conversion after reset (counts) | 75 | 82 | 43 |
+| crosstalk, largest move of a column's CDS interval (LSB), project row at most 1 | 3.29 * | 3.09 * | 3.38 * |
+| full-scale code with the other column flipping at 50 mV, and with it quiet | 1012, 1009 | 1010, 1007 | 1015, 1011 |
+| move of the 50 mV column, whose reset flip comes second (LSB) | +0.12 | +0.16 | +0.08 |
+| a second column's static load on the ramp (fF) | 99 | 105 | 101 |
+| other column's load growth in the first 2 us after its flip (fF) | 18.7 | 20.2 | 16.0 |
+| kick of the other column's decision on the ramp (fC) | 1.01 | 1.18 | 0.79 |
+| held ramp's lift at auto-zero a column, first conversion after reset (mV) | 0.55 | -1.21 | 8.55 |
+| the same in later conversions (mV) | 0.00 | -0.05 | 0.24 |
+| full-scale column's reset flip in the first conversion after reset (counts) | 75 | 83 | 42 |
 
-A second column adds about 80 fF to the 10 pF ramp node and slows the ramp by about 0.8%. Calibration takes that
-out, but only within the trim's range: at ss_cold three sigma of the word reaches 117.6 of 127, so this ramp has
-about 2.4% of slope left, enough for two or three more columns. A row needs a ramp whose fixed sink part is
-scaled with the row's capacitance (10 pF plus 80 fF a column).
+A second column adds about 100 fF to the 10 pF ramp node and slows the ramp by about 1%. About 8 fF of that is
+the grounded shield between the level-shift resistors and the coupling capacitors' bottom plates. Calibration
+takes the slow-down out, but only within the trim's range: at ss_cold three sigma of the word reaches 117.6 of
+127, so this ramp has about 2.4% of slope left, enough for about two more columns. A row needs a ramp whose fixed
+sink part is scaled with the row's capacitance (10 pF plus 100 fF a column).
 
-A column whose comparator has flipped keeps loading the ramp more as the ramp runs on past its crossing, by
-about 30 fF by full scale, and its decision kicks the ramp by about 0.6 fC. A full-scale conversion so reads
-about 3 LSB high when another column flips well before it on this ramp, which misses the project's 1 LSB row,
-and each further such column adds about as much. On a ramp whose capacitance is mostly the columns' own 80 fF
-each, a row in which a fraction m of the columns is dark moves a bright column by about m times 30/80 of the
-last 0.45 V of its conversion, some 170 LSB for half a row. The macro must therefore not be tiled on one ramp
-until the comparator keeps its load after it flips (see the README's open items).
+A column whose comparator has flipped keeps loading the ramp more as the ramp runs on past its crossing, by 16
+to 20 fF within 2 us and more after, and its decision kicks the ramp by about 1 fC. A full-scale conversion so
+reads about 3 LSB high when another column flips well before it on this ramp, which misses the project's 1 LSB
+row, and each further such column adds about as much. On a ramp whose capacitance is mostly the columns' own
+100 fF each, a row in which a fraction m of the columns is dark moves a bright column by about m times the
+growth over 100 fF of the last 0.45 V of its conversion, some 85 LSB for half a row from the first 2 us' growth
+alone. The macro must therefore not be tiled on one ramp until the comparator keeps its load after it flips (see
+the README's open items).
 
 The ramp is held at high impedance during auto-zero, and each column's gate_b step lifts it. The largest lift
-is in the first conversion after reset at ff_hot, 8.4 mV a column, which with both columns brings the reset
-flip from about 77 to 43 counts. The reset conversion has about 37 mV of ramp above the auto-zero point, so
+is in the first conversion after reset at ff_hot, 8.5 mV a column, which with both columns brings the reset
+flip from about 78 to 42 counts. The reset conversion has about 37 mV of ramp above the auto-zero point, so
 about four columns use it up in the first conversion, which is the calibration's first step and is repeated
-when its reset conversion does not flip. At ss_cold the first lift goes the other way (-1.39 mV a column) and
+when its reset conversion does not flip. At ss_cold the first lift goes the other way (-1.21 mV a column) and
 moves the reset flip later, so about ten columns reach the 106-count budget of the reset window. In later
 conversions the lift is 0.24 mV a column or less, and the same 37 mV would take more than a hundred columns. A
 ramp that drives a real row should be driven from a low-impedance level during auto-zero.
 
 Every bench drives iref from a quiet source. The noise bench refers the sink's own current noise to iref: a
 white density of 7.5, 7.2 and 7.8 pA per root hertz on iref at tt, ss_cold and ff_hot adds as much as the
-sink's own term at full scale, which would take the full-scale total from 284.3, 256.7 and 318.0 uV to about
-333, 306 and 365 uV. The reference should therefore carry well under that, or be filtered before
+sink's own term at full scale, which would take the full-scale total from 288.9, 260.1 and 325.4 uV to about
+336, 309 and 371 uV. The reference should therefore carry well under that, or be filtered before
 the macro, since its noise is common to every column of the row.
 
 ## How the plots were made
 
 `make plots` runs doc/plot_datasheet.py on the output of the last `signoff run signoff/picramp.toml` (in
-build/signoff/picramp) and writes the three PNG files. The ones here were made from the CI run of commit d85a63e
-that the README names. The linearity plot reads the model bench's code record
+build/signoff/picramp) and writes the three PNG files. The ones here were made from the CI run that the README
+names. The linearity plot reads the model bench's code record
 at each corner, the trim plot the sink currents and ramp capacitance that the ramp bench extracted, and the
 noise plot the noise bench's logs. The layout image comes from layout/plot_layout.py.
