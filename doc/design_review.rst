@@ -467,6 +467,59 @@ The shared counter, its capture and the two-column bench were read against the p
        times from the CI run.
 
 
+Review of the unary trim, the search's sizes and the two-column bench, and of the third revision
+--------------------------------------------------------------------------------------------------
+
+The landed unary trim, the search's winner, the shared counter and the two-column bench were read with the
+plan's third revision. The shared extraction has its row above, and the comparator hot at low supply has its row
+below. Rows marked open are planned work, and the pending list holds the rows they miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 40 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CI took 118.6 minutes at the landing of 8609a0f, 84 s short of the limit.
+     - high
+     - The model's parameters come from block benches, so the model fault's rerun takes 11 minutes. A clean-clone
+       run of 0a52105 took 65 minutes, bounded by selfcal's 50, so the hour is still missed.
+     - the README's bench times from that run.
+   * - The search's winner spans 32% of the slope in 0.25% steps against plus or minus 20% in 0.31% steps.
+     - high
+     - Open. The next search takes the step and the span as hard constraints.
+     - trimstep bench; signoff/pending (trim_span).
+   * - `make convert` runs the whole start-up calibration, 50 minutes in the CI run.
+     - low
+     - Open. A one-swing conversion with the model's word is planned as the first command.
+     - the README's two commands.
+   * - Between conversions gate_a follows a 1.1 V fall of the pixel line to about 0.45 V below vssa.
+     - low
+     - Open. The datasheet does not yet state the pixel step that the comparator takes, and the gate has no
+       clamp.
+     - column bench waveforms.
+   * - A shared ramp whose columns change their load after they flip cannot serve a row.
+     - high for tiling
+     - Open. The datasheet says the macro must not be tiled on one ramp. A comparator that keeps its load, then a
+       ramp driven from a low impedance, are planned.
+     - crosstalk bench (crosstalk row, open in signoff/pending).
+   * - At the specified 0.31% step a threshold of 998.5 counts lands 0.33% slow at ff, 1.62 V, -20 C.
+     - medium
+     - Open with the trim's span. The threshold moves to 998.0 counts when the step does. Today's 0.25% steps land
+       within 0.20%.
+     - trimstep bench (trim_landing) at every corner.
+   * - A fixed part at 80% of the calibrated sink leaves the reference about 2% at the hot, high-MIM corners.
+     - medium
+     - Open with the trim's span.
+     - trimstep bench; make crossings (doc/corners.rst).
+   * - A row ramp built as an integrator on today's NMOS sink rises, cannot precharge a row or take its
+       auto-zero kicks, and puts its noise on the whole row.
+     - medium to high for the row ramp
+     - Open, for the row ramp's own design and review.
+     - none yet, since the row ramp is not designed.
+
 Review of the hot, low-supply corner and the trim's range
 ---------------------------------------------------------
 

@@ -213,8 +213,8 @@ The project needs `signoff`, the sign-off command installed on this machine, bes
 Icarus Verilog, Yosys, Magic, Netgen, KLayout, Python 3 and the SKY130 kit under PDK_ROOT. Its last line is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-More targets run outside CI. `make crossings` runs the block benches at four corners beyond the three
-(doc/corners.rst), `make search` runs the sizing search (below), `make test-rtl-slow` runs the control test with
+More targets run outside CI. `make crossings` runs the block benches at six corners beyond the three, and
+the column, ramp and model benches at fs, 1.62 V, 85 C with high and low R and C (doc/corners.rst, 40 minutes), `make search` runs the sizing search (below), `make test-rtl-slow` runs the control test with
 the slowest vtop and comparator allowed, `make flow` runs the control through the OpenROAD flow alone,
 `make model-cases` writes the model's parameter files at the three corners that the logic bench reads from
 tests/cases, `make netlists` types the ramp's 127 units and the benches' unit-line drivers again
