@@ -334,7 +334,7 @@ The replica now runs at 2 uA into eight 70 kohm segments (565 kohm), which keeps
 and start-up reads 4.7 us at ss_cold.
 
 The held gate's droop had hidden part of the attenuation figure at tt
---------------------------------------------------------------------
+---------------------------------------------------------------------
 Leakage lifted the held vtop about 9 uV between the two precharges at tt, which adds about +0.018% to ramp volts per
 pixel volt at 50 mV. Halving the droop with the 0.6 pF hold moved the column bench's attenuation figure at tt from
 -0.142 to -0.152% on the sub-binary ramp, with the full-scale figure unchanged.
@@ -479,7 +479,7 @@ Full-scale flip late hot at low supply with the slow PMOS
 ---------------------------------------------------------
 At fs, 1.62 V, 85 C the searched comparator's low-Vt pair kept 0.17 V of Vsd at the full-scale crossing, and its
 full-scale flip came 232 ns after the crossing against 146 ns at the reset crossing (headroom bench on the
-extracted core of 8609a0f). With its body effect the pair's |Vt| there is about 0.44 V, no more than the 0.44 V
+extracted core of 8609a0f). With its body effect the pair's threshold there is about 0.44 V, no more than the 0.44 V
 by which the gates fall at full scale, so the pair reached the edge of triode and the first stage lost most of
 its gain at that common mode. Calibration reads only the full-scale point and put the extra delay into the
 slope. The column, ramp and model benches at that corner (signoff sim on the extracted core of 8609a0f, outside
@@ -489,9 +489,9 @@ ideal 0.5 mV per LSB). With high R and C the model's calibration also ran to the
 bench had run that corner: the search pairs 1.62 V with -20 C, and the crossings ran ff but not fs hot at low
 supply, and only the block benches.
 
-Resizing the pair could not mend it. Operating-point runs of a pfet_01v8_lvt at 2 uA with its gate 0.44 V
-under its drain, from w/l 1/8 to 14/1.5 at fs, 1.62 V, 85 C, kept the same small margin, because in saturation
-the margin is |Vt| less the gate's drop whatever the current density, and a regular-Vt pair needs 1.17 V of Vsg
+Resizing the pair could not mend it. Operating-point runs of a pfet_01v8_lvt at 2 uA (scratch decks on the kit's
+models, outside the project's benches) with its gate 0.44 V under its drain, from w/l 1/8 to 14/1.5 at fs, 1.62 V, 85 C, kept the same small margin, because in saturation
+the margin is the threshold less the gate's drop whatever the current density, and a regular-Vt pair needs 1.17 V of Vsg
 at ss_cold, which would leave the tail nothing. The first stage now has a level shift in each side's mirror
 path: a vbp unit feeds 1 uA into a 200 kohm poly string from drain_a (and drain_b) down to the pair's drain,
 and the mirror's gate sits at the top of the string. Auto-zero still leaves the gates at the mirror's level, so
@@ -505,14 +505,14 @@ A wider mirror for the level shift cost phase margin
 ----------------------------------------------------
 The level shift's 1 uA adds half again to each mirror device's current, so the first version widened the
 mirror by 1.5 to keep its level. On the schematic the auto-zero loop's phase margin fell from 86 to 89 degrees
-to 60 to 69 with strings of 100 to 200 kohm (azloop bench at tt, ss_cold, ff_hot and the fs and ff crossings at
-1.62 V), and the delays grew by 14 to 21 ns. The mirror keeps its searched size, which raises the gates' auto-zero level by about 12 mV and costs
+to 60 to 69 with strings of 100 to 200 kohm (azloop bench with --schematic on the working tree over 8609a0f, at
+tt, ss_cold, ff_hot and the fs and ff crossings at 1.62 V), and the delays grew by 14 to 21 ns. The mirror keeps its searched size, which raises the gates' auto-zero level by about 12 mV and costs
 the tail 9 mV of its room at ss_cold (0.247 V against the row's 0.15 V).
 
 The level shift let a vdda ripple through
 -----------------------------------------
 With the level shift alone, a 1 mV vdda ripple moved a full-scale result by 85.0 uV at ss_cold and 44.6 uV at
-tt, against 54.8 and 25.1 uV without it (supply bench on the schematic), almost all of it near 10 MHz. Side B's
+tt, against 54.8 and 25.1 uV without it (supply bench with --schematic on the working tree over 8609a0f), almost all of it near 10 MHz. Side B's
 string sits between the pair's high-impedance drain and the output, and the capacitance on the pair's side of it
 added a pole to the path that cancels the ripple. A capacitor of about 130 fF across side B's string only (MIM,
 8 by 8 um) ties the two ends together above a few MHz. On the schematic it brought the ripple to 43.2 and 22.9 uV,

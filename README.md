@@ -262,7 +262,7 @@ uses (doc/design_failures.rst).
 | first_stage_pair_headroom (V) | at least 0.1 | 0.194 | 0.257 | 0.445 |
 | comparator_delay (ns) | at most 300 | 143 | 133 | 146 |
 | supply_ripple_vdda (uV per mV) | at most 50 | 42.6 | 58.4 (open) | 30.4 |
-| analog_power (uW) | at most 100 | 45.9 | 49.5 | 53.4 |
+| analog_power (uW) | at most 100 | 45.9 | 49.7 | 53.4 |
 
 ## Files
 
@@ -305,4 +305,6 @@ sink's dc sweep about 1.5 minutes and the noise bench about 2.5. The whole CI ru
 50.2 for the column's rows, bounded by selfcal (one sequential run that cannot be split), and 10.9 for the
 planted faults, most of it the model fault's three model runs (INL 6.36 LSB at ff_hot, caught). The logic faults
 raise the logic bench's failures from 0 to 45 (gray_capture_xor_dropped) and 23 (start_accepted_in_any_phase),
-and the side B auto-zero fault moves the residual offset to 20.3 mV. CI misses its 30-minute aim by about twice.
+and the side B auto-zero fault moves the residual offset to 20.3 mV. CI misses its 30-minute aim by about twice,
+and the project's target of one hour on a clean clone by 5 minutes, with selfcal setting the floor. A landing
+fails past 120 minutes.
